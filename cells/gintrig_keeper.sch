@@ -1,0 +1,43 @@
+v {xschem version=3.4.5 file_version=1.2
+* ============================================================================
+* gintrig_keeper.sch   weak pull-down holding the BFET gate low
+* ============================================================================
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {M1: nfet_01v8 0.42 / 10 um, gate on VDD. Long channel keeps its
+current at a 3 V rail far under 2% of the driver PMOS.} 100 -330 0 0 0.3 0.3 {}
+T {GATE stub, estimated} 300 -120 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 -250 0 0 {name=p2 lab=GATE}
+C {devices/iopin.sym} -200 -200 0 0 {name=p3 lab=VSS}
+C {devices/lab_pin.sym} -170 -300 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -170 -250 0 1 {name=l2 lab=GATE}
+C {devices/lab_pin.sym} -170 -200 0 1 {name=l3 lab=VSS}
+N -200 -300 -170 -300 {lab=VDD}
+N -200 -250 -170 -250 {lab=GATE}
+N -200 -200 -170 -200 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 40 -250 0 0 {name=M1
+L=10
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 60 -280 0 1 {name=l4 lab=GATE}
+C {devices/lab_pin.sym} 20 -250 0 0 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 60 -250 0 1 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 60 -220 0 1 {name=l7 lab=VSS}
+C {devices/capa.sym} 300 -150 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 300 -180 0 1 {name=l8 lab=GATE}
+C {devices/lab_pin.sym} 300 -120 0 1 {name=l9 lab=VSS}
