@@ -31,7 +31,8 @@ let t_gate = t_gate_s*1e9
 print t_gate
 
 * GATE held against the clamp node through the flat top
-let gate_ratio = v(xdut.gate)/v(clamp)
+* the offset avoids a divide by zero at t = 0, where the unpowered rail is 0 V
+let gate_ratio = v(xdut.gate)/(v(clamp) + 1e-6)
 meas tran gate_hold_min min gate_ratio from=10n to=110n
 .endc
 
