@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
 * ============================================================================
-* gintrig_bfet.sch   non-snapback BFET array, 3600 um
+* gintrig_bfet.sch   BFET array, 3600 um, written by generate.py
 * ============================================================================
 }
 G {}
@@ -11,7 +11,8 @@ E {}
 T {M1-M6: 6 x nfet_01v8 600 / 0.18 um, 30 fingers of 20 um each,
 180 fingers and 3600 um in all. The width holds the clamp node
 under 2.35 V at 1 A and under 2.6 V at 2 A at ss_hot.
-L = 0.18 um, not 0.15, for the lower off current.
+L = 0.18 um, a little over the minimum, because the drain sees
+up to 2.4 V during a stress, above the 1.8 V rating.
 600 um per device because the kit bins stop at 1010 um.} 0 -460 0 0 0.3 0.3 {}
 T {Gate bus and rail straps, estimated} 0 -100 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
 * ============================================================================
-* gintrig_bfet.sym   symbol of the non-snapback BFET array
+* gintrig_bfet.sym   BFET array symbol, written by generate.py
 * ============================================================================
 }
 G {}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
 * ============================================================================
-* gintrig_detector.sym   symbol of the RC transient detector
+* gintrig_detector.sym   detector symbol, written by generate.py
 * ============================================================================
 }
 G {}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
 * ============================================================================
-* gintrig_driver.sym   symbol of the single inverter driving the BFET gate
+* gintrig_driver.sym   driver symbol, written by generate.py
 * ============================================================================
 }
 G {}

@@ -8,8 +8,8 @@ K {}
 V {}
 S {}
 E {}
-T {M1: nfet_01v8 0.42 / 10 um, gate on VDD. Long channel keeps its
-current at a 3 V rail far under 2% of the driver PMOS.} 100 -330 0 0 0.3 0.3 {}
+T {M1: nfet_01v8 0.42 / 10 um, gate on VDD. The long channel keeps
+its current at a 3 V rail near 15 uA, 0.03% of the driver PMOS.} 100 -330 0 0 0.3 0.3 {}
 T {GATE stub, estimated} 300 -120 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -250 0 0 {name=p2 lab=GATE}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
 * ============================================================================
-* gintrig_keeper.sym   symbol of the weak pull-down holding the BFET gate low
+* gintrig_keeper.sym   keeper symbol, written by generate.py
 * ============================================================================
 }
 G {}

@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+# ============================================================================
+# generate.py   writes the leaf symbols and the BFET schematic
+# ============================================================================
+
+import argparse
+from pathlib import Path
+
+RULE = "* " + "=" * 76
+
+SYMBOLS = {
+    "gintrig_detector": ("detector symbol", [("VDD", "inout"), ("DET", "out"), ("VSS", "inout")]),
+    "gintrig_driver":   ("driver symbol", [("VDD", "inout"), ("DET", "in"), ("GATE", "out"), ("VSS", "inout")]),
+    "gintrig_keeper":   ("keeper symbol", [("VDD", "inout"), ("GATE", "inout"), ("VSS", "inout")]),
+    "gintrig_bfet":     ("BFET array symbol", [("VDD", "inout"), ("GATE", "in"), ("VSS", "inout")]),
+}
+
+# BFET array
+BFET_DEVICES = 6
+BFET_WIDTH   = 600
+BFET_FINGERS = 30
+BFET_LENGTH  = 0.18
+BFET_PITCH   = 140
+
+BFET_NOTE = f"""M1-M{BFET_DEVICES}: {BFET_DEVICES} x nfet_01v8 {BFET_WIDTH} / {BFET_LENGTH} um, \
+{BFET_FINGERS} fingers of {BFET_WIDTH // BFET_FINGERS} um each,
+{BFET_DEVICES * BFET_FINGERS} fingers and {BFET_DEVICES * BFET_WIDTH} um in all. The width holds the clamp node
+under 2.35 V at 1 A and under 2.6 V at 2 A at ss_hot.
+L = 0.18 um, a little over the minimum, because the drain sees
+up to 2.4 V during a stress, above the 1.8 V rating.
+{BFET_WIDTH} um per device because the kit bins stop at 1010 um."""
+
+MOSFET = """C {{sky130_fd_pr/nfet_01v8.sym}} {x} -250 0 0 {{name=M{index}
+L={length}
+W={width}
+nf={fingers}
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}}
+"""
+
+
+def banner(name, description):
+    return ["v {xschem version=3.4.5 file_version=1.2", RULE,
+            f"* {name}   {description}", RULE, "}"]
+
+
+def symbol(name, description, pins):
+    half = (20 * len(pins) + 20) // 2
+    lines = banner(f"{name}.sym", f"{description}, written by generate.py")
+    lines += ["G {}",
+              'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+              "V {}", "S {}", "E {}",
+              f"B 4 -60 -{half} 60 {half} {{}}"]
+    for index, (pin, direction) in enumerate(pins):
+        y = -half + 20 + 20 * index
+        lines.append(f"L 4 -80 {y} -60 {y} {{}}")
+        lines.append(f"B 5 -82.5 {y - 2.5} -77.5 {y + 2.5} {{name={pin} dir={direction}}}")
+        lines.append(f"T {{{pin}}} -55 {y - 6} 0 0 0.2 0.2 {{}}")
+    lines.append(f"T {{@symname}} -55 -{half + 25} 0 0 0.25 0.25 {{}}")
+    lines.append(f"T {{@name}} 60 -{half + 25} 0 0 0.2 0.2 {{}}")
+    return "\n".join(lines) + "\n"
+
+
+def label(x, y, flip, index, net):
+    return f"C {{devices/lab_pin.sym}} {x} {y} 0 {flip} {{name=l{index} lab={net}}}\n"
+
+
+def bfet_schematic():
+    text = "\n".join(banner("gintrig_bfet.sch",
+                            f"BFET array, {BFET_DEVICES * BFET_WIDTH} um, written by generate.py")) + "\n"
+    text += "G {}\nK {}\nV {}\nS {}\nE {}\n"
+    text += f"T {{{BFET_NOTE}}} 0 -460 0 0 0.3 0.3 {{}}\n"
+    text += "T {Gate bus and rail straps, estimated} 0 -100 0 0 0.3 0.3 {}\n"
+
+    # ports
+    text += "C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}\n"
+    text += "C {devices/ipin.sym} -200 -250 0 0 {name=p2 lab=GATE}\n"
+    text += "C {devices/iopin.sym} -200 -200 0 0 {name=p3 lab=VSS}\n"
+    text += label(-170, -300, 1, 1, "VDD") + label(-170, -250, 1, 2, "GATE") + label(-170, -200, 1, 3, "VSS")
+    for y, net in ((-300, "VDD"), (-250, "GATE"), (-200, "VSS")):
+        text += f"N -200 {y} -170 {y} {{lab={net}}}\n"
+
+    # devices, each pin met by a label
+    index = 4
+    for device in range(1, BFET_DEVICES + 1):
+        x = 40 + BFET_PITCH * (device - 1)
+        text += MOSFET.format(x=x, index=device, length=BFET_LENGTH, width=BFET_WIDTH, fingers=BFET_FINGERS)
+        text += label(x + 20, -280, 1, index, "VDD")
+        text += label(x - 20, -250, 0, index + 1, "GATE")
+        text += label(x + 20, -250, 1, index + 2, "VSS")
+        text += label(x + 20, -220, 1, index + 3, "VSS")
+        index += 4
+
+    # estimated wire loads
+    for name, x, value, net in (("C1", 40, "50f", "GATE"), ("C2", 240, "250f", "VDD")):
+        text += f'C {{devices/capa.sym}} {x} -150 0 0 {{name={name} m=1 value={value} footprint=1206 device="wire load"}}\n'
+        text += label(x, -180, 1, index, net) + label(x, -120, 1, index + 1, "VSS")
+        index += 2
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser(description="writes the leaf symbols and the BFET schematic")
+    parser.add_argument("--out", default=str(Path(__file__).resolve().parent))
+    args = parser.parse_args()
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, (description, pins) in SYMBOLS.items():
+        (out / f"{name}.sym").write_text(symbol(name, description, pins))
+    (out / "gintrig_bfet.sch").write_text(bfet_schematic())
+
+
+if __name__ == "__main__":
+    main()

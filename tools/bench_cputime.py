@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+# ============================================================================
+# bench_cputime.py   CPU time of each bench at one corner
+# ============================================================================
+
+import argparse
+import os
+import subprocess
+import sys
+
+from signoff_deck import composed_deck, fail
+
+BENCHES = ["stress_1a", "stress_2a", "ramp_fast", "ramp_slow", "step", "standby"]
+
+
+def cpu_seconds(folder):
+    """CPU time of one ngspice run of the composed deck, model loading included."""
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    _, status, usage = os.wait4(process.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
+        fail(f"ngspice failed on {folder / 'run.sp'}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description="CPU time of each bench at one corner")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+
+    print(f"| Bench | CPU time at {args.corner} (s) |")
+    print("|---|---|")
+    for bench in BENCHES:
+        folder = composed_deck(bench, args.corner)
+        print(f"| {bench} | {cpu_seconds(folder):.2f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
