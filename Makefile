@@ -48,7 +48,7 @@ signoff: netlists
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH" >&2; exit 1; }
 	signoff run $(CONFIG)
 
-test: netlists
+test:
 	$(PYTHON) -m pytest -q tests
 
 plots: netlists
