@@ -10,7 +10,7 @@ S {}
 E {}
 T {R1-R4: 4 x res_high_po 1 x 75.8 um, 100 kohm in all.
 Poly over field oxide collects no substrate carriers.
-1 um width keeps the body mismatch near 1%.} 0 -420 0 0 0.3 0.3 {}
+1 um width keeps the mismatch of the chain near 0.1%.} 0 -420 0 0 0.3 0.3 {}
 T {C1, C2: 2 x cap_mim_m3_1 22.2 x 22.2 um, 2.0 pF in all.
 Bottom plate on VSS, so its substrate load sits on the rail.} 420 -420 0 0 0.3 0.3 {}
 T {DET wire to the driver, estimated} 420 -120 0 0 0.3 0.3 {}

@@ -8,10 +8,11 @@ K {}
 V {}
 S {}
 E {}
-T {Driver PMOS: 200 um in 20 fingers of 10 um, which sets the GATE
-slew into the 3600 um BFET. L = 0.25 um because at 0.15 um the
-same device leaks 36 uA at ff and 125 C and lifts GATE, and so the
-BFET, on a rail under 0.5 V.} 100 -330 0 0 0.3 0.3 {}
+T {Driver PMOS: 200 um in 20 fingers of 10 um, twice the first
+estimate, to lift the trip point toward 0.6 of the rail.
+L = 0.25 um because at 0.15 um the same device leaks 36 uA
+at ff and 125 C and lifts GATE, and so the BFET, on a rail
+under 0.5 V.} 100 -330 0 0 0.3 0.3 {}
 T {Driver NMOS: 0.42 / 2 um, kept weak so that the trip point
 sits high and GATE stays up while DET charges.} 100 -70 0 0 0.3 0.3 {}
 T {GATE wire to the BFET gate bus, estimated} 340 -180 0 0 0.3 0.3 {}

@@ -35,7 +35,7 @@ The table below gives every row of the specification. Each figure is the worst o
 | vdd_peak_1a_stretch (stretch) | 2.6 V max | 2.041 V | tt | schematic | met |
 | vdd_peak_2a (stretch) | 3.6 V max | 3.352 V | ss_hot | schematic | met |
 
-The 1 A stress at tt is shown below (`make plots`, schematic). The pad peaks at 2.04 V at the end of the rise and stays near 2.03 V through the flat top. GATE stays at 0.99 of the clamp node or more from 10 ns to 110 ns (gate_hold_min in stress_1a). DET reaches 0.43 of the clamp node at 110 ns.
+The 1 A stress at tt is shown below (`make plots`, schematic). The pad peaks at 2.04 V at the end of the rise and stays near 2.03 V through the flat top. GATE stays at 0.989 of the clamp node or more from 10 ns to 110 ns (gate_hold_min in stress_1a). DET reaches 0.43 of the clamp node at 110 ns.
 
 ![stress_1a at tt](doc/stress_1a_tt.png)
 
