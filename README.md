@@ -1,6 +1,6 @@
 # Gintrig
 
-Gintrig is a transistor-level power-rail ESD clamp for the 1.8 V core domain of a SKY130 power-management chip. It is placed between VDD and VSS. A fast edge on VDD leaves the detector node DET low, so a single driver inverter pulls GATE to the rail and a 3600 um non-snapback BFET carries the stress current. After about one RC constant DET has charged, the driver trips and GATE returns to VSS. A slow supply ramp (1 ms) is tracked by DET, so the BFET stays off in normal use. There is one inversion and no stored state, so no bias point can hold the clamp on once DET has charged.
+Gintrig is a transistor-level power-rail ESD clamp for the 1.8 V core domain of a SKY130 power-management chip. It is placed between VDD and VSS. A fast edge on VDD leaves the detector node DET low, so a single driver inverter pulls GATE to the rail and a 3600 um non-snapback BFET carries the stress current. After about one RC constant DET has charged, the driver trips and GATE returns to VSS. A slow supply ramp (1 ms) is tracked by DET, so the BFET stays off in normal use. There is one inversion and no stored state, so no bias point can hold the clamp on once DET has charged. The detector resistor is poly over field oxide, not n-well, so it cannot collect substrate carriers during a stress and pull DET down, which is the latch-on path of the usual RC clamp with a three-inverter taper buffer.
 
 ```
   VDD ──┬──────────────┬──────────────────────────┬────────┐
@@ -71,7 +71,7 @@ and the tests, which are what `.ci/run` runs after the sign-off, are run by
 
 The project needs the `signoff` command, which judges the benches against the specification's rows at every corner and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Today's verdict is SIGNOFF OPEN, because the model bench does not exist yet.
 
-The two planted faults each turn clamp_tt from met to failed.
+The two planted faults each turn clamp_tt from met to failed. The figures below were printed by `signoff sim signoff/gintrig.toml stress_1a --corner tt` with each patch applied.
 
 | Fault | Slip | clamp_tt with the fault (tt, schematic) |
 |---|---|---|
