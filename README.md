@@ -1,6 +1,6 @@
 # Gintrig
 
-Gintrig is a transistor-level power-rail ESD clamp for the 1.8 V core domain of a SKY130 power-management chip. It is placed between VDD and VSS. A fast edge on VDD leaves the detector node DET low, so a single driver inverter pulls GATE to the rail and a 3600 um non-snapback BFET carries the stress current. After about one RC constant DET has charged, the driver trips and GATE returns to VSS. A slow supply ramp (1 ms) is tracked by DET, so the BFET stays off in normal use. There is one inversion and no stored state, so no bias point can hold the clamp on once DET has charged. The detector resistor is poly over field oxide, not n-well, so it cannot collect substrate electrons and drop the voltage that holds DET low. A study of 1-stage and 3-stage inverter controlling circuits for NMOS power-rail ESD clamps (section III.D) traced the latch-on of a three-inverter clamp with an n-well detector resistor to that collection.
+Gintrig is a transistor-level power-rail ESD clamp for the 1.8 V core domain of a SKY130 power-management chip. It is placed between VDD and VSS. A fast edge on VDD leaves the detector node DET low, so a single driver inverter pulls GATE to the rail and a 3600 um non-snapback BFET carries the stress current. After about one RC constant DET has charged, the driver trips and GATE returns to VSS. A slow supply ramp (1 ms) is tracked by DET, so the BFET stays off in normal use. There is one inversion and no stored state, so no bias point can hold the clamp on once DET has charged. The detector resistor is poly over field oxide, not n-well, so it cannot collect the substrate electrons whose current through an n-well resistor would hold DET low. A study of 1-stage and 3-stage inverter controlling circuits for NMOS power-rail ESD clamps (section III.D) traced the latch-on of a three-inverter clamp with an n-well detector resistor to that collection.
 
 ```
   VDD ──┬──────────────┬──────────────────────────┬────────┐
