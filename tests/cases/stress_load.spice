@@ -4,8 +4,8 @@
 * ============================================================================
 
 * v_rest, v_first, v_second, hold_first and hold_second are defined by the
-* testbench. Every case but the unpowered one keeps v_rest above 0 V, because
-* the stress bench divides by v(clamp) over the whole run.
+* testbench. The unpowered case sets v_rest to 0 V, because the stress bench
+* divides by the clamp node over the whole run.
 * A B source pwl() extends its last segment past the final point, so every
 * list ends on a flat segment out to 1 s.
 
