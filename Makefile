@@ -8,7 +8,7 @@ CONFIG   := signoff/gintrig.toml
 XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all netlists tools stress signoff test plots cputime clean
+.PHONY: all netlists tools signoff-tool stress signoff test plots cputime clean
 
 all: netlists
 
@@ -22,6 +22,9 @@ tools:
 	@test -f "$(XSCHEMRC)" || { echo "error: the sky130A xschemrc is missing ($(XSCHEMRC))" >&2; exit 1; }
 	@command -v xschem >/dev/null || { echo "error: xschem is not on PATH" >&2; exit 1; }
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 1; }
+
+signoff-tool:
+	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
@@ -40,12 +43,10 @@ build/xschem/%.spice: cells/%.sch cells/%.sym | tools
 # Simulation and sign-off
 # ----------------------------------------------------------------------------
 
-stress: netlists
-	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH" >&2; exit 1; }
+stress: netlists signoff-tool
 	signoff sim $(CONFIG) stress_1a --corner tt
 
-signoff: netlists
-	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH" >&2; exit 1; }
+signoff: netlists signoff-tool
 	signoff run $(CONFIG)
 
 test:

@@ -7,10 +7,9 @@ import argparse
 import os
 import subprocess
 import sys
+import tomllib
 
-from signoff_deck import composed_deck, fail
-
-BENCHES = ["stress_1a", "stress_2a", "ramp_fast", "ramp_slow", "step", "standby"]
+from signoff_deck import CONFIG, ROOT, composed_deck, fail
 
 
 def cpu_seconds(folder):
@@ -30,7 +29,10 @@ def main():
 
     print(f"| Bench | CPU time at {args.corner} (s) |")
     print("|---|---|")
-    for bench in BENCHES:
+    benches = [bench["name"] for bench in tomllib.loads((ROOT / CONFIG).read_text()).get("bench", [])]
+    if not benches:
+        fail(f"{CONFIG} names no bench")
+    for bench in benches:
         folder = composed_deck(bench, args.corner)
         print(f"| {bench} | {cpu_seconds(folder):.2f} |")
     return 0

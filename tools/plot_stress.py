@@ -24,8 +24,7 @@ def simulate(folder, work):
     deck = deck.replace(marker, f"{marker}\nwrdata stress.dat {SIGNALS}", 1)
 
     (work / "run.sp").write_text(deck)
-    for name in ("cells.spice",):
-        shutil.copy(folder / name, work / name)
+    shutil.copy(folder / "cells.spice", work / "cells.spice")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work,
                             capture_output=True, text=True, timeout=600)
     data = work / "stress.dat"
