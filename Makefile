@@ -4,11 +4,18 @@
 
 CELLS    := gintrig_detector gintrig_driver gintrig_keeper gintrig_bfet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUT_CELLS := gintrig_driver gintrig_keeper gintrig_bfet
+LAYOUTS  := $(LAYOUT_CELLS:%=build/layout/%.mag)
 CONFIG   := signoff/gintrig.toml
+CROSSINGS := crossings/gintrig_crossings.toml
+BENCHES  := stress_1a stress_2a ramp_fast ramp_slow step standby
+CROSSING_CORNERS := ss_cold_high ff_cold_low ff_hot_low ss_hot_high
 XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= python3
+SHELL    := /bin/bash
 
-.PHONY: all netlists tools signoff-tool stress signoff test plots cputime clean
+.PHONY: all netlists layout layout-png tools signoff-tool stress signoff crossings test plots cputime clean
 
 all: netlists
 
@@ -32,12 +39,31 @@ signoff-tool:
 
 # xschem exits 10 on an unconnected pin, which stops make. It also needs a
 # $HOME/.xschem folder, or some runs end with no netlist.
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) layout
 
 build/xschem/%.spice: cells/%.sch cells/%.sym | tools
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "error: xschem wrote no netlist for $<" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout of the driver, keeper and BFET array
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/gintrig_core.tcl | tools
+	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "error: the sky130A magicrc is missing ($(MAGICRC))" >&2; exit 1; }
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gintrig_core.tcl </dev/null >magic.log 2>&1 \
+	  || { cat build/layout/magic.log >&2; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+	  test -s build/layout/$$cell.gds || { cat build/layout/magic.log >&2; echo "error: Magic wrote no layout for $$cell" >&2; exit 1; }; \
+	done
+
+layout-png: layout
+	$(PYTHON) tools/plot_layout.py --out doc/gintrig_core.png
 
 # ----------------------------------------------------------------------------
 # Simulation and sign-off
@@ -49,8 +75,19 @@ stress: netlists signoff-tool
 signoff: netlists signoff-tool
 	signoff run $(CONFIG)
 
+# pytest is installed on first use, so a fresh machine needs no other step
 test:
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
+
+# Crossings run outside CI: the extracted core by default, the schematic with
+# VIEW=schematic. Each bench runs alone, so one that fails still leaves the rest.
+crossings: netlists signoff-tool
+	@mkdir -p build/crossings
+	@set -o pipefail; status=0; { \
+	  for bench in $(BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 $(if $(filter schematic,$(VIEW)),--schematic) || status=1; \
+	  done; done; exit $$status; } 2>&1 | tee build/crossings/$(or $(VIEW),extracted).log
 
 plots: netlists
 	$(PYTHON) tools/plot_stress.py --corner tt --out doc/stress_1a_tt.png

@@ -20,6 +20,7 @@ tran 2n 3.2u 0 5n
 
 * source current, positive into the clamp
 let i_clamp = -i(vsup)
+meas tran i_2us find i_clamp at=2u
 meas tran i_3us find i_clamp at=3u
 meas tran i_ramp_max max i_clamp from=0 to=3u
 .endc

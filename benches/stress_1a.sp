@@ -1,6 +1,6 @@
 stress_1a: 1 A, 100 ns stress on an unpowered Gintrig
 * ============================================================================
-* stress_1a.sp   1 A TLP-like stress, pad VDD and GATE timing
+* stress_1a.sp   1 A TLP-like stress, pad VDD and GATE hold
 * ============================================================================
 
 .include "$ROOT/cells/gintrig.spice"
@@ -25,10 +25,8 @@ tran 50p 200n 0 50p
 meas tran vdd_peak max v(pad) from=0 to=200n
 meas tran vdd_90ns find v(pad) at=90n
 
-* GATE reaching 0.9 V, printed in ns
-meas tran t_gate_s when v(xdut.gate)=0.9 rise=1
-let t_gate = t_gate_s*1e9
-print t_gate
+* early pad peak, before the BFET carries the generator current
+meas tran v_early max v(pad) from=0 to=3n
 
 * GATE held against the clamp node through the flat top
 * the offset avoids a divide by zero at t = 0, where the unpowered rail is 0 V

@@ -13,9 +13,10 @@ estimate, to lift the trip point toward 0.6 of the rail.
 L = 0.25 um because at 0.15 um the same device leaks 36 uA
 at ff and 125 C and lifts GATE, and so the BFET, on a rail
 under 0.5 V.} 100 -330 0 0 0.3 0.3 {}
-T {Driver NMOS: 0.42 / 2 um, kept weak so that the trip point
-sits high and GATE stays up while DET charges.} 100 -70 0 0 0.3 0.3 {}
-T {GATE wire to the BFET gate bus, estimated} 340 -180 0 0 0.3 0.3 {}
+T {Driver NMOS: 0.42 / 8 um, as weak as its release task allows.
+GATE then holds the BFET on while DET charges, and the clamp
+current after the 100 ns ramp is still near 2 uA at 2 us (ff_hot),
+against 1 mA. Beyond 8 um the hold gains under 0.3%.} 100 -70 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
 C {devices/ipin.sym} -200 -250 0 0 {name=p2 lab=DET}
 C {devices/opin.sym} -200 -200 0 0 {name=p3 lab=GATE}
@@ -35,7 +36,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 40 -110 0 0 {name=M2
-L=2
+L=8
 W=0.42
 nf=1
 mult=1
@@ -48,7 +49,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/capa.sym} 300 -150 0 0 {name=C1 m=1 value=60f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 60 -280 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 60 -250 0 1 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l3 lab=DET}
@@ -57,8 +57,6 @@ C {devices/lab_pin.sym} 60 -140 0 1 {name=l5 lab=GATE}
 C {devices/lab_pin.sym} 20 -110 0 0 {name=l6 lab=DET}
 C {devices/lab_pin.sym} 60 -110 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 60 -80 0 1 {name=l8 lab=VSS}
-C {devices/lab_pin.sym} 300 -180 0 1 {name=l9 lab=GATE}
-C {devices/lab_pin.sym} 300 -120 0 1 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} -170 -300 0 1 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} -170 -250 0 1 {name=l12 lab=DET}
 C {devices/lab_pin.sym} -170 -200 0 0 {name=l13 lab=GATE}

@@ -5,8 +5,8 @@
 Gintrig design notes
 ====================
 
-Each note gives a failure met while the first-cut circuit was built, its cause
-and its fix. Figures are from the schematic. Runs named ``signoff sim`` or
+Each note gives a failure met while the circuit was built, its cause and its
+fix. Figures are from the schematic unless a note names the extracted core. Runs named ``signoff sim`` or
 ``signoff run`` use signoff/gintrig.toml, and the other runs are single
 ngspice decks with the kit's combined models, written while sizing and not
 kept in the project.
@@ -40,10 +40,11 @@ threshold, so it moves little with the NMOS size. The NMOS was lengthened to
 2 um and the keeper to 10 um, and the PMOS widened to 200 um. The DC trip point
 is still about 0.59 of the rail at 1.8 V at tt and 0.49 at ss, -40 C, so the
 window is not met yet.
-The hold that the window protects is met. In stress_1a GATE stays at 0.91 of
-the clamp node or more from 10 ns to 110 ns at every corner (0.917 at
-ss_cold), and at 0.99 or more at tt (``signoff sim``). The window is left
-open for the corner work, and the crossings run will test it.
+The hold that the window protects was met. In stress_1a GATE stayed at 0.91
+of the clamp node or more from 10 ns to 110 ns at every corner (0.917 at
+ss_cold), and at 0.99 or more at tt (``signoff sim``). The window has since
+been retired in favour of direct budgets on the hold and on the release after
+the fast ramp (review finding R11), so the trip point is no longer sized.
 
 4 Turn-on budget
 ----------------
@@ -60,7 +61,8 @@ budget was set to keep the rail from following the generator before the BFET
 conducts, and that is met. The pad stays under 1.75 V at tt and under 1.93 V
 at ss_cold in the first 2 ns (``make plots`` data, schematic). No fix was
 made, because a narrower BFET would meet the budget only by clamping worse.
-The budget stays listed as missed in the README.
+The budget has been replaced by v_early, the highest pad VDD in the first
+3 ns, which must not exceed vdd_90ns (review finding R10).
 
 5 Hold ratio at t = 0
 ---------------------

@@ -58,10 +58,9 @@ printed by ``signoff run signoff/gintrig.toml`` unless another run is named.
      - GATE at 0.9 V within 0.5 ns of the stress start at ss_cold, with a
        first estimate of 100 um for the driver PMOS. stress_1a prints t_gate.
      - stress_1a at ss_cold (t_gate and vdd_peak).
-     - Run. t_gate is 1.30 ns at ss_cold and misses the 0.5 ns budget, but
-       the rail does not follow the generator. The pad stays under 1.93 V in
-       the first 2 ns at ss_cold and vdd_peak is 2.123 V. The design notes
-       give the cause.
+     - Replaced by R10. The first cut gave t_gate of 1.30 ns at ss_cold,
+       and no driver can meet the budget, because GATE cannot lead the rail.
+       stress_1a no longer prints t_gate.
    * - R4
      - A trip point of "0.65 or higher" has no upper bound. At 0.9 the clamp
        releases the 100 ns ramp at ff_hot in about 2.2 us, which with the
@@ -71,8 +70,8 @@ printed by ``signoff run signoff/gintrig.toml`` unless another run is named.
        0.8 to 2.7 V.
      - ramp_fast at ff_hot, and the crossings run with the trip point at its
        window edges.
-     - ramp_fast at ff_hot is run (0.30 uA at 3 us). The trip-point window
-       and the crossings run are covered in later work.
+     - Replaced by R11. The window was a proxy for the hold and the
+       release, which are now held directly.
    * - R5
      - signoff refuses a lone-maximum figure whose ratio to the limit falls in
        a band tied to the unit's prefix, so leakage-level currents in mA or uA

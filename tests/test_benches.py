@@ -39,10 +39,6 @@ CORNER_VDD = 1.8
 # ----------------------------------------------------------------------------
 
 R_LOAD     = 990.0
-GATE_LEVEL = 0.9
-GATE_TOP   = (4e-9, 1.8)
-GATE_LOW   = 6e-9
-GATE_TRACK = 0.98
 PULSE_FLAT = 4
 
 # higher clamp plateau and deeper GATE dip first, or second
@@ -50,6 +46,11 @@ WORST_FIRST  = {"v_rest": 0.1, "v_first": 2.5, "v_second": 2.0,
                 "hold_first": 0.90, "hold_second": 0.95}
 WORST_SECOND = {"v_rest": 0.1, "v_first": 2.0, "v_second": 2.5,
                 "hold_first": 0.95, "hold_second": 0.90}
+
+# clamp-node bump from 1 to 2 ns, then a higher plateau from 10 ns
+EARLY_BUMP = {"v_bump": 2.0, "v_dip": 0.5, "v_top": 3.0}
+BUMP_END   = 2e-9
+EDGE       = 10e-9
 
 # ----------------------------------------------------------------------------
 # Running a bench
@@ -125,10 +126,6 @@ def pad_voltage(deck, v_clamp):
     return v_clamp + (V_OPEN[deck] - v_clamp) * R_METAL / (R_GEN + R_METAL)
 
 
-def crossing_time(t_start, v_start, t_stop, v_stop, level):
-    return t_start + (t_stop - t_start) * (level - v_start) / (v_stop - v_start)
-
-
 def pulses(t_first, t_second, edge, i_first, i_second):
     return {"t_first": t_first, "t_second": t_second, "t_edge": edge,
             "i_first": i_first, "i_second": i_second}
@@ -141,6 +138,8 @@ def pulse_charge(current, edge):
 V_CLAMP_TOP = max(WORST_FIRST["v_first"], WORST_FIRST["v_second"])
 HOLD_MIN    = min(WORST_FIRST["hold_first"], WORST_FIRST["hold_second"])
 V_PAD_90NS  = pad_voltage("stress_1a", WORST_FIRST["v_second"])
+V_GEN_BUMP  = V_OPEN["stress_1a"] * BUMP_END / EDGE
+V_PAD_EARLY = EARLY_BUMP["v_bump"] + (V_GEN_BUMP - EARLY_BUMP["v_bump"]) * R_METAL / (R_GEN + R_METAL)
 I_RAMP_TOP  = V_RAMP_TOP / (R_LOAD + R_SUPPLY)
 I_STANDBY   = pulse_charge(3e-6, 1e-6) / 10e-6
 
@@ -174,6 +173,14 @@ FIGURE_CASES = [
     case("ramp_fast", "supply_resistor.spice", {}, "i_3us",
          I_RAMP_TOP, "point"),
     case("ramp_fast", "supply_pulses.spice",
+         pulses(1.95e-6, 2.95e-6, 20e-9, 3e-3, 2e-3), "i_2us", 3e-3,
+         "first-of-two"),
+    case("ramp_fast", "supply_pulses.spice",
+         pulses(1.95e-6, 2.95e-6, 20e-9, 3e-3, 2e-3), "i_3us", 2e-3,
+         "second-of-two"),
+    case("stress_1a", "stress_early.spice", EARLY_BUMP, "v_early",
+         V_PAD_EARLY, "bump"),
+    case("ramp_fast", "supply_pulses.spice",
          pulses(1e-6, 2e-6, 50e-9, 3e-3, 2e-3), "i_ramp_max", 3e-3,
          "worst-first"),
     case("ramp_fast", "supply_pulses.spice",
@@ -206,20 +213,6 @@ def test_figure(tmp_path, deck, standin, params, name, expected):
     assert run.figure(name) == pytest.approx(expected, rel=TOLERANCE), run.log()
 
 
-def test_gate_first_rising_edge(tmp_path):
-    run = run_deck(tmp_path, "stress_1a", "stress_load.spice", **WORST_FIRST)
-    expected = crossing_time(0, 0, *GATE_TOP, GATE_LEVEL)
-
-    # the falling edge and the second rising edge must give other answers
-    falling = crossing_time(*GATE_TOP, GATE_LOW, 0, GATE_LEVEL)
-    rising = crossing_time(GATE_LOW, 0, 10e-9,
-                           GATE_TRACK * WORST_FIRST["v_first"], GATE_LEVEL)
-    assert min(abs(falling - expected), abs(rising - expected)) > 2e-9
-
-    assert run.figure("t_gate_s") == pytest.approx(expected, rel=TOLERANCE)
-    assert run.figure("t_gate") == pytest.approx(expected * 1e9, rel=TOLERANCE)
-
-
 # An unpowered clamp node is exactly 0 V at t = 0, and the deck divides by it
 # over the whole run before the window is applied
 def test_gate_hold_min_unpowered(tmp_path):
@@ -236,8 +229,7 @@ def test_gate_hold_min_unpowered(tmp_path):
 
 def test_missing_gate_net(tmp_path):
     run = run_deck(tmp_path, "stress_1a", "stress_no_gate.spice")
-    for name in ("t_gate_s", "t_gate", "gate_hold_min"):
-        assert name not in run.figures, run.log()
+    assert "gate_hold_min" not in run.figures, run.log()
     assert run.reported_error(), run.log()
 
 
