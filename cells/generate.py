@@ -78,7 +78,6 @@ def bfet_schematic():
                             f"BFET array, {BFET_DEVICES * BFET_WIDTH} um, written by generate.py")) + "\n"
     text += "G {}\nK {}\nV {}\nS {}\nE {}\n"
     text += f"T {{{BFET_NOTE}}} 0 -460 0 0 0.3 0.3 {{}}\n"
-    text += "T {Gate bus and rail straps, estimated} 0 -100 0 0 0.3 0.3 {}\n"
 
     # ports
     text += "C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}\n"
@@ -98,12 +97,6 @@ def bfet_schematic():
         text += label(x + 20, -250, 1, index + 2, "VSS")
         text += label(x + 20, -220, 1, index + 3, "VSS")
         index += 4
-
-    # estimated wire loads
-    for name, x, value, net in (("C1", 40, "50f", "GATE"), ("C2", 240, "250f", "VDD")):
-        text += f'C {{devices/capa.sym}} {x} -150 0 0 {{name={name} m=1 value={value} footprint=1206 device="wire load"}}\n'
-        text += label(x, -180, 1, index, net) + label(x, -120, 1, index + 1, "VSS")
-        index += 2
     return text
 
 

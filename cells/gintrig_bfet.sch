@@ -14,7 +14,6 @@ under 2.35 V at 1 A and under 2.6 V at 2 A at ss_hot.
 L = 0.18 um, a little over the minimum, because the drain sees
 up to 2.4 V during a stress, above the 1.8 V rating.
 600 um per device because the kit bins stop at 1010 um.} 0 -460 0 0 0.3 0.3 {}
-T {Gate bus and rail straps, estimated} 0 -100 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
 C {devices/ipin.sym} -200 -250 0 0 {name=p2 lab=GATE}
 C {devices/iopin.sym} -200 -200 0 0 {name=p3 lab=VSS}
@@ -132,9 +131,3 @@ C {devices/lab_pin.sym} 760 -280 0 1 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 720 -250 0 0 {name=l25 lab=GATE}
 C {devices/lab_pin.sym} 760 -250 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 760 -220 0 1 {name=l27 lab=VSS}
-C {devices/capa.sym} 40 -150 0 0 {name=C1 m=1 value=50f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 40 -180 0 1 {name=l28 lab=GATE}
-C {devices/lab_pin.sym} 40 -120 0 1 {name=l29 lab=VSS}
-C {devices/capa.sym} 240 -150 0 0 {name=C2 m=1 value=250f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 240 -180 0 1 {name=l30 lab=VDD}
-C {devices/lab_pin.sym} 240 -120 0 1 {name=l31 lab=VSS}

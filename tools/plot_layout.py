@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+# ============================================================================
+# plot_layout.py   PNG of the drawn Gintrig core
+# ============================================================================
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT   = Path(__file__).resolve().parent.parent
+CELLS  = ["gintrig_bfet", "gintrig_driver", "gintrig_keeper"]
+GAP_UM = 4.0
+
+
+def fail(message):
+    sys.exit(f"error: {message}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="PNG of the drawn Gintrig core")
+    parser.add_argument("--layout", default=str(ROOT / "build" / "layout"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "gintrig_core.png"))
+    parser.add_argument("--width", type=int, default=1600)
+    args = parser.parse_args()
+
+    try:
+        import klayout.db as db
+        import klayout.lay as lay
+    except ImportError:
+        fail("the klayout Python module is missing (python3 -m pip install klayout)")
+
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        fail("PDK_ROOT is not set; it must point at the folder that holds sky130A")
+    layer_properties = Path(pdk_root) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    if not layer_properties.is_file():
+        fail(f"the sky130A layer properties are missing ({layer_properties})")
+
+    # the three blocks in a row, bottoms aligned
+    core = db.Layout()
+    top = core.create_cell("gintrig_core")
+    x = 0.0
+    for name in CELLS:
+        path = Path(args.layout) / f"{name}.gds"
+        if not path.is_file():
+            fail(f"no layout at {path}; run make layout")
+        block = db.Layout()
+        block.read(str(path))
+        source = block.cell(name)
+        if source is None:
+            fail(f"{path} holds no cell {name}")
+        target = core.create_cell(name)
+        target.copy_tree(source)
+        box = target.dbbox()
+        top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + GAP_UM
+
+    view = lay.LayoutView()
+    index = view.create_layout(False)
+    view.cellview(index).layout().assign(core)
+    view.select_cell(view.cellview(index).layout().cell("gintrig_core").cell_index(), index)
+    view.load_layer_props(str(layer_properties))
+    view.max_hier()
+    view.zoom_fit()
+
+    bbox = top.dbbox()
+    height = max(200, int(args.width * bbox.height() / bbox.width()) + 40)
+    view.save_image(args.out, args.width, height)
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
