@@ -15,7 +15,7 @@ at ff and 125 C and lifts GATE, and so the BFET, on a rail
 under 0.5 V.} 100 -330 0 0 0.3 0.3 {}
 T {Driver NMOS: 0.42 / 8 um, as weak as its release task allows.
 GATE then holds the BFET on while DET charges, and the clamp
-current after the 100 ns ramp is still near 2 uA at 2 us (ff_hot),
+current 2 us after the 100 ns ramp is a few uA at ff_hot,
 against 1 mA. Beyond 8 um the hold gains under 0.3%.} 100 -70 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
 C {devices/ipin.sym} -200 -250 0 0 {name=p2 lab=DET}

@@ -10,8 +10,9 @@ S {}
 E {}
 T {M1: nfet_01v8 0.42 / 15 um, gate on VDD. Its task is to sink the
 driver PMOS leakage, about 1 nA at ff_hot, with GATE held low.
-It sinks 58 nA there with GATE at 10 mV, and near 10 uA at a 3 V
-rail (0.015% of the driver PMOS). At 20 um the operating point
+It sinks 58 nA there with GATE at 10 mV, so GATE stays under 1 mV,
+and the 1 ms ramp draws under 1 uA. Near 10 uA at a 3 V rail
+(0.015% of the driver PMOS). At 20 um the operating point
 failed at ss, so 15 um is the weakest that was kept.} 100 -330 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -250 0 0 {name=p2 lab=GATE}

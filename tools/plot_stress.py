@@ -75,7 +75,7 @@ def main():
     axis.axvline(110, color="grey", linewidth=0.8)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title(f"stress_1a, 1 A for 100 ns, {args.corner}, schematic")
+    axis.set_title(f"stress_1a, 1 A for 100 ns, {args.corner}, extracted core")
     axis.set_xlim(0, 200)
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="upper right", fontsize=8)
