@@ -57,7 +57,7 @@ $(LAYOUTS) &: layout/gintrig_core.tcl | tools
 	@test -f "$(MAGICRC)" || { echo "error: the sky130A magicrc is missing ($(MAGICRC))" >&2; exit 1; }
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gintrig_core.tcl </dev/null >magic.log 2>&1 \
-	  || { cat build/layout/magic.log >&2; exit 1; }
+	  || { cat magic.log >&2; exit 1; }
 	@for cell in $(LAYOUT_CELLS); do \
 	  test -s build/layout/$$cell.gds || { cat build/layout/magic.log >&2; echo "error: Magic wrote no layout for $$cell" >&2; exit 1; }; \
 	done
