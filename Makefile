@@ -75,8 +75,9 @@ stress: netlists signoff-tool
 signoff: netlists signoff-tool
 	signoff run $(CONFIG)
 
-# pytest is installed on first use, so a fresh machine needs no other step
-test:
+# pytest is installed on first use, so a fresh machine needs no other step.
+# The r_array tests read the drawn BFET, so the core is drawn first.
+test: layout
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 

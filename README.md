@@ -108,7 +108,7 @@ and the tests, which are what `.ci/run` runs after the sign-off, are run by
 
     make test
 
-`make test` installs pytest first when it is missing. `make layout` draws the core into build/layout, `make signoff` runs the whole sign-off of signoff/gintrig.toml, and `make crossings` runs every bench at the four crossings (`make crossings VIEW=schematic` on the schematic). `make plots` and `make layout-png` remake the PNGs above (the first needs matplotlib), and `make cputime` prints the CPU time of each bench. `bash .ci/run` is the CI script: it installs pytest, netlists the leaves, draws the core, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
+`make test` installs pytest first when it is missing, and draws the core first because the r_array tests read it. `make layout` draws the core into build/layout, `make signoff` runs the whole sign-off of signoff/gintrig.toml, and `make crossings` runs every bench at the four crossings (`make crossings VIEW=schematic` on the schematic). `make plots` and `make layout-png` remake the PNGs above (the first needs matplotlib), and `make cputime` prints the CPU time of each bench. `bash .ci/run` is the CI script: it installs pytest, netlists the leaves, draws the core, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
 ## 5 Sign-off
 
