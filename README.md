@@ -135,7 +135,7 @@ Each bench was run once at tt by `make cputime` on this machine, with the model 
 | step | 5.35 |
 | standby | 2.91 |
 
-The whole `signoff run signoff/gintrig.toml`, faults included, took 38 s of wall time on 8 cores.
+The whole `signoff run signoff/gintrig.toml`, faults included, took 38 s of wall time on 8 cores, and the whole of `.ci/run` on a clean clone took 78 s.
 
 ## 7 Documents
 
