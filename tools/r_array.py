@@ -163,8 +163,7 @@ def chain_power(db, polygon, loads, feeds, load_current, sheet, dbu):
                               f"({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}) um")
         conductance.append(width / (sheet * (high - low)))
 
-    # nodal solution with every feed at 0 V; free runs between feeds are
-    # tridiagonal, so a plain sweep suffices
+    # nodal solution with every feed held at 0 V
     size = len(positions)
     voltage = [0.0] * size
     free = [index for index in range(size) if not nodes[positions[index]][1]]
