@@ -143,6 +143,9 @@ V_PAD_EARLY = EARLY_BUMP["v_bump"] + (V_GEN_BUMP - EARLY_BUMP["v_bump"]) * R_MET
 I_RAMP_TOP  = V_RAMP_TOP / (R_LOAD + R_SUPPLY)
 I_STANDBY   = pulse_charge(3e-6, 1e-6) / 10e-6
 
+# 3 mA flat over 2 us and 2 mA flat over 3 us, so each read point sees its own pulse
+RELEASE_PULSES = pulses(1.95e-6, 2.95e-6, 20e-9, 3e-3, 2e-3)
+
 # ----------------------------------------------------------------------------
 # Figures with a known answer
 # ----------------------------------------------------------------------------
@@ -172,11 +175,9 @@ FIGURE_CASES = [
          HOLD_MIN, "worst-second"),
     case("ramp_fast", "supply_resistor.spice", {}, "i_3us",
          I_RAMP_TOP, "point"),
-    case("ramp_fast", "supply_pulses.spice",
-         pulses(1.95e-6, 2.95e-6, 20e-9, 3e-3, 2e-3), "i_2us", 3e-3,
+    case("ramp_fast", "supply_pulses.spice", RELEASE_PULSES, "i_2us", 3e-3,
          "first-of-two"),
-    case("ramp_fast", "supply_pulses.spice",
-         pulses(1.95e-6, 2.95e-6, 20e-9, 3e-3, 2e-3), "i_3us", 2e-3,
+    case("ramp_fast", "supply_pulses.spice", RELEASE_PULSES, "i_3us", 2e-3,
          "second-of-two"),
     case("stress_1a", "stress_early.spice", EARLY_BUMP, "v_early",
          V_PAD_EARLY, "bump"),
