@@ -15,7 +15,11 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= python3
 SHELL    := /bin/bash
 
-.PHONY: all netlists layout layout-png tools signoff-tool stress signoff crossings test plots cputime clean
+MODEL_RUN := build/model/run
+STRESS_PLOTS := doc/stress_1a_tt.png doc/stress_1a_ss_hot.png doc/stress_1a_ss_cold.png doc/stress_2a_ss_hot.png
+
+.PHONY: all netlists layout layout-png tools signoff-tool stress signoff crossings test plots cputime clean \
+        model-params map map-check ramp-firing ramp-plots model-plots datasheet-plots
 
 all: netlists
 
@@ -90,8 +94,38 @@ crossings: netlists signoff-tool
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 $(if $(filter schematic,$(VIEW)),--schematic) || status=1; \
 	  done; done; exit $$status; } 2>&1 | tee build/crossings/$(or $(VIEW),extracted).log
 
-plots: netlists
-	$(PYTHON) tools/plot_stress.py --corner tt --out doc/stress_1a_tt.png
+# ----------------------------------------------------------------------------
+# Datasheet plots and sweeps, outside CI
+# ----------------------------------------------------------------------------
+
+plots: $(STRESS_PLOTS)
+
+doc/stress_1a_%.png: netlists signoff-tool
+	$(PYTHON) tools/plot_stress.py --bench stress_1a --corner $*
+
+doc/stress_2a_%.png: netlists signoff-tool
+	$(PYTHON) tools/plot_stress.py --bench stress_2a --corner $*
+
+ramp-firing: netlists signoff-tool
+	$(PYTHON) tools/ramp_firing.py
+
+ramp-plots: netlists signoff-tool
+	$(PYTHON) tools/plot_ramps.py
+
+# The model bench at every corner, kept in a folder of its own for the map.
+model-params: netlists signoff-tool
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out $(MODEL_RUN) -j 4
+
+map: model-params
+	$(PYTHON) model/trigger_map.py --parameters $(MODEL_RUN)/spec/model
+
+map-check: netlists signoff-tool
+	$(PYTHON) model/map_check.py
+
+model-plots: model-params
+	$(PYTHON) model/plot_bfet.py --parameters $(MODEL_RUN)/spec/model
+
+datasheet-plots: plots ramp-plots map model-plots layout-png
 
 cputime: netlists
 	$(PYTHON) tools/bench_cputime.py --corner tt

@@ -9,12 +9,12 @@ import subprocess
 import sys
 import tomllib
 
-from signoff_deck import CONFIG, ROOT, composed_deck, fail
+from signoff_deck import CONFIG, ROOT, composed_deck, fail, spice_environment
 
 
 def cpu_seconds(folder):
     """CPU time of one ngspice run of the composed deck, model loading included."""
-    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=spice_environment(folder),
                                stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     _, status, usage = os.wait4(process.pid, 0)
     if os.waitstatus_to_exitcode(status) != 0:
@@ -29,12 +29,18 @@ def main():
 
     print(f"| Bench | CPU time at {args.corner} (s) |")
     print("|---|---|")
-    benches = [bench["name"] for bench in tomllib.loads((ROOT / CONFIG).read_text()).get("bench", [])]
+    benches = tomllib.loads((ROOT / CONFIG).read_text()).get("bench", [])
     if not benches:
         fail(f"{CONFIG} names no bench")
     for bench in benches:
-        folder = composed_deck(bench, args.corner)
-        print(f"| {bench} | {cpu_seconds(folder):.2f} |")
+        name = bench["name"]
+        if "command" in bench:
+            print(f"| {name} | timed by its own command, no composed deck |")
+            continue
+        if "deck" not in bench:
+            fail(f"bench {name} in {CONFIG} has neither a deck nor a command")
+        folder = composed_deck(name, args.corner)
+        print(f"| {name} | {cpu_seconds(folder):.2f} |")
     return 0
 
 

@@ -1,60 +1,124 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plot_stress.py   waveform plot of the 1 A stress
+# plot_stress.py   waveform plots of the 1 A and 2 A stresses
 # ============================================================================
 
 import argparse
+import re
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
-from signoff_deck import ROOT, composed_deck, fail
+from signoff_deck import ROOT, composed_deck, fail, spice_environment
 
-SIGNALS = "v(pad) v(clamp) v(xdut.gate) v(xdut.det)"
+SIGNALS     = "v(pad) v(clamp) v(xdut.gate) v(xdut.det) i(vgen)"
+COLUMNS     = 2 * len(SIGNALS.split())
+HOLD_WINDOW = (10.0, 110.0)
+MEASURE     = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+STRESSES    = {
+    "stress_1a": "1 A for 100 ns",
+    "stress_2a": "2 A for 100 ns",
+}
+
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+def with_waveforms(deck, path):
+    """Insert the save and wrdata lines around the one tran line of a deck."""
+    control = re.search(r"^\.control\b.*?^\.endc\b", deck, re.M | re.S | re.I)
+    if control is None:
+        fail(f"no .control section in {path}")
+    lines = re.findall(r"^[ \t]*tran[ \t].*$", control.group(0), re.M | re.I)
+    if len(lines) != 1:
+        fail(f"expected one tran line in the .control section of {path}, found {len(lines)}")
+
+    # The benches save only what their measures read (stress_2a keeps v(pad)
+    # alone), so every plotted signal is saved again before the tran line.
+    tran = lines[0]
+    start = control.start() + control.group(0).index(tran)
+    block = f"save {SIGNALS}\n{tran}\nwrdata stress.dat {SIGNALS}"
+    return deck[:start] + block + deck[start + len(tran):]
 
 
 def simulate(folder, work):
     """Rerun the composed stress deck with its waveforms written out."""
-    work.mkdir(parents=True, exist_ok=True)
-    deck = (folder / "run.sp").read_text()
-    marker = "tran 50p 200n 0 50p"
-    if marker not in deck:
-        fail(f"no '{marker}' line in {folder / 'run.sp'}")
-    deck = deck.replace(marker, f"{marker}\nwrdata stress.dat {SIGNALS}", 1)
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    deck = with_waveforms((folder / "run.sp").read_text(), folder / "run.sp")
 
     (work / "run.sp").write_text(deck)
     shutil.copy(folder / "cells.spice", work / "cells.spice")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work,
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=spice_environment(folder),
                             capture_output=True, text=True, timeout=600)
     data = work / "stress.dat"
     if result.returncode != 0 or not data.is_file():
         fail(f"ngspice failed in {work}\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+
+    # the rerun must reproduce every figure of the signoff run
+    signed = dict(MEASURE.findall((folder / "run.log").read_text()))
+    rerun = dict(MEASURE.findall(result.stdout))
+    if not signed:
+        fail(f"no figures in {folder / 'run.log'}")
+    for name, value in signed.items():
+        if name not in rerun:
+            fail(f"the rerun in {work} printed no {name}")
+        if abs(float(rerun[name]) - float(value)) > 1e-6 * abs(float(value)):
+            fail(f"the rerun in {work} gives {name} = {rerun[name]}, signoff gave {value}")
     return data
 
 
 def read_columns(path):
     """wrdata writes a time column before every signal."""
     rows = []
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
         if not fields:
             continue
         try:
-            rows.append([float(value) for value in fields])
+            row = [float(value) for value in fields]
         except ValueError:
-            fail(f"unparsed line in {path}: {line!r}")
-    if not rows or len(rows[0]) != 8:
-        fail(f"{path} does not hold four signals")
-    time = [row[0] * 1e9 for row in rows]
-    return time, [[row[2 * index + 1] for row in rows] for index in range(4)]
+            fail(f"unparsed line {number} in {path}: {line!r}")
+        if len(row) != COLUMNS:
+            fail(f"line {number} of {path} holds {len(row)} columns, not {COLUMNS}")
+        rows.append(row)
+    if not rows:
+        fail(f"{path} holds no samples")
 
+    time = [row[0] * 1e9 for row in rows]
+    signals = [[row[2 * index + 1] for row in rows] for index in range(COLUMNS // 2)]
+    return time, signals
+
+
+# ----------------------------------------------------------------------------
+# Figures read off the waveforms
+# ----------------------------------------------------------------------------
+
+def figures(time, pad, clamp, gate):
+    peak = max(range(len(pad)), key=pad.__getitem__)
+    window = [index for index, value in enumerate(time)
+              if HOLD_WINDOW[0] <= value <= HOLD_WINDOW[1]]
+    if not window:
+        fail(f"no samples between {HOLD_WINDOW[0]:g} and {HOLD_WINDOW[1]:g} ns")
+
+    # same offset as the bench's gate_ratio, for the unpowered rail at t = 0
+    hold = min(gate[index] / (clamp[index] + 1e-6) for index in window)
+    return pad[peak], time[peak], hold
+
+
+# ----------------------------------------------------------------------------
+# Plot
+# ----------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="waveform plot of the 1 A stress")
+    parser = argparse.ArgumentParser(description="waveform plots of the 1 A and 2 A stresses")
+    parser.add_argument("--bench", choices=sorted(STRESSES), default="stress_1a")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", default="doc/stress_1a_tt.png")
+    parser.add_argument("--out", help="PNG path, default doc/BENCH_CORNER.png")
     args = parser.parse_args()
+    name = f"{args.bench}_{args.corner}"
 
     try:
         import matplotlib
@@ -63,28 +127,44 @@ def main():
     except ImportError:
         fail("matplotlib is not installed (python3 -m pip install matplotlib)")
 
-    folder = composed_deck("stress_1a", args.corner)
-    data = simulate(folder, ROOT / "build" / "plots" / f"stress_1a_{args.corner}")
-    time, (pad, clamp, gate, det) = read_columns(data)
+    # each plot keeps its own signoff folder, so two can run at once
+    build = ROOT / "build" / "plots" / name
+    folder = composed_deck(args.bench, args.corner, out=build / "signoff")
+    data = simulate(folder, build / "wave")
+    time, (pad, clamp, gate, det, source) = read_columns(data)
+    current = [-value for value in source]
 
-    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    axis.plot(time, pad, label="VDD at the pad")
-    axis.plot(time, gate, label="GATE")
-    axis.plot(time, det, label="DET")
-    axis.plot(time, [0.8 * value for value in clamp], "k:", label="0.8 x clamp node")
-    axis.axvline(110, color="grey", linewidth=0.8)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("voltage (V)")
-    axis.set_title(f"stress_1a, 1 A for 100 ns, {args.corner}, extracted core")
-    axis.set_xlim(0, 200)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(loc="upper right", fontsize=8)
+    vdd_peak, t_peak, hold = figures(time, pad, clamp, gate)
+    print(f"{name}: vdd_peak = {vdd_peak:.4f} V at {t_peak:.2f} ns, "
+          f"gate_hold_min = {hold:.4f}, pad current peak = {max(current):.3f} A")
+
+    figure, (volts, amps) = plt.subplots(
+        2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True,
+        gridspec_kw={"height_ratios": [3, 1]})
+    volts.plot(time, pad, label="VDD at the pad")
+    volts.plot(time, clamp, "k:", label="clamp node")
+    volts.plot(time, gate, label="GATE")
+    volts.plot(time, det, label="DET")
+    volts.plot([t_peak], [vdd_peak], "o", color="C0", markersize=4)
+    volts.annotate(f"{vdd_peak:.3f} V", (t_peak, vdd_peak), xytext=(6, -2),
+                   textcoords="offset points", fontsize=8, va="top")
+    volts.set_ylabel("voltage (V)")
+    volts.set_title(f"{args.bench}, {STRESSES[args.bench]}, {args.corner}, extracted core")
+    volts.grid(True, linewidth=0.3)
+    volts.legend(loc="upper right", fontsize=8)
+
+    amps.plot(time, current, color="C3")
+    amps.set_ylabel("pad current (A)")
+    amps.set_xlabel("time (ns)")
+    amps.set_xlim(0, time[-1])
+    amps.grid(True, linewidth=0.3)
     figure.tight_layout()
 
-    out = ROOT / args.out
+    target = args.out or f"doc/{name}.png"
+    out = ROOT / target
     out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out)
-    print(f"wrote {out.relative_to(ROOT)}")
+    print(f"wrote {target}")
     return 0
 
 

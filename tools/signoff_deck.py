@@ -2,6 +2,7 @@
 # signoff_deck.py   composed bench decks from signoff sim
 # ============================================================================
 
+import os
 import shutil
 import subprocess
 import sys
@@ -9,13 +10,14 @@ from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gintrig.toml"
+BUILD  = ROOT / "build"
 
 
 def fail(message):
     sys.exit(f"error: {message}")
 
 
-def composed_deck(bench, corner):
+def composed_deck(bench, corner, out=None):
     """Run one bench at one corner through signoff and return its run folder."""
     if shutil.which("signoff") is None:
         fail("signoff is not on PATH")
@@ -23,12 +25,37 @@ def composed_deck(bench, corner):
         fail("ngspice is not on PATH")
 
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    if out is None:
+        spec = BUILD / "signoff" / f"gintrig.sim.{bench}" / "spec"
+    else:
+        # signoff empties its --out folder first, so only a folder inside
+        # build/ is accepted, to avoid wiping sources on a mistyped path.
+        out = (ROOT / out).resolve()
+        if out == BUILD or BUILD not in out.parents:
+            fail(f"signoff output folder {out} is not inside {BUILD}")
+        command += ["--out", str(out)]
+        spec = out / "spec"
+
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
     if result.returncode != 0:
         fail(f"{' '.join(command)} exited with {result.returncode}\n{result.stdout}{result.stderr}")
 
-    folder = ROOT / "build" / "signoff" / f"gintrig.sim.{bench}" / "spec" / bench / corner
+    folder = spec / bench / corner
     deck = folder / "run.sp"
     if not deck.is_file():
         fail(f"signoff left no deck at {deck}")
     return folder
+
+
+def spice_environment(folder):
+    """Environment of signoff's own ngspice runs for the deck in folder."""
+    # Without signoff's start-up file ngspice leaves out ngbehavior=hsa and
+    # reads the kit's models differently, which moves pad VDD by tens of mV.
+    spice = folder.parents[2] / "spice"
+    if not (spice / ".spiceinit").is_file():
+        fail(f"signoff left no ngspice start-up file in {spice}")
+    return os.environ | {
+        "SPICE_USERINIT_DIR": str(spice),
+        "PDK":                "sky130A",
+        "OMP_NUM_THREADS":    "1",
+    }

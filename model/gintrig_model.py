@@ -1,0 +1,571 @@
+# ============================================================================
+# gintrig_model.py   behavioural model of the Gintrig clamp
+# ============================================================================
+#
+# States: the clamp node V (the rail behind the pad metal), GATE G and DET D.
+#
+#   C_dd(V) dV/dt - C_gd(G) dG/dt = I_in(t, V) - I_bfet(V, G) - I_up(V - D, V - G)
+#   C_gg(G) dG/dt - C_gd(G) dV/dt = I_up(V - D, V - G) - I_down(D, G) - I_keep(V, G)
+#        dD/dt              = (V - D) / tau + k_feed dV/dt
+#
+#   I_in = (V_gen(t) - V) / (R_gen + R_rail + R_array)
+#   V_pad = V + (R_rail + R_array) I_in
+#
+# The tables come from DC sweeps of the drawn blocks at one corner, and the
+# capacitances and detector constants from that corner's block runs.
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+FORMAT = "gintrig-model-parameters 1"
+
+
+class ModelError(Exception):
+    """A parameter file or a run that the model cannot use."""
+
+
+# ----------------------------------------------------------------------------
+# Current tables
+# ----------------------------------------------------------------------------
+
+# Each table is interpolated with Catmull-Rom cubics. Along the drain axis
+# they run on the current itself, because it passes through zero with a finite
+# slope at zero drain voltage. Along the gate axis they run on
+# asinh(I / CURRENT_SCALE), which is logarithmic from leakage up: on a linear
+# scale a 50 mV step would misread a subthreshold current by up to 2x, and a
+# linear step in the shaped current still reads 1 A about 1% low at 0.1 V.
+CURRENT_SCALE = 1e-12
+
+
+def cubic_weights(t):
+    """Catmull-Rom weights of four points and their slopes at t in [0, 1]."""
+    t2, t3 = t * t, t * t * t
+    weights = (0.5 * (-t3 + 2 * t2 - t),
+               0.5 * (3 * t3 - 5 * t2 + 2),
+               0.5 * (-3 * t3 + 4 * t2 + t),
+               0.5 * (t3 - t2))
+    slopes = (0.5 * (-3 * t2 + 4 * t - 1),
+              0.5 * (9 * t2 - 10 * t),
+              0.5 * (-9 * t2 + 8 * t + 1),
+              0.5 * (3 * t2 - 2 * t))
+    return weights, slopes
+
+
+@dataclass
+class Table:
+    """Current on a uniform grid of two voltages; x is the inner sweep."""
+    name:    str
+    x_start: float
+    x_step:  float
+    y_start: float
+    y_step:  float
+    current: np.ndarray          # current[i_y, i_x]
+    control: str = "x"           # the axis that is a gate voltage
+
+    def __post_init__(self):
+        self.current = np.asarray(self.current, dtype=float)
+
+    @property
+    def x_stop(self):
+        return self.x_start + self.x_step * (self.current.shape[1] - 1)
+
+    @property
+    def y_stop(self):
+        return self.y_start + self.y_step * (self.current.shape[0] - 1)
+
+    def inside(self, x, y, slack=1e-9):
+        return (self.x_start - slack <= x <= self.x_stop + slack
+                and self.y_start - slack <= y <= self.y_stop + slack)
+
+    def __call__(self, x, y):
+        """Current and its slopes dI/dx and dI/dy at one point."""
+        # a gate voltage below the table holds the device off, as at its edge
+        below = (x < self.x_start) if self.control == "x" else (y < self.y_start)
+        if below and self.control == "x":
+            x = self.x_start
+        elif below:
+            y = self.y_start
+        if not self.inside(x, y, slack=1e-6):
+            raise ModelError(f"{self.name} table left at ({x:.3f} V, {y:.3f} V); "
+                             f"it spans {self.x_start:g} to {self.x_stop:g} V "
+                             f"and {self.y_start:g} to {self.y_stop:g} V")
+        if self.control == "x":
+            gate, drain = (x - self.x_start) / self.x_step, (y - self.y_start) / self.y_step
+            grid, gate_step, drain_step = self.current.T, self.x_step, self.y_step
+        else:
+            gate, drain = (y - self.y_start) / self.y_step, (x - self.x_start) / self.x_step
+            grid, gate_step, drain_step = self.current, self.y_step, self.x_step
+
+        # grid[gate index, drain index]; edge points repeat at the borders
+        gates, drains = grid.shape
+        i = min(max(int(gate), 0), gates - 2)
+        j = min(max(int(drain), 0), drains - 2)
+        weights_drain, slopes_drain = cubic_weights(drain - j)
+        weights_gate, slopes_gate = cubic_weights(gate - i)
+        drain_rows = [min(max(j + k - 1, 0), drains - 1) for k in range(4)]
+
+        shaped, shaped_slope = [], []
+        for k in range(4):
+            row = grid[min(max(i + k - 1, 0), gates - 1)]
+            points = [row[index] for index in drain_rows]
+            current = sum(w * point for w, point in zip(weights_drain, points))
+            slope = sum(w * point for w, point in zip(slopes_drain, points)) / drain_step
+            shaped.append(math.asinh(current / CURRENT_SCALE))
+            shaped_slope.append(slope / math.hypot(CURRENT_SCALE, current))
+
+        value = sum(w * point for w, point in zip(weights_gate, shaped))
+        gain = CURRENT_SCALE * math.cosh(value)
+        slope_gate = gain * sum(w * point for w, point in zip(slopes_gate, shaped)) / gate_step
+        slope_drain = gain * sum(w * point for w, point in zip(weights_gate, shaped_slope))
+        current = CURRENT_SCALE * math.sinh(value)
+        if below:
+            slope_gate = 0.0
+        if self.control == "x":
+            return current, slope_gate, slope_drain
+        return current, slope_drain, slope_gate
+
+
+@dataclass
+class Curve:
+    """Capacitance on a uniform voltage grid, interpolated linearly."""
+    name:   str
+    start:  float
+    step:   float
+    values: np.ndarray
+
+    def __post_init__(self):
+        self.values = np.asarray(self.values, dtype=float)
+
+    @property
+    def stop(self):
+        return self.start + self.step * (len(self.values) - 1)
+
+    def __call__(self, voltage):
+        position = (min(max(voltage, self.start), self.stop) - self.start) / self.step
+        index = min(int(position), len(self.values) - 2)
+        fraction = position - index
+        return float(self.values[index] + fraction * (self.values[index + 1] - self.values[index]))
+
+
+# ----------------------------------------------------------------------------
+# Parameters of one corner
+# ----------------------------------------------------------------------------
+
+# name: (low, high, unit); a fitted value outside its range means a broken fit
+SCALAR_RANGES = {
+    "vdd":          (1.0,     2.5,    "V"),
+    "tau_detector": (1e-10,   2e-6,   "s"),
+    "k_feed":       (0.0,     0.9,    ""),
+    "bfet_leakage": (0.0,     1e-3,   "A"),
+}
+
+# name: (x, y, the voltage span each axis must reach)
+TABLES = {
+    "bfet":   ("drain", "gate", (0.0, 6.0),  (0.0, 6.0)),
+    "pullup": ("vsg",   "vsd",  (-3.0, 6.0), (-3.0, 6.0)),
+    "nmos":   ("det",   "gate", (0.0, 6.0),  (0.0, 6.0)),
+    "keeper": ("rail",  "gate", (0.0, 6.0),  (0.0, 6.0)),
+}
+
+# name: (its voltage, the span it must reach, lowest and highest value in F)
+CURVES = {
+    "c_rail":       ("rail", (0.0, 6.0), 1e-13, 1e-9),
+    "c_gate":       ("gate", (0.0, 6.0), 1e-13, 1e-9),
+    "c_gate_drain": ("gate", (0.0, 6.0), 0.0,   1e-10),
+}
+
+CURRENT_LIMIT = 1e3
+
+
+@dataclass
+class Parameters:
+    corner:       str
+    vdd:          float
+    tau_detector: float
+    k_feed:       float
+    bfet_leakage: float
+    bfet:         Table
+    pullup:       Table
+    nmos:         Table
+    keeper:       Table
+    c_rail:       Curve
+    c_gate:       Curve
+    c_gate_drain: Curve
+    source:       dict = field(default_factory=dict)
+
+
+def table_to_json(table):
+    return {"x_start": table.x_start, "x_step": table.x_step,
+            "y_start": table.y_start, "y_step": table.y_step,
+            "current": table.current.tolist()}
+
+
+def save_parameters(parameters, path):
+    data = {"format": FORMAT, "corner": parameters.corner, "source": parameters.source}
+    for name in SCALAR_RANGES:
+        data[name] = getattr(parameters, name)
+    for name in TABLES:
+        data[name] = table_to_json(getattr(parameters, name))
+    for name in CURVES:
+        curve = getattr(parameters, name)
+        data[name] = {"start": curve.start, "step": curve.step, "values": curve.values.tolist()}
+    check_parameters(parameters, path)
+    Path(path).write_text(json.dumps(data, indent=1))
+
+
+def number(data, key, path):
+    value = data.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{path}: '{key}' is missing or not a finite number")
+    return float(value)
+
+
+def table_from_json(name, data, path):
+    if not isinstance(data, dict):
+        raise ModelError(f"{path}: table '{name}' is missing")
+    steps = {key: number(data, key, path + f" table {name}")
+             for key in ("x_start", "x_step", "y_start", "y_step")}
+    try:
+        current = np.array(data.get("current"), dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{path}: table '{name}' holds a current that is not a grid of numbers")
+    return Table(name, steps["x_start"], steps["x_step"], steps["y_start"], steps["y_step"],
+                 current, "y" if TABLES[name][0] == "drain" else "x")
+
+
+def curve_from_json(name, data, path):
+    if not isinstance(data, dict):
+        raise ModelError(f"{path}: curve '{name}' is missing")
+    start = number(data, "start", path + f" curve {name}")
+    step = number(data, "step", path + f" curve {name}")
+    try:
+        values = np.array(data.get("values"), dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{path}: curve '{name}' holds values that are not a list of numbers")
+    return Curve(name, start, step, values)
+
+
+def load_parameters(path):
+    """Read one corner's parameter file, and stop on anything the model cannot use."""
+    path = str(path)
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise ModelError(f"parameter file {path} is missing")
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ModelError(f"parameter file {path} is not valid JSON: {error}")
+    if not isinstance(data, dict) or data.get("format") != FORMAT:
+        raise ModelError(f"{path} is not a Gintrig model parameter file (no '{FORMAT}' format line)")
+
+    corner = data.get("corner")
+    if not isinstance(corner, str) or not corner:
+        raise ModelError(f"{path}: 'corner' is missing")
+    scalars = {name: number(data, name, path) for name in SCALAR_RANGES}
+    tables  = {name: table_from_json(name, data.get(name), path) for name in TABLES}
+    curves  = {name: curve_from_json(name, data.get(name), path) for name in CURVES}
+    parameters = Parameters(corner=corner, source=data.get("source", {}), **scalars, **tables, **curves)
+    check_parameters(parameters, path)
+    return parameters
+
+
+def check_parameters(parameters, path):
+    for name, (low, high, unit) in SCALAR_RANGES.items():
+        value = getattr(parameters, name)
+        if not low <= value <= high:
+            raise ModelError(f"{path}: {name} = {value:g} {unit} is outside {low:g} to {high:g} {unit}")
+
+    for name, (_, _, x_span, y_span) in TABLES.items():
+        table = getattr(parameters, name)
+        current = table.current
+        if current.ndim != 2 or min(current.shape) < 2:
+            raise ModelError(f"{path}: table '{name}' is not a two-dimensional grid")
+        if not np.all(np.isfinite(current)) or np.max(np.abs(current)) > CURRENT_LIMIT:
+            raise ModelError(f"{path}: table '{name}' holds a current that is not finite or above {CURRENT_LIMIT:g} A")
+        if table.x_step <= 0 or table.y_step <= 0:
+            raise ModelError(f"{path}: table '{name}' has a step that is not positive")
+        if (table.x_start > x_span[0] + 1e-9 or table.x_stop < x_span[1] - 1e-9
+                or table.y_start > y_span[0] + 1e-9 or table.y_stop < y_span[1] - 1e-9):
+            raise ModelError(f"{path}: table '{name}' does not span {x_span} V by {y_span} V")
+
+    for name, (_, span, low, high) in CURVES.items():
+        curve = getattr(parameters, name)
+        values = curve.values
+        if values.ndim != 1 or len(values) < 2 or curve.step <= 0:
+            raise ModelError(f"{path}: curve '{name}' is not a list of two or more values on a positive step")
+        if curve.start > span[0] + 1e-9 or curve.stop < span[1] - 1e-9:
+            raise ModelError(f"{path}: curve '{name}' does not span {span} V")
+        if not np.all(np.isfinite(values)) or values.min() < low or values.max() > high:
+            raise ModelError(f"{path}: curve '{name}' leaves {low:g} to {high:g} F")
+
+    # the coupling must stay below both node capacitances for a positive-definite matrix
+    for voltage in np.linspace(0.0, 6.0, 61):
+        coupling = parameters.c_gate_drain(voltage)
+        if coupling >= min(parameters.c_rail(voltage), parameters.c_gate(voltage)):
+            raise ModelError(f"{path}: c_gate_drain is not below both node capacitances at {voltage:.1f} V")
+
+
+# ----------------------------------------------------------------------------
+# Driver trip point
+# ----------------------------------------------------------------------------
+
+def pull_down(parameters, rail, det, gate):
+    return parameters.nmos(det, gate)[0] + parameters.keeper(rail, gate)[0]
+
+
+def trip_point(parameters, rail=None):
+    """DET at which the inverter's input and output meet, found by bisection."""
+    rail = parameters.vdd if rail is None else rail
+    low, high = 0.0, rail
+
+    def excess(det):
+        return parameters.pullup(rail - det, rail - det)[0] - pull_down(parameters, rail, det, det)
+
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise ModelError(f"the driver tables of {parameters.corner} have no trip point at {rail:g} V")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+# ----------------------------------------------------------------------------
+# Stress circuit
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Stress:
+    """Generator behind its source resistance, and the metal up to the clamp."""
+    v_open:   float = 53.3
+    r_source: float = 50.0
+    t_rise:   float = 10e-9
+    t_flat:   float = 100e-9
+    t_fall:   float = 10e-9
+    r_rail:   float = 0.3
+    r_array:  float = 0.2
+    t_stop:   float = 200e-9
+
+    @classmethod
+    def for_current(cls, current, limit=3.3, **changes):
+        """Open-circuit level of 50 ohm times the current plus the limit."""
+        stress = cls(**changes)
+        stress.v_open = stress.r_source * current + limit
+        return stress
+
+    @property
+    def r_metal(self):
+        return self.r_rail + self.r_array
+
+    @property
+    def t_end(self):
+        return self.t_rise + self.t_flat + self.t_fall
+
+    def generator(self, time):
+        if time <= 0:
+            return 0.0
+        if time < self.t_rise:
+            return self.v_open * time / self.t_rise
+        if time <= self.t_rise + self.t_flat:
+            return self.v_open
+        if time < self.t_end:
+            return self.v_open * (self.t_end - time) / self.t_fall
+        return 0.0
+
+    def time_grid(self, step_fine, step_max, points=500):
+        """Steps of a 500th of each segment, kept between step_fine and step_max."""
+        edges = sorted({min(edge, self.t_stop) for edge in
+                        (0.0, self.t_rise, self.t_rise + self.t_flat, self.t_end, self.t_stop)})
+        pieces = [np.zeros(1)]
+        for start, stop in zip(edges[:-1], edges[1:]):
+            step = min(max((stop - start) / points, step_fine), step_max)
+            count = max(int(math.ceil((stop - start) / step)), 1)
+            pieces.append(np.linspace(start, stop, count + 1)[1:])
+
+        # the early peak falls while the BFET turns on
+        early = min(3e-9, self.t_stop)
+        pieces.append(np.arange(0.0, early, step_fine))
+        return np.unique(np.concatenate(pieces))
+
+
+@dataclass
+class Waveforms:
+    time:    np.ndarray
+    clamp:   np.ndarray
+    gate:    np.ndarray
+    det:     np.ndarray
+    pad:     np.ndarray
+    current: np.ndarray
+    bfet:    np.ndarray
+
+
+# ----------------------------------------------------------------------------
+# Integration
+# ----------------------------------------------------------------------------
+
+NEWTON_LIMIT     = 60
+NEWTON_TOLERANCE = 1e-7      # V
+STEP_LIMIT       = 0.5       # V
+
+# Slopes of the cubic tables jump at cell edges, so Newton can cycle there by
+# some tens of microvolts with zero residual. Such a cycle is accepted once
+# half the iterations are spent.
+CYCLE_TOLERANCE  = 1e-4      # V
+
+
+def solve3(matrix, vector):
+    """Cramer's rule: faster than numpy for one 3 x 3 system inside the time loop."""
+    (a, b, c), (d, e, f), (g, h, i) = matrix
+    determinant = a * (e * i - f * h) - b * (d * i - f * g) + c * (d * h - e * g)
+    if determinant == 0 or not math.isfinite(determinant):
+        raise ModelError("singular Jacobian in the stress integration")
+    r0, r1, r2 = vector
+    x0 = (r0 * (e * i - f * h) - b * (r1 * i - f * r2) + c * (r1 * h - e * r2)) / determinant
+    x1 = (a * (r1 * i - f * r2) - r0 * (d * i - f * g) + c * (d * r2 - r1 * g)) / determinant
+    x2 = (a * (e * r2 - r1 * h) - b * (d * r2 - r1 * g) + r0 * (d * h - e * g)) / determinant
+    return x0, x1, x2
+
+
+class Outside(Exception):
+    """The clamp node reached the top of the BFET table."""
+
+
+def newton_step(p, stress, state, t_old, t_new, r_total, top):
+    """One backward-Euler step; returns the new state or None when Newton cycles."""
+    tau, k_feed = p.tau_detector, p.k_feed
+    h = t_new - t_old
+    v_gen = stress.generator(t_new)
+    v0, g0, d0 = state
+    v, g, d = state
+
+    # capacitances at the start of the step keep the Jacobian exact
+    c_dd, c_gg, c_gd = p.c_rail(v0), p.c_gate(g0), p.c_gate_drain(g0)
+
+    for iteration in range(NEWTON_LIMIT):
+        i_b, dib_dv, dib_dg = p.bfet(v, g)
+        i_up, diu_dsg, diu_dsd = p.pullup(v - d, v - g)
+        i_n, din_dd, din_dg = p.nmos(d, g)
+        i_k, dik_dv, dik_dg = p.keeper(v, g)
+        i_in = (v_gen - v) / r_total
+
+        f_rail = c_dd * (v - v0) - c_gd * (g - g0) - h * (i_in - i_b - i_up)
+        f_gate = c_gg * (g - g0) - c_gd * (v - v0) - h * (i_up - i_n - i_k)
+        f_det  = (d - d0) - h * (v - d) / tau - k_feed * (v - v0)
+
+        # d(i_up)/dv = diu_dsg + diu_dsd, d/dd = -diu_dsg, d/dg = -diu_dsd
+        jacobian = (
+            (c_dd + h * (1 / r_total + dib_dv + diu_dsg + diu_dsd),
+             -c_gd + h * (dib_dg - diu_dsd),
+             -h * diu_dsg),
+            (-c_gd - h * (diu_dsg + diu_dsd - dik_dv),
+             c_gg + h * (diu_dsd + din_dg + dik_dg),
+             h * (diu_dsg + din_dd)),
+            (-h / tau - k_feed,
+             0.0,
+             1 + h / tau),
+        )
+        dv, dg, dd = solve3(jacobian, (-f_rail, -f_gate, -f_det))
+        largest = max(abs(dv), abs(dg), abs(dd))
+        if largest > STEP_LIMIT:
+            scale = STEP_LIMIT / largest
+            dv, dg, dd = dv * scale, dg * scale, dd * scale
+
+        # a node held at a table edge counts as settled there; the tables
+        # start at VSS, and only coupling after the pulse pushes below it
+        moved = (min(max(v + dv, 0.0), top), min(max(g + dg, 0.0), top), min(max(d + dd, 0.0), top))
+        largest = max(abs(moved[0] - v), abs(moved[1] - g), abs(moved[2] - d))
+        v, g, d = moved
+        if largest < NEWTON_TOLERANCE:
+            break
+        if iteration >= NEWTON_LIMIT // 2 and largest < CYCLE_TOLERANCE:
+            break
+    else:
+        if v < top:
+            return None
+    if v >= top:
+        raise Outside(t_new)
+    return v, g, d
+
+
+def advance(p, stress, state, t_old, t_new, r_total, top, depth=0):
+    """A step that Newton cannot close is split in four, down to 1/64 of it."""
+    result = newton_step(p, stress, state, t_old, t_new, r_total, top)
+    if result is not None:
+        return result
+    if depth == 3:
+        raise ModelError(f"Newton did not converge at {t_new * 1e9:.3f} ns ({p.corner})")
+    times = np.linspace(t_old, t_new, 5)
+    for start, stop in zip(times[:-1], times[1:]):
+        state = advance(p, stress, state, start, stop, r_total, top, depth + 1)
+    return state
+
+
+def simulate(parameters, stress, step_fine=20e-12, step_max=100e-12, stop_outside=True):
+    """Integrate the stress with backward Euler, from an unpowered clamp at t = 0.
+
+    With stop_outside false, a rail that leaves the BFET table ends the run
+    early and the waveforms stop there, which the trigger map reads as a
+    clamp that failed to hold.
+    """
+    p = parameters
+    r_total = stress.r_source + stress.r_metal
+    time = stress.time_grid(step_fine, step_max)
+    count = len(time)
+    states = np.zeros((count, 3))
+
+    # iterates stay on the tables; a solution pinned at the top has left them
+    top = min(p.bfet.x_stop, p.bfet.y_stop, p.keeper.x_stop)
+
+    last = count
+    for n in range(1, count):
+        try:
+            states[n] = advance(p, stress, tuple(states[n - 1]), time[n - 1], time[n], r_total, top)
+        except Outside:
+            if stop_outside:
+                raise ModelError(f"the clamp node passed {top:g} V, the top of the BFET table, "
+                                 f"at {time[n] * 1e9:.3f} ns ({p.corner})")
+            last = n
+            break
+
+    time, states = time[:last], states[:last]
+    clamp, gate, det = states[:, 0], states[:, 1], states[:, 2]
+    bfet_current = np.array([p.bfet(v, g)[0] for v, g in zip(clamp, gate)])
+    generator = np.array([stress.generator(t) for t in time])
+    current = (generator - clamp) / r_total
+    pad = clamp + stress.r_metal * current
+    return Waveforms(time, clamp, gate, det, pad, current, bfet_current)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def vdd_peak(waves):
+    return float(np.max(waves.pad))
+
+
+def gate_hold_min(waves, start=10e-9, stop=110e-9):
+    """Least GATE over clamp node; the offset keeps t = 0 finite, as in the bench."""
+    window = (waves.time >= start) & (waves.time <= stop)
+    if not np.any(window):
+        raise ModelError("no samples between 10 and 110 ns")
+    return float(np.min(waves.gate[window] / (waves.clamp[window] + 1e-6)))
+
+
+def hold_time(parameters, stress=None, ratio=0.9, flat=1e-6):
+    """Time from the stress start at which GATE falls below ratio x clamp node, on a long flat top."""
+    stress = stress or Stress()
+    stress = Stress(**{**stress.__dict__, "t_flat": flat, "t_stop": stress.t_rise + flat})
+    waves = simulate(parameters, stress, step_max=200e-12, stop_outside=False)
+    after = waves.time >= stress.t_rise
+    below = after & (waves.gate < ratio * (waves.clamp + 1e-6))
+    if not np.any(below):
+        return None
+    return float(waves.time[np.argmax(below)])

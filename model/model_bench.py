@@ -1,0 +1,416 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model_bench.py   model fit and agreement at one corner
+# ============================================================================
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gintrig_model import (Curve, ModelError, Parameters, Stress, Table, gate_hold_min, hold_time,
+                           save_parameters, simulate, trip_point, vdd_peak)
+
+ROOT         = Path(__file__).resolve().parent.parent
+STRESS_DECK  = ROOT / "benches" / "stress_1a.sp"
+PARAMETERS   = "gintrig_params.json"
+TIMEOUT      = 600
+
+# ----------------------------------------------------------------------------
+# Sweep grids and fit conditions
+# ----------------------------------------------------------------------------
+
+BFET_STEP    = 0.1       # V, drain and gate 0 to 6 V
+DRIVER_STEP  = 0.1       # V, DET and GATE -3 to 6 V against a 3 V rail
+KEEPER_STEP  = 0.1       # V, rail and gate 0 to 6 V
+TABLE_TOP    = 6.0
+DRIVER_RAIL  = 3.0
+DRIVER_LOW   = -3.0
+
+# GATE capacitances are swept with the rail where the clamp holds it under
+# 1 A, near 2 V. DET is held at the rail by a source, so that no detector,
+# faulted or not, couples into them; its own share is in the detector fit.
+CAP_RAIL      = 2.0
+CAP_STEP      = 0.1
+CAP_TOP       = 6.0
+CAP_FREQUENCY = 100e6
+
+# The detector step is loaded by the driver with GATE tied to the rail, as
+# during the hold, so the PMOS gate capacitance returns to the rail.
+DET_STEP     = 2.0
+DET_EDGE     = 0.1e-9
+DET_STOP     = 1.5e-6
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def fail(message):
+    raise ModelError(message)
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------------
+
+def deck(title, body, header, netlist):
+    return (f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n\n{body}\n.end\n")
+
+
+def run_ngspice(work, name, text):
+    path = work / f"{name}.sp"
+    path.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True,
+                                text=True, timeout=TIMEOUT)
+    except FileNotFoundError:
+        fail("ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        fail(f"ngspice ran past {TIMEOUT} s on {path}")
+    log = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
+        fail(f"ngspice failed on {path} (exit {result.returncode}); see {name}.log")
+    return log
+
+
+def read_data(path, columns, rows):
+    """wrdata output: a sweep or time column before every vector."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        fail(f"cannot read {path}: {error}")
+    if data.shape[1] != columns or (rows is not None and data.shape[0] != rows):
+        fail(f"{path} holds {data.shape[0]} x {data.shape[1]} values, expected {rows} x {columns}")
+    if not np.all(np.isfinite(data)):
+        fail(f"{path} holds values that are not finite")
+    return data
+
+
+def grid(start, stop, step):
+    count = int(round((stop - start) / step)) + 1
+    return start + step * np.arange(count)
+
+
+def printed(log, name, path):
+    match = re.search(rf"^\s*{name}\s*=\s*({NUMBER})", log, re.MULTILINE)
+    if not match:
+        fail(f"{path} printed no {name}")
+    return float(match.group(1))
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+def bfet_table(work, header, netlist, vdd):
+    """BFET drain current against drain (inner sweep) and gate, and its leakage at vdd."""
+    body = f"""vdrain drain 0 0
+vgate  gate  0 0
+xbfet  drain gate 0 gintrig_bfet
+
+.control
+set num_threads=1
+dc vdrain 0 {TABLE_TOP} {BFET_STEP} vgate 0 {TABLE_TOP} {BFET_STEP}
+let i_drain = -i(vdrain)
+wrdata bfet_iv.dat i_drain
+alter vdrain dc = {vdd}
+alter vgate dc = 0
+op
+let bfet_leakage = -i(vdrain)
+echo "bfet_leakage = $&bfet_leakage"
+.endc"""
+    log = run_ngspice(work, "bfet_iv", deck("Gintrig BFET I-V", body, header, netlist))
+    axis = grid(0, TABLE_TOP, BFET_STEP)
+    data = read_data(work / "bfet_iv.dat", 2, len(axis) ** 2)
+    if not np.allclose(data[: len(axis), 0], axis, atol=1e-6):
+        fail("bfet_iv.dat does not sweep the drain as its inner axis")
+    current = data[:, 1].reshape(len(axis), len(axis))
+    leakage = printed(log, "bfet_leakage", work / "bfet_iv.log")
+    return Table("bfet", 0.0, BFET_STEP, 0.0, BFET_STEP, current, "y"), leakage
+
+
+def driver_tables(work, header, netlist):
+    """PMOS pull-up against vsg and vsd, driver NMOS against DET and GATE."""
+    body = f"""vrail rail 0 {DRIVER_RAIL}
+vdet  det  0 0
+vgate gate 0 0
+vss   vss  0 0
+xdrv  rail det gate vss gintrig_driver
+
+.control
+set num_threads=1
+dc vdet {DRIVER_LOW} {TABLE_TOP} {DRIVER_STEP} vgate {DRIVER_LOW} {TABLE_TOP} {DRIVER_STEP}
+let i_up   = -i(vrail)
+let i_down = i(vss)
+wrdata driver.dat i_up i_down
+.endc"""
+    run_ngspice(work, "driver", deck("Gintrig driver currents", body, header, netlist))
+    axis = grid(DRIVER_LOW, TABLE_TOP, DRIVER_STEP)
+    count = len(axis)
+    data = read_data(work / "driver.dat", 4, count ** 2)
+    if not np.allclose(data[:count, 0], axis, atol=1e-6):
+        fail("driver.dat does not sweep DET as its inner axis")
+    i_up = data[:, 1].reshape(count, count)          # [gate, det]
+    i_down = data[:, 3].reshape(count, count)
+
+    # vsg = rail - det and vsd = rail - gate, so both axes run backwards
+    pullup = i_up[::-1, ::-1]
+    vsg_start = DRIVER_RAIL - axis[-1]
+
+    # the NMOS table keeps DET and GATE at or above VSS
+    first = int(round(-DRIVER_LOW / DRIVER_STEP))
+    nmos = i_down[first:, first:]
+    return (Table("pullup", vsg_start, DRIVER_STEP, vsg_start, DRIVER_STEP, pullup),
+            Table("nmos", 0.0, DRIVER_STEP, 0.0, DRIVER_STEP, nmos))
+
+
+def keeper_table(work, header, netlist):
+    """Keeper current into GATE against the rail (inner sweep) and GATE."""
+    body = f"""vrail rail 0 0
+vgate gate 0 0
+vss   vss  0 0
+xkeep rail gate vss gintrig_keeper
+
+.control
+set num_threads=1
+dc vrail 0 {TABLE_TOP} {KEEPER_STEP} vgate 0 {TABLE_TOP} {KEEPER_STEP}
+let i_keep = i(vss)
+wrdata keeper.dat i_keep
+.endc"""
+    run_ngspice(work, "keeper", deck("Gintrig keeper current", body, header, netlist))
+    axis = grid(0, TABLE_TOP, KEEPER_STEP)
+    data = read_data(work / "keeper.dat", 2, len(axis) ** 2)
+    if not np.allclose(data[: len(axis), 0], axis, atol=1e-6):
+        fail("keeper.dat does not sweep the rail as its inner axis")
+    current = data[:, 1].reshape(len(axis), len(axis))
+    return Table("keeper", 0.0, KEEPER_STEP, 0.0, KEEPER_STEP, current)
+
+
+def capacitances(work, header, netlist):
+    """Rail capacitance against the rail, GATE and gate-drain capacitance against GATE."""
+    count = int(round(CAP_TOP / CAP_STEP)) + 1
+    body = f"""vrail rail 0 dc 0 ac 1
+vgate gate 0 dc 0 ac 0
+vdet  det  0 dc 0 ac 0
+xdet  rail det 0       gintrig_detector
+xdrv  rail det gate 0  gintrig_driver
+xkeep rail gate 0      gintrig_keeper
+xbfet rail gate 0      gintrig_bfet
+
+.control
+set num_threads=1
+let omega = 2 * pi * {CAP_FREQUENCY}
+
+* rail swept with GATE at VSS
+let index = 0
+while index < {count}
+  let volts = index * {CAP_STEP}
+  alter vrail dc = $&volts
+  alter vdet dc = $&volts
+  ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}
+  let c_rail = -imag(i(vrail)) / omega
+  echo "c_rail_at $&volts $&c_rail"
+  destroy ac1
+  let index = index + 1
+end
+
+* GATE swept with the rail at its flat-top level
+alter vrail dc = {CAP_RAIL}
+alter vdet dc = {CAP_RAIL}
+let index = 0
+while index < {count}
+  let volts = index * {CAP_STEP}
+  alter vgate dc = $&volts
+  alter vrail acmag = 1
+  alter vgate acmag = 0
+  ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}
+  let c_gate_drain = imag(i(vgate)) / omega
+  echo "c_gate_drain_at $&volts $&c_gate_drain"
+  destroy ac1
+  alter vrail acmag = 0
+  alter vgate acmag = 1
+  ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}
+  let c_gate = -imag(i(vgate)) / omega
+  echo "c_gate_at $&volts $&c_gate"
+  destroy ac1
+  let index = index + 1
+end
+.endc"""
+    log = run_ngspice(work, "capacitance", deck("Gintrig capacitances", body, header, netlist))
+    rail = points(log, "c_rail_at", 2, count, work / "capacitance.log")
+    gate = points(log, "c_gate_at", 2, count, work / "capacitance.log")
+    coupling = points(log, "c_gate_drain_at", 2, count, work / "capacitance.log")
+    return {"c_rail":       Curve("c_rail", 0.0, CAP_STEP, rail[:, 1]),
+            "c_gate":       Curve("c_gate", 0.0, CAP_STEP, gate[:, 1]),
+            "c_gate_drain": Curve("c_gate_drain", 0.0, CAP_STEP, coupling[:, 1])}
+
+
+def points(log, label, columns, count, path):
+    """Lines 'label value value ...' echoed by a control loop, checked against their voltages."""
+    rows = []
+    for line in log.splitlines():
+        fields = line.split()
+        if fields and fields[0] == label:
+            try:
+                rows.append([float(value) for value in fields[1:]])
+            except ValueError:
+                fail(f"unparsed line in {path}: {line!r}")
+    data = np.array(rows)
+    if data.shape != (count, columns) or not np.all(np.isfinite(data)):
+        fail(f"{path} holds {len(rows)} '{label}' lines of {columns} numbers, expected {count}")
+    if not np.allclose(data[:, 0], CAP_STEP * np.arange(count), atol=1e-6):
+        fail(f"the '{label}' lines of {path} are not on the {CAP_STEP} V grid")
+    return data
+
+
+def detector_constants(work, header, netlist):
+    """Feed-through and time constant of DET after a fast rail step."""
+    body = f"""vrail rail 0 pwl(0 0 {DET_EDGE} {DET_STEP})
+xdet  rail det 0          gintrig_detector
+xdrv  rail det rail 0     gintrig_driver
+
+.control
+set num_threads=1
+tran 0.05n {DET_STOP} 0 1n
+wrdata detector.dat v(det)
+.endc"""
+    run_ngspice(work, "detector", deck("Gintrig detector step", body, header, netlist))
+    data = read_data(work / "detector.dat", 2, None)
+    return fit_detector(data[:, 0], data[:, 1], DET_STEP, DET_EDGE)
+
+
+def fit_detector(time, det, step, edge):
+    """k_feed from DET just after the edge, tau from its 1 - 1/e point after that."""
+    after = time >= 2 * edge
+    if not np.any(after):
+        fail("the detector run stops before its edge ends")
+    start = int(np.argmax(after))
+    k_feed = det[start] / step
+    target = step * (1 - (1 - k_feed) * np.exp(-1.0))
+    crossed = np.nonzero(det[start:] >= target)[0]
+    if len(crossed) == 0:
+        fail(f"DET never reached {target:.3f} V in the detector run")
+    index = start + crossed[0]
+    previous = index - 1
+    fraction = (target - det[previous]) / (det[index] - det[previous])
+    t_cross = time[previous] + fraction * (time[index] - time[previous])
+    return k_feed, t_cross - time[start]
+
+
+# ----------------------------------------------------------------------------
+# Transistor stress
+# ----------------------------------------------------------------------------
+
+def stress_deck():
+    """The 1 A bench as it stands, and the stress conditions its parameters set."""
+    try:
+        text = STRESS_DECK.read_text()
+    except FileNotFoundError:
+        fail(f"{STRESS_DECK} is missing")
+    values = {}
+    for name in ("v_open", "r_rail", "r_array"):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
+        if not match:
+            fail(f"{STRESS_DECK} sets no .param {name}")
+        values[name] = float(match.group(1))
+    return text, Stress(**values)
+
+
+def transistor_stress(work, header, netlist, text):
+    title, _, body = text.partition("\n")
+    body = body.replace("$ROOT", str(ROOT))
+    log = run_ngspice(work, "stress_1a", deck(title, body, header, netlist))
+    path = work / "stress_1a.log"
+    return {name: printed(log, name, path) for name in ("vdd_peak", "gate_hold_min")}
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"{name} is not set; the model bench runs under signoff")
+    return value
+
+
+def check_start_up():
+    """signoff's ngspice start-up file sets ngbehavior=hsa, which the kit's models need."""
+    folder = Path(environment("SPICE_USERINIT_DIR"))
+    if not (folder / ".spiceinit").is_file():
+        fail(f"no ngspice start-up file in {folder}")
+
+
+def fit(work, header, netlist, corner, vdd):
+    bfet, leakage = bfet_table(work, header, netlist, vdd)
+    pullup, nmos = driver_tables(work, header, netlist)
+    keeper = keeper_table(work, header, netlist)
+    capacitance = capacitances(work, header, netlist)
+    k_feed, tau = detector_constants(work, header, netlist)
+    parameters = Parameters(corner=corner, vdd=vdd, tau_detector=tau, k_feed=k_feed,
+                            bfet_leakage=max(leakage, 0.0), bfet=bfet, pullup=pullup,
+                            nmos=nmos, keeper=keeper, source={"netlist": str(netlist)},
+                            **capacitance)
+    save_parameters(parameters, work / PARAMETERS)
+    return parameters
+
+
+def main():
+    work    = Path(environment("SIGNOFF_DIR"))
+    header  = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    corner  = environment("SIGNOFF_CORNER")
+    vdd     = float(environment("SIGNOFF_VDD"))
+    check_start_up()
+    for path in (header, netlist):
+        if not path.is_file():
+            fail(f"{path} is missing")
+
+    text, stress = stress_deck()
+    parameters = fit(work, header, netlist, corner, vdd)
+    transistors = transistor_stress(work, header, netlist, text)
+
+    waves = simulate(parameters, stress)
+    model_peak = vdd_peak(waves)
+    error = abs(model_peak - transistors["vdd_peak"]) / transistors["vdd_peak"] * 100
+    hold = hold_time(parameters, stress)
+
+    figures = {
+        "vdd_peak_error":      error,
+        "model_vdd_peak":      model_peak,
+        "vdd_peak":            transistors["vdd_peak"],
+        "model_gate_hold_min": gate_hold_min(waves),
+        "gate_hold_min":       transistors["gate_hold_min"],
+        "detector_tau_ns":     parameters.tau_detector * 1e9,
+        "detector_feed":       parameters.k_feed,
+        "trip_point":          trip_point(parameters),
+        "c_rail_pf":           parameters.c_rail(CAP_RAIL) * 1e12,
+        "c_gate_pf":           parameters.c_gate(CAP_RAIL) * 1e12,
+        "c_gate_drain_pf":     parameters.c_gate_drain(CAP_RAIL) * 1e12,
+        "bfet_leakage":        parameters.bfet_leakage,
+    }
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_time_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    if hold is not None:
+        figures["hold_time_ns"] = hold * 1e9
+    else:
+        print("note: GATE stays above 0.9 of the clamp node through the 1 us flat top, so no hold time")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ModelError as error:
+        sys.exit(f"error: {error}")

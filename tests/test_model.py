@@ -1,0 +1,306 @@
+# ============================================================================
+# test_model.py   behavioural model, its fit and its map
+# ============================================================================
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+
+import gintrig_model as model
+import model_bench
+import trigger_map
+
+# ----------------------------------------------------------------------------
+# Made-up clamp with closed-form answers
+# ----------------------------------------------------------------------------
+
+STEP = 0.1
+AXIS = np.arange(0.0, 6.0 + STEP / 2, STEP)
+DRIVER_AXIS = np.arange(-3.0, 6.0 + STEP / 2, STEP)
+
+
+def table(name, x_axis, y_axis, function, control="x"):
+    current = np.array([[function(x, y) for x in x_axis] for y in y_axis])
+    return model.Table(name, float(x_axis[0]), STEP, float(y_axis[0]), STEP, current, control)
+
+
+def curve(name, value):
+    return model.Curve(name, 0.0, STEP, np.full(len(AXIS), value))
+
+
+def square_law(drain, gate, k=2.0, threshold=0.5):
+    """Long-channel NMOS: linear below saturation, square law above."""
+    overdrive = max(gate - threshold, 0.0)
+    if drain < overdrive:
+        return k * (overdrive - drain / 2) * drain
+    return k * overdrive ** 2 / 2
+
+
+def resistor_clamp(r_bfet=2.0, c_rail=500e-12, c_gate=5e-12, tau=100e-9, k_feed=0.0):
+    """A BFET that is a plain resistor and a driver that is off."""
+    zero = lambda x, y: 0.0
+    return model.Parameters(
+        corner="made_up", vdd=1.8, tau_detector=tau, k_feed=k_feed, bfet_leakage=1e-9,
+        bfet=table("bfet", AXIS, AXIS, lambda drain, gate: drain / r_bfet, "y"),
+        pullup=table("pullup", DRIVER_AXIS, DRIVER_AXIS, zero),
+        nmos=table("nmos", AXIS, AXIS, zero),
+        keeper=table("keeper", AXIS, AXIS, zero),
+        c_rail=curve("c_rail", c_rail), c_gate=curve("c_gate", c_gate),
+        c_gate_drain=curve("c_gate_drain", 0.0))
+
+
+def ramp_response(time, slope, tau):
+    """First-order response to a ramp of the given slope from t = 0."""
+    return slope * (time - tau * (1 - np.exp(-time / tau)))
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def test_bfet_table_reads_square_law_between_grid_points():
+    bfet = table("bfet", AXIS, AXIS, square_law, "y")
+    current, slope_drain, slope_gate = bfet(2.43, 1.57)
+    assert current == pytest.approx(square_law(2.43, 1.57), rel=2e-3)
+    assert slope_gate == pytest.approx(2.0 * (1.57 - 0.5), rel=1e-2)
+    assert abs(slope_drain) < 1e-2
+
+
+def test_bfet_table_keeps_drain_and_gate_apart():
+    bfet = table("bfet", AXIS, AXIS, square_law, "y")
+    in_linear = bfet(0.3, 2.0)[0]
+    in_saturation = bfet(2.0, 0.3 + 0.5)[0]
+    assert in_linear == pytest.approx(square_law(0.3, 2.0), rel=2e-3)
+    assert in_saturation == pytest.approx(square_law(2.0, 0.8), rel=2e-2)
+    assert in_linear > 5 * in_saturation
+
+
+def test_subthreshold_current_keeps_its_exponential_between_grid_points():
+    exponential = lambda x, y: 1e-12 * math.exp(x / 0.04)
+    leakage = table("nmos", AXIS, AXIS, exponential)
+    assert leakage(0.45, 1.0)[0] == pytest.approx(exponential(0.45, 1.0), rel=1e-2)
+
+
+def test_table_refuses_a_point_off_its_drain_axis():
+    bfet = table("bfet", AXIS, AXIS, square_law, "y")
+    with pytest.raises(model.ModelError, match="bfet table left"):
+        bfet(6.5, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Integration
+# ----------------------------------------------------------------------------
+
+def test_resistor_capacitor_stress_follows_closed_form():
+    parameters = resistor_clamp()
+    stress = model.Stress(t_stop=60e-9)
+    waves = model.simulate(parameters, stress)
+
+    r_total = stress.r_source + stress.r_metal
+    gain = 2.0 / (2.0 + r_total)
+    tau = 500e-12 * 2.0 * r_total / (2.0 + r_total)
+    slope = gain * stress.v_open / stress.t_rise
+
+    rise = waves.time <= stress.t_rise
+    expected = ramp_response(waves.time[rise], slope, tau)
+    index = np.argmin(abs(waves.time - 5e-9))
+    assert waves.clamp[index] == pytest.approx(expected[index], rel=5e-3)
+
+    settled = gain * stress.v_open
+    assert waves.clamp[-1] == pytest.approx(settled, rel=1e-3)
+    current = (stress.v_open - settled) / r_total
+    assert waves.pad[-1] == pytest.approx(settled + stress.r_metal * current, rel=1e-3)
+
+
+def test_detector_follows_its_time_constant():
+    parameters = resistor_clamp(c_rail=10e-12, tau=100e-9)
+    stress = model.Stress(t_stop=200e-9)
+    waves = model.simulate(parameters, stress)
+
+    # the rail settles in tens of picoseconds, so it is a ramp then a flat top
+    r_total = stress.r_source + stress.r_metal
+    level = 2.0 / (2.0 + r_total) * stress.v_open
+    tau, rise = 100e-9, stress.t_rise
+    moment = rise + tau
+    expected = level * (1 - tau / rise * (math.exp(rise / tau) - 1) * math.exp(-moment / tau))
+    index = np.argmin(abs(waves.time - moment))
+    assert waves.det[index] == pytest.approx(expected, rel=5e-3)
+
+
+def test_detector_feed_through_lifts_det_with_the_rail_edge():
+    # D - k V obeys the plain RC equation with (1 - k) V as its input
+    still = model.simulate(resistor_clamp(c_rail=10e-12), model.Stress(t_stop=11e-9))
+    fed = model.simulate(resistor_clamp(c_rail=10e-12, k_feed=0.2), model.Stress(t_stop=11e-9))
+    expected = 0.2 * still.clamp[-1] + 0.8 * still.det[-1]
+    assert fed.det[-1] == pytest.approx(expected, rel=1e-3)
+    assert fed.det[-1] > 1.5 * still.det[-1]
+
+
+def test_gate_takes_its_share_of_the_rail_edge():
+    parameters = resistor_clamp(c_rail=10e-12)
+    parameters.c_gate_drain = curve("c_gate_drain", 1e-12)
+    waves = model.simulate(parameters, model.Stress(t_stop=11e-9))
+    assert waves.gate[-1] == pytest.approx(0.2 * waves.clamp[-1], rel=1e-3)
+
+
+def test_driver_currents_pull_gate_up_and_down():
+    # 1 kohm from the rail to GATE, then 1 kohm from GATE to VSS as well
+    parameters = resistor_clamp(c_rail=10e-12)
+    parameters.pullup = table("pullup", DRIVER_AXIS, DRIVER_AXIS, lambda vsg, vsd: vsd / 1e3)
+    up = model.simulate(parameters, model.Stress(t_stop=60e-9))
+    assert up.gate[-1] == pytest.approx(up.clamp[-1], rel=1e-3)
+
+    parameters.nmos = table("nmos", AXIS, AXIS, lambda det, gate: gate / 1e3)
+    divided = model.simulate(parameters, model.Stress(t_stop=60e-9))
+    assert divided.gate[-1] == pytest.approx(divided.clamp[-1] / 2, rel=1e-3)
+
+
+def test_stress_level_follows_current_and_limit():
+    assert model.Stress.for_current(1.0).v_open == pytest.approx(53.3)
+    assert model.Stress.for_current(2.0, limit=3.6).v_open == pytest.approx(103.6)
+
+
+# ----------------------------------------------------------------------------
+# Figures that pick a worst
+# ----------------------------------------------------------------------------
+
+def waves_with(pad, gate=None, clamp=None):
+    time = np.linspace(0, 200e-9, len(pad))
+    pad = np.array(pad, dtype=float)
+    clamp = pad if clamp is None else np.array(clamp, dtype=float)
+    gate = clamp if gate is None else np.array(gate, dtype=float)
+    zeros = np.zeros(len(pad))
+    return model.Waveforms(time, clamp, gate, zeros, pad, zeros, zeros)
+
+
+@pytest.mark.parametrize("pad", [[0, 2.5, 2.0, 1.0, 0], [0, 1.0, 2.0, 2.5, 0]])
+def test_vdd_peak_takes_the_highest_in_either_order(pad):
+    assert model.vdd_peak(waves_with(pad)) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("gate", [[0, 1.9, 1.5, 2.0, 2.0, 0, 0, 0, 0],
+                                  [0, 2.0, 2.0, 1.5, 1.9, 0, 0, 0, 0]])
+def test_gate_hold_takes_the_least_inside_its_window(gate):
+    # samples every 25 ns: only 25 to 100 ns fall inside 10 to 110 ns
+    clamp = [1, 2, 2, 2, 2, 1, 1, 1, 1]
+    assert model.gate_hold_min(waves_with(clamp, gate=gate, clamp=clamp)) == pytest.approx(0.75, rel=1e-5)
+
+
+@pytest.mark.parametrize("column, expected", [(0, 20e-9), (1, None)])
+def test_longest_held_stops_at_the_first_miss(monkeypatch, column, expected):
+    monkeypatch.setattr(trigger_map, "RISE_TIMES", [10e-9, 20e-9, 40e-9, 80e-9])
+    grid = [[2.0, 3.5], [3.2, 2.0], [3.4, 2.0], [2.0, 2.0]]
+    assert trigger_map.longest_held(grid, column) == expected
+
+
+def test_trip_point_sits_where_pull_up_meets_pull_down():
+    parameters = resistor_clamp()
+    parameters.pullup = table("pullup", DRIVER_AXIS, DRIVER_AXIS, lambda vsg, vsd: square_law(vsd, vsg))
+    parameters.nmos = table("nmos", AXIS, AXIS, lambda det, gate: square_law(gate, det))
+    assert model.trip_point(parameters, rail=1.8) == pytest.approx(0.9, abs=2e-3)
+
+    parameters.nmos = table("nmos", AXIS, AXIS, lambda det, gate: 4 * square_law(gate, det))
+    assert model.trip_point(parameters, rail=1.8) < 0.85
+
+
+# ----------------------------------------------------------------------------
+# Detector fit
+# ----------------------------------------------------------------------------
+
+def test_detector_fit_recovers_feed_and_time_constant():
+    time = np.linspace(0, 1.5e-6, 15001)
+    step, edge, tau, feed = 2.0, 0.1e-9, 180e-9, 0.13
+    det = np.where(time < edge, feed * step * time / edge,
+                   step * (1 - (1 - feed) * np.exp(-(time - edge) / tau)))
+    k_feed, fitted = model_bench.fit_detector(time, det, step, edge)
+    assert k_feed == pytest.approx(feed, abs=2e-3)
+    assert fitted == pytest.approx(tau, rel=1e-2)
+
+
+def test_detector_fit_fails_when_det_never_charges():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(model.ModelError, match="never reached"):
+        model_bench.fit_detector(time, np.full(101, 0.1), 2.0, 0.1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Parameter files
+# ----------------------------------------------------------------------------
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.json"
+    model.save_parameters(resistor_clamp(), path)
+    loaded = model.load_parameters(path)
+    assert loaded.tau_detector == pytest.approx(100e-9)
+    assert loaded.bfet(1.0, 0.0)[0] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="is missing"):
+        model.load_parameters(tmp_path / "nokit_params.json")
+
+
+def test_garbled_parameter_file_fails():
+    with pytest.raises(model.ModelError, match="not valid JSON"):
+        model.load_parameters(CASES / "model_params_garbled.json")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.update(tau_detector=1.0), "tau_detector"),
+    (lambda data: data.pop("k_feed"), "k_feed"),
+    (lambda data: data.update(vdd="1.8"), "vdd"),
+    (lambda data: data["bfet"].update(current=[[1.0, 2.0], [3.0]]), "bfet"),
+    (lambda data: data["keeper"].update(x_step=0.05), "keeper"),
+    (lambda data: data["c_gate"].update(values=[1.0] * 61), "c_gate"),
+    (lambda data: data.update(format="other"), "format"),
+])
+def test_parameter_value_out_of_range_fails(tmp_path, change, message):
+    path = tmp_path / "params.json"
+    model.save_parameters(resistor_clamp(), path)
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match=message):
+        model.load_parameters(path)
+
+
+# ----------------------------------------------------------------------------
+# Bench input
+# ----------------------------------------------------------------------------
+
+def test_stress_deck_sets_the_stress_conditions():
+    _, stress = model_bench.stress_deck()
+    assert stress.v_open == pytest.approx(53.3)
+    assert stress.r_rail == pytest.approx(0.3)
+    assert stress.r_array >= 0.2
+
+
+def test_printed_figure_must_be_there(tmp_path):
+    log = "vdd_peak            =  2.017e+00 at=  1.0e-08\n"
+    assert model_bench.printed(log, "vdd_peak", tmp_path) == pytest.approx(2.017)
+    with pytest.raises(model.ModelError, match="printed no gate_hold_min"):
+        model_bench.printed(log, "gate_hold_min", tmp_path)
+
+
+def test_sweep_data_of_the_wrong_shape_fails(tmp_path):
+    path = tmp_path / "bfet_iv.dat"
+    path.write_text("0 1\n0.1 2\n0.2\n")
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model_bench.read_data(path, 2, 3)
+    path.write_text("0 1\n0.1 2\n")
+    with pytest.raises(model.ModelError, match="expected 3 x 2"):
+        model_bench.read_data(path, 2, 3)
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(model.ModelError, match="SIGNOFF_DIR is not set"):
+        model_bench.main()

@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+# ============================================================================
+# plot_ramps.py   clamp current plots of the supply ramps
+# ============================================================================
+
+import argparse
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from signoff_deck import CONFIG, ROOT, fail
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+LIMITS  = "signoff/gintrig.limits.toml"
+MARKER  = "let i_clamp = -i(vsup)"
+JOBS    = 3
+
+# time unit, limit row and where it starts, current floor, legend place
+PLOTS = {
+    "ramp_fast": {"unit": "us", "scale": 1e6, "row": "ramp_fast_release", "from": 2e-6,
+                  "label": "release limit", "floor": 1e-9, "legend": "lower left",
+                  "title": "ramp_fast, 0 to 1.98 V in 100 ns through 10 ohm"},
+    "ramp_slow": {"unit": "ms", "scale": 1e3, "row": "ramp_slow_peak", "from": 0.0,
+                  "label": "peak limit", "floor": 1e-10, "legend": "upper right",
+                  "title": "ramp_slow, 0 to 1.98 V in 1 ms through 10 ohm"},
+}
+
+
+def composed_decks(bench, out):
+    """Run one bench at every corner through signoff and return its run folders."""
+    if shutil.which("signoff") is None:
+        fail("signoff is not on PATH")
+    if shutil.which("ngspice") is None:
+        fail("ngspice is not on PATH")
+
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS),
+               "--samples", "0", "--out", str(out), "-j", str(JOBS)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    if result.returncode != 0:
+        fail(f"{' '.join(command)} exited with {result.returncode}\n{result.stdout}{result.stderr}")
+
+    folders = {}
+    for corner in CORNERS:
+        folder = out / "spec" / bench / corner
+        if not (folder / "run.sp").is_file():
+            fail(f"signoff left no deck at {folder / 'run.sp'}")
+        folders[corner] = folder
+    return folders
+
+
+def simulate(folder, init, work):
+    """Rerun a composed ramp deck with the clamp current written out."""
+    work.mkdir(parents=True, exist_ok=True)
+    deck = (folder / "run.sp").read_text()
+    if MARKER not in deck:
+        fail(f"no '{MARKER}' line in {folder / 'run.sp'}")
+    deck = deck.replace(MARKER, f"{MARKER}\nwrdata ramp.dat i_clamp", 1)
+
+    # the signoff run reads its own .spiceinit (compatibility mode, digits)
+    (work / "run.sp").write_text(deck)
+    shutil.copy(folder / "cells.spice", work / "cells.spice")
+    shutil.copy(init, work / ".spiceinit")
+    data = work / "ramp.dat"
+    data.unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work,
+                            capture_output=True, text=True, timeout=600)
+    if result.returncode != 0 or not data.is_file():
+        fail(f"ngspice failed in {work}\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return data
+
+
+def read_current(path):
+    """wrdata writes the time column before the current."""
+    time, current = [], []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(value) for value in fields]
+        except ValueError:
+            fail(f"unparsed line in {path}: {line!r}")
+        if len(values) != 2:
+            fail(f"{path} does not hold one signal: {line!r}")
+        time.append(values[0])
+        current.append(values[1])
+    if len(time) < 10:
+        fail(f"{path} holds {len(time)} points")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        fail(f"time runs backwards in {path}")
+    return time, current
+
+
+def row_limit(name):
+    for row in tomllib.loads((ROOT / LIMITS).read_text()).get("spec", []):
+        if row.get("name") == name and "max" in row:
+            return row["max"]
+    fail(f"no row {name} with a max in {LIMITS}")
+
+
+def plot(plt, bench, curves, out):
+    settings = PLOTS[bench]
+    limit = row_limit(settings["row"])
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for corner, (time, current) in curves.items():
+        axis.plot([value * settings["scale"] for value in time], current, label=corner)
+
+    end = max(time[-1] for time, _ in curves.values()) * settings["scale"]
+    axis.hlines(limit, settings["from"] * settings["scale"], end,
+                colors="k", linestyles=":", label=settings["label"])
+
+    # The log axis drops near-zero and negative currents. The floor hides the
+    # solver's sub-nanoampere ripple once the clamp is off.
+    axis.set_yscale("log")
+    axis.set_ylim(bottom=settings["floor"])
+    axis.set_xlim(0, end)
+    axis.set_xlabel(f"time ({settings['unit']})")
+    axis.set_ylabel("clamp current (A)")
+    axis.set_title(f"{settings['title']}, extracted core", fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(loc=settings["legend"], fontsize=8)
+    figure.tight_layout()
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out)
+    plt.close(figure)
+    print(f"wrote {out.relative_to(ROOT)}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="clamp current plots of the supply ramps")
+    parser.add_argument("--out", default="build/plots/ramps",
+                        help="folder for the signoff runs and the reruns")
+    parser.add_argument("--doc", default="doc")
+    args = parser.parse_args()
+
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        fail("matplotlib is not installed (python3 -m pip install matplotlib)")
+
+    work = ROOT / args.out
+    for bench in PLOTS:
+        signoff_out = work / f"signoff_{bench}"
+        folders = composed_decks(bench, signoff_out)
+        init = signoff_out / "spice" / ".spiceinit"
+        if not init.is_file():
+            fail(f"signoff left no {init}")
+
+        curves = {}
+        for corner, folder in folders.items():
+            data = simulate(folder, init, work / f"{bench}_{corner}")
+            curves[corner] = read_current(data)
+        plot(plt, bench, curves, ROOT / args.doc / f"{bench}.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
