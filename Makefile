@@ -19,7 +19,7 @@ MODEL_RUN := build/model/run
 STRESS_PLOTS := doc/stress_1a_tt.png doc/stress_1a_ss_hot.png doc/stress_1a_ss_cold.png doc/stress_2a_ss_hot.png
 
 .PHONY: all netlists layout layout-png tools signoff-tool stress signoff crossings test plots cputime clean \
-        model-params map map-check ramp-firing ramp-plots model-plots datasheet-plots
+        model-params map map-check hold ramp-firing ramp-plots model-plots datasheet-plots
 
 all: netlists
 
@@ -119,8 +119,12 @@ model-params: netlists signoff-tool
 map: model-params
 	$(PYTHON) model/trigger_map.py --parameters $(MODEL_RUN)/spec/model
 
-map-check: netlists signoff-tool
+map-check: model-params
 	$(PYTHON) model/map_check.py
+
+# Transistor hold time on a 1 us flat top, against the model bench's hold_time_ns
+hold: netlists signoff-tool
+	signoff sim sweeps/gintrig_hold.toml stress_hold --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/hold -j 4
 
 model-plots: model-params
 	$(PYTHON) model/plot_bfet.py --parameters $(MODEL_RUN)/spec/model

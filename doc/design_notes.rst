@@ -341,3 +341,48 @@ The array therefore adds 0.122 ohm in series with the clamp. Both stress
 benches carry the larger of that and the 0.2 ohm budget, which is 0.2 ohm,
 and tests/test_r_array.py fails when either carries less than the computed
 figure.
+
+13 Model capacitances at one bias
+---------------------------------
+
+The first model took its rail, GATE and gate-drain capacitances from one AC
+run at the flat-top bias (rail 2.0 V, GATE 1.9 V). At ss_cold it gave an early
+pad peak of 2.105 V at 0.6 ns, against 1.903 V on the transistors, because the
+BFET gate capacitance is only 3.7 pF below threshold against 5.7 pF in
+inversion, so the model's GATE charged too slowly. The peak still agreed
+within 3.3%, but it fell at the wrong time. Each capacitance is now a curve
+against voltage, swept from 0 to 6 V by the model bench, and the early peak at
+ss_cold reads 1.897 V (model bench, ``signoff sim``).
+
+14 Model table interpolation
+----------------------------
+
+With plain bilinear interpolation of the BFET table (0.1 V steps), the model
+read 1.0166 A where the extracted array carries 1.0203 A at ss_cold (drain
+1.526 V, gate 1.456 V). The BFET is in saturation there, so the model raised
+its clamp node by 29 mV to make up the missing 0.4%, and the end-of-pulse
+peak read 1.2% high. The tables are now interpolated with cubics, on the
+current along the drain axis and on asinh of the current along the gate axis,
+which read 1.0204 A at the same point.
+
+15 Model capacitance run with the detector fault
+------------------------------------------------
+
+The first capacitance run kept the detector in the circuit. With the
+detector fault (a 4 ns constant) the shorted resistor no longer isolated the
+MIM at 100 MHz, and DET carried the rail's AC signal into the driver, so the
+fitted gate-drain capacitance came out negative and the model bench stopped
+on its own range check. A fault that crashes the bench is not a catch. DET is
+now held at the rail by a source during the capacitance run, and the
+detector's own share of the rail edge stays in its fitted feed-through.
+
+16 Newton at table cell edges
+-----------------------------
+
+The slopes of the cubic tables jump at cell edges, and at tt Newton cycled
+there by 26 uV at 117.7 ns with a residual near zero, so the model stopped.
+Such a cycle is now accepted below 0.1 mV once half the iterations are spent,
+and a step that still fails is split in four, down to 1/64 of it. With the
+detector fault, GATE was pushed below VSS after the pulse by the gate-drain
+coupling, off the tables, which start at VSS. A node held at a table edge now
+counts as settled there.

@@ -60,8 +60,8 @@ def rise_label(seconds):
 
 def cell(peak):
     if peak is None:
-        return "> 6 (no trigger)"
-    return f"{peak:.2f}" if held(peak) else f"**{peak:.2f}**"
+        return "no trigger"
+    return f"{peak:.3f}" if held(peak) else f"**{peak:.3f}**"
 
 
 def longest_held(grid, column):
@@ -77,7 +77,7 @@ def longest_held(grid, column):
 def table(maps, source):
     lines = [f"Trigger map of the Gintrig behavioural model: peak pad VDD (V) over the rise and the",
              f"100 ns flat top, open-circuit level 50 ohm x I + {LIMIT} V, 0.5 ohm of metal.",
-             f"Bold is above {LIMIT} V; '> 6' means the rail left the BFET table, so the clamp did not trigger.",
+             f"Bold is above {LIMIT} V. 'no trigger' means the clamp node passed 6 V, the top of the BFET table.",
              f"Parameters: {source}.", ""]
     for corner, grid in maps.items():
         lines += [f"## {corner}", "",
