@@ -32,17 +32,18 @@ The table below gives every row of the specification. Each figure is the worst o
 | step_peak, 200 mV in 10 ns | 1 mA max | 57 uA | ss_cold | extracted core | met |
 | standby_tt, 1.8 V, 27 C | 2 uA max | 1.5 nA | tt | extracted core | met |
 | standby_ff_hot, 1.98 V, 125 C | 100 uA max | 0.30 uA | ff_hot | extracted core | met |
-| model_agreement | 10 % max | none | | model | pending, the model is not built yet |
+| model_agreement, model against transistors | 10 % max | 0.53 % | ss_cold | model and extracted core | met |
 | vdd_peak_1a_stretch (stretch) | 2.6 V max | 2.017 V | tt | extracted core | met |
 | vdd_peak_2a (stretch) | 3.6 V max | 3.305 V | ss_hot | extracted core | met |
 
-Two budgets of the architecture are held as rows of the project's own in the same configuration, and the same run printed them. gate_hold_min is the least ratio of GATE to the clamp node from 10 ns to 110 ns of the 1 A stress, and i_2us is the clamp current 2 us after the 100 ns ramp.
+Three budgets of the architecture are held as rows of the project's own in the same configuration, and the same run printed them. gate_hold_min is the least ratio of GATE to the clamp node from 10 ns to 110 ns of the 1 A stress, i_2us is the clamp current 2 us after the 100 ns ramp, and model_vdd_peak is the behavioural model's own peak pad VDD at 1 A.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | gate_hold | 0.9 min | 0.954 | ss_cold | extracted core |
 | gate_hold_mismatch_cold, 10 samples | 0.9 min | 0.9543 | ss_cold | extracted core |
 | release_2us | 1 mA max | 3.1 uA | ff_hot | extracted core |
+| model_vdd_peak | 3.3 V max | 2.133 V | ss_hot | model |
 
 The ten ss_cold mismatch samples give gate_hold_min of 0.9543, 0.9546, 0.9545, 0.9544, 0.9544, 0.9545, 0.9544, 0.9547, 0.9546 and 0.9546 (samples 1 to 10), and the nominal ss_cold run gives 0.9544. The early pad peak v_early (the highest pad VDD in the first 3 ns) must not exceed vdd_90ns at any corner. The table below gives both, from the stress_1a runs of the same sign-off.
 
@@ -55,9 +56,11 @@ The ten ss_cold mismatch samples give gate_hold_min of 0.9543, 0.9546, 0.9545, 0
 
 The four crossings of the corners (ss_cold_high, ff_cold_low, ff_hot_low and ss_hot_high) meet every row and budget, on the schematic and on the extracted core. Their figures are in the design notes (section "Crossings"). The least hold there is 0.948 at ff_cold_low, and the slowest release is 17 uA at 2 us at ss_hot_high.
 
-The 1 A stress at tt is shown below (`make plots`, extracted core). The pad peaks at 2.02 V at the end of the rise and stays near 2.00 V through the flat top, while GATE follows the clamp node and DET charges toward the trip point.
+The datasheet, doc/datasheet.rst, gives every figure with its source and run, the stress waveforms at the worst corners, the behavioural model and its fitted parameters, the trigger map with its transistor spot checks, the ramp-firing table, the hold time, the areas and the CPU times. The 1 A stress at tt is shown below (`make plots`, extracted core). The pad peaks at 2.02 V at the end of the rise and stays near 2.00 V through the flat top, while GATE follows the clamp node and DET charges toward the trip point.
 
 ![stress_1a at tt](doc/stress_1a_tt.png)
+
+The behavioural model (model/gintrig_model.py) has the rail, GATE and DET as states, current tables of the drawn blocks and capacitance curves, all fitted at each corner by the model bench from block runs through the sign-off's netlists. Its peak pad VDD at 1 A agrees with the extracted core within 0.53 % at every corner (worst at ss_cold), printed by the same sign-off run.
 
 ## 2 Blocks
 
@@ -100,7 +103,7 @@ The metal, via and contact resistance of the BFET array, r_array, is computed fr
 
 ## 4 Commands
 
-The kit must be under PDK_ROOT (sky130A), and xschem, magic, netgen, klayout, ngspice, python3 and signoff must be on PATH. On a fresh machine the main job, the 1 A stress at the typical corner with its figures, is run by
+The kit must be under PDK_ROOT (sky130A), and xschem, magic, netgen, klayout, ngspice, python3 (with NumPy) and signoff must be on PATH. On a fresh machine the main job, the 1 A stress at the typical corner with its figures, is run by
 
     make stress
 
@@ -108,35 +111,51 @@ and the tests, which are what `.ci/run` runs after the sign-off, are run by
 
     make test
 
-`make test` installs pytest first when it is missing, and draws the core first because the r_array tests read it. `make layout` draws the core into build/layout, `make signoff` runs the whole sign-off of signoff/gintrig.toml, and `make crossings` runs every bench at the four crossings (`make crossings VIEW=schematic` on the schematic). `make plots` and `make layout-png` remake the PNGs above (the first needs matplotlib), and `make cputime` prints the CPU time of each bench. `bash .ci/run` is the CI script: it installs pytest, netlists the leaves, draws the core, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
+`make test` installs pytest first when it is missing, and draws the core first because the r_array tests read it. The other targets are listed below. Those marked outside CI write their results under build/ and are recorded in the datasheet.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the driver, keeper and BFET into build/layout |
+| `make signoff` | the whole sign-off of signoff/gintrig.toml |
+| `make model-params` | the model bench at every corner, into build/model/run |
+| `make map` | the model's trigger map, build/model/trigger_map.md and doc/trigger_map.png (outside CI) |
+| `make map-check` | transistor runs at the map's boundary points, build/model/map_check.md (outside CI) |
+| `make hold` | the transistors' hold time on a 1 us flat top (outside CI) |
+| `make ramp-firing` | peak current and release for ramps of 100 ns to 10 us, build/ramp_firing/table.md (outside CI) |
+| `make crossings` | every bench at the four crossings, `VIEW=schematic` for the schematic (outside CI) |
+| `make datasheet-plots` | every PNG of the datasheet (needs matplotlib) |
+| `make cputime` | the CPU time of each bench at tt |
+
+`bash .ci/run` is the CI script: it installs pytest, klayout and NumPy when they are missing, netlists the leaves, draws the core, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
 ## 5 Sign-off
 
-The project needs the `signoff` command, which judges the benches against the specification's rows at every corner and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Today's verdict for signoff/gintrig.toml is SIGNOFF OPEN, because the model bench does not exist yet, and the three configurations of the drawn blocks give SIGNOFF PASS.
+The project needs the `signoff` command, which judges the benches against the specification's rows at every corner and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Today every configuration in signoff/ gives SIGNOFF PASS, and signoff/pending lists nothing.
 
-Three faults are planted. The two circuit faults each turn clamp_tt from met to failed, and the layout fault fails LVS of the BFET. The figures below were printed by the same sign-off runs.
+Four faults are planted. The two circuit faults each turn clamp_tt from met to failed, the detector fault also fails the model's own row, and the layout fault fails LVS of the BFET. The figures below were printed by the same sign-off runs.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | detector_short_resistor | detector segments entered as 1.0735 um, time constant about 4 ns | clamp_tt, 5.33 V at tt (extracted core) |
+| detector_short_resistor_model | the same slip | model_vdd_peak, 3.92 to 5.83 V over the corners (model) |
 | driver_ports_swapped | the assembly lists the driver's DET and GATE in the wrong order | clamp_tt, 5.61 V at tt (extracted core) |
 | bfet_gate_comb_open | the BFET's bottom gate comb left unstrapped | LVS of gintrig_bfet (90 fingers with a floating gate) |
 
 ## 6 Bench CPU time
 
-Each bench was run once at tt by `make cputime` on this machine, with the model loading included, on the extracted core. The budget is 30 s a bench and 60 s for ramp_slow.
+Each bench was run once at tt by `make cputime` on this machine, with the model loading included, on the extracted core. The budget is 30 s a bench and 60 s for ramp_slow. The model bench prints its own CPU time, its ngspice runs included, which was 21 to 22 s at each corner.
 
 | Bench | CPU time at tt (s) |
 |---|---|
-| stress_1a | 4.49 |
-| stress_2a | 5.11 |
-| ramp_fast | 1.99 |
-| ramp_slow | 2.14 |
-| step | 5.35 |
-| standby | 2.91 |
+| stress_1a | 4.38 |
+| stress_2a | 3.71 |
+| ramp_fast | 1.14 |
+| ramp_slow | 1.77 |
+| step | 4.64 |
+| standby | 1.46 |
 
-The whole `signoff run signoff/gintrig.toml`, faults included, took 38 s of wall time on 8 cores, and the whole of `.ci/run` on a clean clone took 78 s.
+The whole `signoff run signoff/gintrig.toml`, faults included, took 95 s of wall time on 8 cores.
 
 ## 7 Documents
 
-doc/design_review.rst holds the review table of the plan, and doc/design_notes.rst the design failures met so far with their causes and fixes, the crossings tables and the r_array calculation.
+doc/datasheet.rst is the datasheet. doc/design_review.rst holds the review table of the plan, and doc/design_notes.rst the design failures met so far with their causes and fixes, the crossings tables and the r_array calculation.
