@@ -10,7 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from signoff_deck import CONFIG, ROOT, fail
+from signoff_deck import CONFIG, ROOT, fail, read_wrdata
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 LIMITS  = "signoff/gintrig.limits.toml"
@@ -72,24 +72,7 @@ def simulate(folder, init, work):
 
 
 def read_current(path):
-    """wrdata writes the time column before the current."""
-    time, current = [], []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(value) for value in fields]
-        except ValueError:
-            fail(f"unparsed line in {path}: {line!r}")
-        if len(values) != 2:
-            fail(f"{path} does not hold one signal: {line!r}")
-        time.append(values[0])
-        current.append(values[1])
-    if len(time) < 10:
-        fail(f"{path} holds {len(time)} points")
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        fail(f"time runs backwards in {path}")
+    time, (current,) = read_wrdata(path, 1)
     return time, current
 
 

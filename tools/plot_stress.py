@@ -9,7 +9,7 @@ import shutil
 import subprocess
 import sys
 
-from signoff_deck import ROOT, composed_deck, fail, spice_environment
+from signoff_deck import ROOT, composed_deck, fail, read_wrdata, spice_environment
 
 SIGNALS     = "v(pad) v(clamp) v(xdut.gate) v(xdut.det) i(vgen)"
 COLUMNS     = 2 * len(SIGNALS.split())
@@ -71,25 +71,8 @@ def simulate(folder, work):
 
 
 def read_columns(path):
-    """wrdata writes a time column before every signal."""
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            row = [float(value) for value in fields]
-        except ValueError:
-            fail(f"unparsed line {number} in {path}: {line!r}")
-        if len(row) != COLUMNS:
-            fail(f"line {number} of {path} holds {len(row)} columns, not {COLUMNS}")
-        rows.append(row)
-    if not rows:
-        fail(f"{path} holds no samples")
-
-    time = [row[0] * 1e9 for row in rows]
-    signals = [[row[2 * index + 1] for row in rows] for index in range(COLUMNS // 2)]
-    return time, signals
+    time, signals = read_wrdata(path, COLUMNS // 2)
+    return [moment * 1e9 for moment in time], signals
 
 
 # ----------------------------------------------------------------------------

@@ -59,3 +59,26 @@ def spice_environment(folder):
         "PDK":                "sky130A",
         "OMP_NUM_THREADS":    "1",
     }
+
+
+def read_wrdata(path, signals):
+    """Time and signal columns of a wrdata file, which repeats time before every signal."""
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            row = [float(value) for value in fields]
+        except ValueError:
+            fail(f"unparsed line {number} in {path}: {line!r}")
+        if len(row) != 2 * signals:
+            fail(f"line {number} of {path} holds {len(row)} columns, not {2 * signals}")
+        rows.append(row)
+    if len(rows) < 10:
+        fail(f"{path} holds {len(rows)} samples")
+
+    time = [row[0] for row in rows]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        fail(f"time runs backwards in {path}")
+    return time, [[row[2 * index + 1] for row in rows] for index in range(signals)]
