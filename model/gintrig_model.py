@@ -6,7 +6,7 @@
 #
 #   C_dd(V) dV/dt - C_gd(G) dG/dt = I_in(t, V) - I_bfet(V, G) - I_up(V - D, V - G)
 #   C_gg(G) dG/dt - C_gd(G) dV/dt = I_up(V - D, V - G) - I_down(D, G) - I_keep(V, G)
-#        dD/dt              = (V - D) / tau + k_feed dV/dt
+#                           dD/dt = (V - D) / tau + k_feed dV/dt
 #
 #   I_in = (V_gen(t) - V) / (R_gen + R_rail + R_array)
 #   V_pad = V + (R_rail + R_array) I_in
@@ -37,7 +37,7 @@ class ModelError(Exception):
 # slope at zero drain voltage. Along the gate axis they run on
 # asinh(I / CURRENT_SCALE), which is logarithmic from leakage up: on a linear
 # scale a 50 mV step would misread a subthreshold current by up to 2x, and a
-# linear step in the shaped current still reads 1 A about 1% low at 0.1 V.
+# linear step in the shaped current still reads 1 A about 0.4% low at 0.1 V.
 CURRENT_SCALE = 1e-12
 
 

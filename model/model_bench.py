@@ -366,7 +366,10 @@ def main():
     header  = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
     corner  = environment("SIGNOFF_CORNER")
-    vdd     = float(environment("SIGNOFF_VDD"))
+    try:
+        vdd = float(environment("SIGNOFF_VDD"))
+    except ValueError:
+        fail(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
     check_start_up()
     for path in (header, netlist):
         if not path.is_file():

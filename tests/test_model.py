@@ -304,3 +304,12 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(model.ModelError, match="SIGNOFF_DIR is not set"):
         model_bench.main()
+
+
+def test_bench_with_a_garbled_supply_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
+    with pytest.raises(model.ModelError, match="SIGNOFF_VDD is not a number"):
+        model_bench.main()
