@@ -154,7 +154,7 @@ Each bench was run once at tt by `make cputime` on this machine, with the model 
 | step | 4.64 |
 | standby | 1.46 |
 
-The whole `signoff run signoff/gintrig.toml`, faults included, took 95 s of wall time on 8 cores, and the whole of `.ci/run` on a clean clone took 123 s.
+The whole `signoff run signoff/gintrig.toml`, faults included, took 95 s of wall time on 8 cores, and the whole of `.ci/run` on a clean clone took 123 s and 125 s in two runs.
 
 ## 7 Documents
 
