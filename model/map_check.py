@@ -165,7 +165,7 @@ def run_point(point, out):
 # ----------------------------------------------------------------------------
 
 def model_cell(peak):
-    return "> 6 (no trigger)" if peak is None else f"{peak:.4f}"
+    return "no trigger" if peak is None else f"{peak:.4f}"
 
 
 def table(results, command):

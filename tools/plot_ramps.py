@@ -10,7 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from signoff_deck import CONFIG, ROOT, fail, read_wrdata
+from signoff_deck import ROOT, composed_decks, fail, read_wrdata, spice_environment
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 LIMITS  = "signoff/gintrig.limits.toml"
@@ -28,29 +28,7 @@ PLOTS = {
 }
 
 
-def composed_decks(bench, out):
-    """Run one bench at every corner through signoff and return its run folders."""
-    if shutil.which("signoff") is None:
-        fail("signoff is not on PATH")
-    if shutil.which("ngspice") is None:
-        fail("ngspice is not on PATH")
-
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS),
-               "--samples", "0", "--out", str(out), "-j", str(JOBS)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    if result.returncode != 0:
-        fail(f"{' '.join(command)} exited with {result.returncode}\n{result.stdout}{result.stderr}")
-
-    folders = {}
-    for corner in CORNERS:
-        folder = out / "spec" / bench / corner
-        if not (folder / "run.sp").is_file():
-            fail(f"signoff left no deck at {folder / 'run.sp'}")
-        folders[corner] = folder
-    return folders
-
-
-def simulate(folder, init, work):
+def simulate(folder, work):
     """Rerun a composed ramp deck with the clamp current written out."""
     work.mkdir(parents=True, exist_ok=True)
     deck = (folder / "run.sp").read_text()
@@ -58,13 +36,11 @@ def simulate(folder, init, work):
         fail(f"no '{MARKER}' line in {folder / 'run.sp'}")
     deck = deck.replace(MARKER, f"{MARKER}\nwrdata ramp.dat i_clamp", 1)
 
-    # the signoff run reads its own .spiceinit (compatibility mode, digits)
     (work / "run.sp").write_text(deck)
     shutil.copy(folder / "cells.spice", work / "cells.spice")
-    shutil.copy(init, work / ".spiceinit")
     data = work / "ramp.dat"
     data.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work,
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=spice_environment(folder),
                             capture_output=True, text=True, timeout=600)
     if result.returncode != 0 or not data.is_file():
         fail(f"ngspice failed in {work}\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
@@ -129,15 +105,10 @@ def main():
 
     work = ROOT / args.out
     for bench in PLOTS:
-        signoff_out = work / f"signoff_{bench}"
-        folders = composed_decks(bench, signoff_out)
-        init = signoff_out / "spice" / ".spiceinit"
-        if not init.is_file():
-            fail(f"signoff left no {init}")
-
+        folders = composed_decks(bench, CORNERS, work / f"signoff_{bench}", JOBS)
         curves = {}
         for corner, folder in folders.items():
-            data = simulate(folder, init, work / f"{bench}_{corner}")
+            data = simulate(folder, work / f"{bench}_{corner}")
             curves[corner] = read_current(data)
         plot(plt, bench, curves, ROOT / args.doc / f"{bench}.png")
     return 0

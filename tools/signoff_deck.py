@@ -19,12 +19,18 @@ def fail(message):
 
 def composed_deck(bench, corner, out=None):
     """Run one bench at one corner through signoff and return its run folder."""
+    return composed_decks(bench, [corner], out)[corner]
+
+
+def composed_decks(bench, corners, out=None, jobs=1):
+    """Run one bench at several corners through signoff and return their run folders."""
     if shutil.which("signoff") is None:
         fail("signoff is not on PATH")
     if shutil.which("ngspice") is None:
         fail("ngspice is not on PATH")
 
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
+               "-j", str(jobs)]
     if out is None:
         spec = BUILD / "signoff" / f"gintrig.sim.{bench}" / "spec"
     else:
@@ -40,11 +46,13 @@ def composed_deck(bench, corner, out=None):
     if result.returncode != 0:
         fail(f"{' '.join(command)} exited with {result.returncode}\n{result.stdout}{result.stderr}")
 
-    folder = spec / bench / corner
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        fail(f"signoff left no deck at {deck}")
-    return folder
+    folders = {}
+    for corner in corners:
+        folder = spec / bench / corner
+        if not (folder / "run.sp").is_file():
+            fail(f"signoff left no deck at {folder / 'run.sp'}")
+        folders[corner] = folder
+    return folders
 
 
 def spice_environment(folder):
