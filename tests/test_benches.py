@@ -93,8 +93,8 @@ def parse_figures(text):
     return figures
 
 
-def compose(deck, standin, params):
-    lines = (BENCHES / f"{deck}.sp").read_text().splitlines()
+def compose(deck, standin, params, text=None):
+    lines = (text or (BENCHES / f"{deck}.sp").read_text()).splitlines()
     found = [index for index, line in enumerate(lines) if line.strip() == INCLUDE]
     assert len(found) == 1, f"{deck}.sp must hold exactly one line {INCLUDE}"
     lines[found[0]] = f'.include "{CASES / standin}"'
@@ -104,14 +104,14 @@ def compose(deck, standin, params):
     return "\n".join(lines[:1] + definitions + lines[1:]) + "\n"
 
 
-def run_deck(tmp_path, deck, standin, **params):
+def run_deck(tmp_path, deck, standin, deck_text=None, **params):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH; the bench tests need ngspice -b")
     if deck in ("step", "standby"):
         params.setdefault("vdd", CORNER_VDD)
 
     path = tmp_path / f"{deck}.sp"
-    path.write_text(compose(deck, standin, params))
+    path.write_text(compose(deck, standin, params, deck_text))
     try:
         completed = subprocess.run(
             ["ngspice", "-b", path.name], cwd=tmp_path,
@@ -232,7 +232,7 @@ def test_gate_hold_min_unpowered(tmp_path):
 # Gate-oxide voltage
 # ----------------------------------------------------------------------------
 
-OXIDE_DECKS   = ["stress_1a", "stress_2a"]
+OXIDE_DECKS   = ["stress_1a", "stress_2a", "powered"]
 OXIDE_FIGURES = ["v_ox_keeper", "v_ox_driver_p", "v_ox_driver_gd", "v_ox_driver_n",
                  "v_ox_bfet_gs", "v_ox_bfet_dg", "v_oxide_max"]
 
@@ -308,7 +308,7 @@ def test_oxide_missing_net(tmp_path, deck, standin):
 
 
 @pytest.mark.parametrize("deck", ["stress_1a", "stress_2a", "ramp_fast",
-                                  "ramp_slow", "step", "standby"])
+                                  "ramp_slow", "step", "standby", "powered"])
 def test_garbled_standin(tmp_path, deck):
     run = run_deck(tmp_path, deck, "garbled.spice")
     assert run.figures == {}, run.log()
