@@ -21,7 +21,8 @@ MODEL_RUN := build/model/run
 STRESS_PLOTS := doc/stress_1a_tt.png doc/stress_1a_ss_hot.png doc/stress_1a_ss_cold.png doc/stress_2a_ss_hot.png
 
 .PHONY: all netlists layout layout-png tools signoff-tool stress signoff crossings test plots cputime clean \
-        model-params map map-check hold ramp-firing ramp-plots model-plots datasheet-plots
+        model-params map map-check hold ramp-firing ramp-plots model-plots datasheet-plots \
+        risetime tlp
 
 all: netlists
 
@@ -120,6 +121,14 @@ ramp-firing: netlists signoff-tool
 
 ramp-plots: netlists signoff-tool
 	$(PYTHON) tools/plot_ramps.py
+
+risetime: netlists signoff-tool
+	$(PYTHON) tools/risetime_table.py
+
+# matplotlib is installed on first use, for the curve alone
+tlp: netlists signoff-tool
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/tlp_curve.py
 
 # The model bench at every corner, kept in a folder of its own for the map.
 model-params: netlists signoff-tool

@@ -14,7 +14,8 @@ TOOL    = ROOT / "tools" / "r_array.py"
 CASES   = Path(__file__).resolve().parent / "cases"
 MACRO   = ROOT / "build" / "layout" / "gintrig.gds"
 BFET    = ROOT / "build" / "layout" / "gintrig_bfet.gds"
-BENCHES = ["stress_1a", "stress_2a", "powered", "negative_1a", "hbm_2kv", "hbm_4kv"]
+BENCHES = ["stress_1a", "stress_2a", "powered", "negative_1a", "hbm_2kv", "hbm_4kv",
+           "vftlp_1a", "vftlp_2a"]
 BUDGET  = 0.2
 TIMEOUT = 120
 
