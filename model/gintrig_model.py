@@ -11,6 +11,12 @@
 #   I_in = (V_gen(t) - V) / (R_gen + R_rail + R_array)
 #   V_pad = V + (R_rail + R_array) I_in
 #
+# On a powered rail a supply that sources current and never sinks it also
+# feeds the pad, and V_pad solves
+#
+#   (V_gen - V_pad) / R_gen + I_sup(V_pad) = (V_pad - V) / (R_rail + R_array)
+#   I_sup = min(I_max, max(0, (V_sup - V_pad) / R_sup))
+#
 # The tables come from DC sweeps of the drawn blocks at one corner, and the
 # capacitances and detector constants from that corner's block runs.
 
@@ -18,6 +24,7 @@ import json
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Optional
 
 import numpy as np
 
@@ -65,6 +72,7 @@ class Table:
     y_step:  float
     current: np.ndarray          # current[i_y, i_x]
     control: str = "x"           # the axis that is a gate voltage
+    _rows:   list = field(default=None, init=False, repr=False, compare=False)
 
     def __post_init__(self):
         self.current = np.asarray(self.current, dtype=float)
@@ -95,32 +103,41 @@ class Table:
                              f"and {self.y_start:g} to {self.y_stop:g} V")
         if self.control == "x":
             gate, drain = (x - self.x_start) / self.x_step, (y - self.y_start) / self.y_step
-            grid, gate_step, drain_step = self.current.T, self.x_step, self.y_step
+            gate_step, drain_step = self.x_step, self.y_step
         else:
             gate, drain = (y - self.y_start) / self.y_step, (x - self.x_start) / self.x_step
-            grid, gate_step, drain_step = self.current, self.y_step, self.x_step
+            gate_step, drain_step = self.y_step, self.x_step
 
-        # grid[gate index, drain index]; edge points repeat at the borders
-        gates, drains = grid.shape
+        # rows[gate index][drain index] in plain floats, which index far
+        # faster than numpy scalars inside the time loop
+        if self._rows is None:
+            grid = self.current.T if self.control == "x" else self.current
+            self._rows = grid.tolist()
+        rows = self._rows
+
+        # edge points repeat at the borders
+        gates, drains = len(rows), len(rows[0])
         i = min(max(int(gate), 0), gates - 2)
         j = min(max(int(drain), 0), drains - 2)
-        weights_drain, slopes_drain = cubic_weights(drain - j)
-        weights_gate, slopes_gate = cubic_weights(gate - i)
-        drain_rows = [min(max(j + k - 1, 0), drains - 1) for k in range(4)]
+        (w0, w1, w2, w3), (s0, s1, s2, s3) = cubic_weights(drain - j)
+        (u0, u1, u2, u3), (v0, v1, v2, v3) = cubic_weights(gate - i)
+        c0, c1, c2, c3 = max(j - 1, 0), j, j + 1, min(j + 2, drains - 1)
 
         shaped, shaped_slope = [], []
-        for k in range(4):
-            row = grid[min(max(i + k - 1, 0), gates - 1)]
-            points = [row[index] for index in drain_rows]
-            current = sum(w * point for w, point in zip(weights_drain, points))
-            slope = sum(w * point for w, point in zip(slopes_drain, points)) / drain_step
+        for index in (max(i - 1, 0), i, i + 1, min(i + 2, gates - 1)):
+            row = rows[index]
+            p0, p1, p2, p3 = row[c0], row[c1], row[c2], row[c3]
+            current = w0 * p0 + w1 * p1 + w2 * p2 + w3 * p3
+            slope = (s0 * p0 + s1 * p1 + s2 * p2 + s3 * p3) / drain_step
             shaped.append(math.asinh(current / CURRENT_SCALE))
             shaped_slope.append(slope / math.hypot(CURRENT_SCALE, current))
 
-        value = sum(w * point for w, point in zip(weights_gate, shaped))
+        a0, a1, a2, a3 = shaped
+        b0, b1, b2, b3 = shaped_slope
+        value = u0 * a0 + u1 * a1 + u2 * a2 + u3 * a3
         gain = CURRENT_SCALE * math.cosh(value)
-        slope_gate = gain * sum(w * point for w, point in zip(slopes_gate, shaped)) / gate_step
-        slope_drain = gain * sum(w * point for w, point in zip(weights_gate, shaped_slope))
+        slope_gate = gain * (v0 * a0 + v1 * a1 + v2 * a2 + v3 * a3) / gate_step
+        slope_drain = gain * (u0 * b0 + u1 * b1 + u2 * b2 + u3 * b3)
         current = CURRENT_SCALE * math.sinh(value)
         if below:
             slope_gate = 0.0
@@ -149,6 +166,15 @@ class Curve:
         index = min(int(position), len(self.values) - 2)
         fraction = position - index
         return float(self.values[index] + fraction * (self.values[index + 1] - self.values[index]))
+
+    def with_slope(self, voltage):
+        """Capacitance and its slope; the slope is zero beyond either end."""
+        clamped = min(max(voltage, self.start), self.stop)
+        position = (clamped - self.start) / self.step
+        index = min(int(position), len(self.values) - 2)
+        low, high = float(self.values[index]), float(self.values[index + 1])
+        slope = (high - low) / self.step if clamped == voltage else 0.0
+        return low + (position - index) * (high - low), slope
 
 
 # ----------------------------------------------------------------------------
@@ -341,6 +367,26 @@ def trip_point(parameters, rail=None):
 # Stress circuit
 # ----------------------------------------------------------------------------
 
+# steps per generator edge and per flat part
+EDGE_POINTS  = 200
+FLAT_POINTS  = 500
+
+# The pad can peak while the BFET turns on, before the rise ends, so the
+# first 3 ns take the rise's step even when the rise is shorter.
+EARLY_WINDOW = 3e-9
+
+
+@dataclass
+class Supply:
+    """Converter output on the pad, which sources up to i_supply and never sinks."""
+    v_supply: float = 1.98
+    r_supply: float = 10.0
+    i_supply: float = 0.2
+
+    def current(self, pad):
+        return min(self.i_supply, max(0.0, (self.v_supply - pad) / self.r_supply))
+
+
 @dataclass
 class Stress:
     """Generator behind its source resistance, and the metal up to the clamp."""
@@ -352,6 +398,8 @@ class Stress:
     r_rail:   float = 0.3
     r_array:  float = 0.2
     t_stop:   float = 200e-9
+    v_idle:   float = 0.0
+    supply:   Optional[Supply] = None
 
     @classmethod
     def for_current(cls, current, limit=3.3, **changes):
@@ -359,6 +407,13 @@ class Stress:
         stress = cls(**changes)
         stress.v_open = stress.r_source * current + limit
         return stress
+
+    @classmethod
+    def powered(cls, supply=None, **changes):
+        """The generator idles at the supply, so it draws nothing from the rail at rest."""
+        supply = supply or Supply()
+        changes.setdefault("t_stop", 170e-9)
+        return cls(v_idle=supply.v_supply, supply=supply, **changes)
 
     @property
     def r_metal(self):
@@ -369,30 +424,78 @@ class Stress:
         return self.t_rise + self.t_flat + self.t_fall
 
     def generator(self, time):
+        swing = self.v_open - self.v_idle
         if time <= 0:
-            return 0.0
+            return self.v_idle
         if time < self.t_rise:
-            return self.v_open * time / self.t_rise
+            return self.v_idle + swing * time / self.t_rise
         if time <= self.t_rise + self.t_flat:
             return self.v_open
         if time < self.t_end:
-            return self.v_open * (self.t_end - time) / self.t_fall
-        return 0.0
+            return self.v_idle + swing * (self.t_end - time) / self.t_fall
+        return self.v_idle
 
-    def time_grid(self, step_fine, step_max, points=500):
-        """Steps of a 500th of each segment, kept between step_fine and step_max."""
-        edges = sorted({min(edge, self.t_stop) for edge in
-                        (0.0, self.t_rise, self.t_rise + self.t_flat, self.t_end, self.t_stop)})
+    def inflow(self, v_gen, clamp):
+        """Pad voltage, current into the clamp node and its conductance seen from that node."""
+        if self.supply is None:
+            r_total = self.r_source + self.r_metal
+            current = (v_gen - clamp) / r_total
+            return clamp + self.r_metal * current, current, 1 / r_total
+
+        # The pad sum is piecewise linear in the pad voltage, with the supply
+        # cut off, at its current limit or sourcing through r_supply. The sum
+        # falls monotonically, so the first branch that holds its own
+        # solution is the only one.
+        supply = self.supply
+        g_source, g_metal = 1 / self.r_source, 1 / self.r_metal
+        drive = g_source * v_gen + g_metal * clamp
+        total = g_source + g_metal
+        pad = drive / total
+        if pad < supply.v_supply:
+            pad = (drive + supply.i_supply) / total
+            if pad > supply.v_supply - supply.i_supply * supply.r_supply:
+                total += 1 / supply.r_supply
+                pad = (drive + supply.v_supply / supply.r_supply) / total
+        return pad, (pad - clamp) * g_metal, g_metal * (1 - g_metal / total)
+
+    def start(self):
+        """Clamp node, GATE and DET at t = 0: DET follows a powered rail, GATE sits at VSS."""
+        if self.supply is None:
+            return 0.0, 0.0, 0.0
+        return self.supply.v_supply, 0.0, self.supply.v_supply
+
+    def on_edge(self, time):
+        """Inside the early window or an edge of the generator."""
+        top = self.t_rise + self.t_flat
+        return time < max(self.t_rise, EARLY_WINDOW) or top < time < self.t_end
+
+    def time_grid(self, step_max=100e-12, scale=1.0):
+        """Edges in EDGE_POINTS steps, flat parts in FLAT_POINTS up to step_max, every step times scale."""
+        top = self.t_rise + self.t_flat
+        rise = min(self.t_rise / EDGE_POINTS, step_max)
+        fall = min(self.t_fall / EDGE_POINTS, step_max)
+        flat = min(max(self.t_flat / FLAT_POINTS, min(rise, fall)), step_max)
+        tail = min(max((self.t_stop - self.t_end) / FLAT_POINTS, fall), step_max)
+        early = min(EARLY_WINDOW, self.t_stop)
+
+        marks = sorted({min(mark, self.t_stop) for mark in
+                        (0.0, early, self.t_rise, top, self.t_end, self.t_stop)})
         pieces = [np.zeros(1)]
-        for start, stop in zip(edges[:-1], edges[1:]):
-            step = min(max((stop - start) / points, step_fine), step_max)
-            count = max(int(math.ceil((stop - start) / step)), 1)
+        for start, stop in zip(marks[:-1], marks[1:]):
+            middle = 0.5 * (start + stop)
+            if middle < self.t_rise:
+                step = rise
+            elif middle < top:
+                step = flat
+            elif middle < self.t_end:
+                step = fall
+            else:
+                step = tail
+            if middle < early:
+                step = min(step, rise)
+            count = max(int(math.ceil((stop - start) / (step * scale) - 1e-6)), 1)
             pieces.append(np.linspace(start, stop, count + 1)[1:])
-
-        # the early peak falls while the BFET turns on
-        early = min(3e-9, self.t_stop)
-        pieces.append(np.arange(0.0, early, step_fine))
-        return np.unique(np.concatenate(pieces))
+        return np.concatenate(pieces)
 
 
 @dataclass
@@ -404,6 +507,7 @@ class Waveforms:
     pad:     np.ndarray
     current: np.ndarray
     bfet:    np.ndarray
+    supply:  Optional[np.ndarray] = None
 
 
 # ----------------------------------------------------------------------------
@@ -418,6 +522,13 @@ STEP_LIMIT       = 0.5       # V
 # some tens of microvolts with zero residual. Such a cycle is accepted once
 # half the iterations are spent.
 CYCLE_TOLERANCE  = 1e-4      # V
+
+# Backward Euler at a 200th of an edge still moved the early pad peak of the
+# powered stress by about 1 % when every step was halved, so the edges and the
+# early window are integrated with variable-step BDF2 and the flat parts stay
+# backward Euler. BDF2 stays stable while a step grows by less than
+# 1 + sqrt(2) over the one before; a larger jump takes one backward-Euler step.
+GROWTH_LIMIT     = 2.0
 
 
 def solve3(matrix, vector):
@@ -437,35 +548,47 @@ class Outside(Exception):
     """The clamp node reached the top of the BFET table."""
 
 
-def newton_step(p, stress, state, t_old, t_new, r_total, top):
-    """One backward-Euler step; returns the new state or None when Newton cycles."""
+def newton_step(p, stress, state, t_new, h, top, base=None):
+    """One implicit step from state; returns the new state or None when Newton cycles.
+
+    Backward Euler passes h as the step and no base. BDF2 passes its
+    extrapolated base and h times its weight, so both share one residual.
+    """
     tau, k_feed = p.tau_detector, p.k_feed
-    h = t_new - t_old
     v_gen = stress.generator(t_new)
     v0, g0, d0 = state
+    second_order = base is not None
+    v_base, g_base, d_base = base if second_order else state
     v, g, d = state
 
-    # capacitances at the start of the step keep the Jacobian exact
+    # Backward Euler takes the capacitances at the start of the step, which
+    # keeps its Jacobian exact. BDF2 takes them at the new point with their
+    # slopes, because frozen capacitances leave it first order.
     c_dd, c_gg, c_gd = p.c_rail(v0), p.c_gate(g0), p.c_gate_drain(g0)
+    s_dd = s_gg = s_gd = 0.0
 
     for iteration in range(NEWTON_LIMIT):
+        if second_order:
+            c_dd, s_dd = p.c_rail.with_slope(v)
+            c_gg, s_gg = p.c_gate.with_slope(g)
+            c_gd, s_gd = p.c_gate_drain.with_slope(g)
         i_b, dib_dv, dib_dg = p.bfet(v, g)
         i_up, diu_dsg, diu_dsd = p.pullup(v - d, v - g)
         i_n, din_dd, din_dg = p.nmos(d, g)
         i_k, dik_dv, dik_dg = p.keeper(v, g)
-        i_in = (v_gen - v) / r_total
+        _, i_in, g_in = stress.inflow(v_gen, v)
 
-        f_rail = c_dd * (v - v0) - c_gd * (g - g0) - h * (i_in - i_b - i_up)
-        f_gate = c_gg * (g - g0) - c_gd * (v - v0) - h * (i_up - i_n - i_k)
-        f_det  = (d - d0) - h * (v - d) / tau - k_feed * (v - v0)
+        f_rail = c_dd * (v - v_base) - c_gd * (g - g_base) - h * (i_in - i_b - i_up)
+        f_gate = c_gg * (g - g_base) - c_gd * (v - v_base) - h * (i_up - i_n - i_k)
+        f_det  = (d - d_base) - h * (v - d) / tau - k_feed * (v - v_base)
 
         # d(i_up)/dv = diu_dsg + diu_dsd, d/dd = -diu_dsg, d/dg = -diu_dsd
         jacobian = (
-            (c_dd + h * (1 / r_total + dib_dv + diu_dsg + diu_dsd),
-             -c_gd + h * (dib_dg - diu_dsd),
+            (c_dd + s_dd * (v - v_base) + h * (g_in + dib_dv + diu_dsg + diu_dsd),
+             -c_gd - s_gd * (g - g_base) + h * (dib_dg - diu_dsd),
              -h * diu_dsg),
             (-c_gd - h * (diu_dsg + diu_dsd - dik_dv),
-             c_gg + h * (diu_dsd + din_dg + dik_dg),
+             c_gg + s_gg * (g - g_base) - s_gd * (v - v_base) + h * (diu_dsd + din_dg + dik_dg),
              h * (diu_dsg + din_dd)),
             (-h / tau - k_feed,
              0.0,
@@ -494,39 +617,55 @@ def newton_step(p, stress, state, t_old, t_new, r_total, top):
     return v, g, d
 
 
-def advance(p, stress, state, t_old, t_new, r_total, top, depth=0):
-    """A step that Newton cannot close is split in four, down to 1/64 of it."""
-    result = newton_step(p, stress, state, t_old, t_new, r_total, top)
+def advance(p, stress, state, t_old, t_new, top, previous=None, depth=0):
+    """A step that Newton cannot close is split in four, down to 1/64 of it.
+
+    previous is (state, step) of the step before, for BDF2, or None for
+    backward Euler. Split steps are backward Euler.
+    """
+    step = t_new - t_old
+    if previous is None:
+        result = newton_step(p, stress, state, t_new, step, top)
+    else:
+        ratio = step / previous[1]
+        weight = ratio * ratio / (1 + 2 * ratio)
+        base = tuple(now + weight * (now - before) for now, before in zip(state, previous[0]))
+        result = newton_step(p, stress, state, t_new, step * (1 + ratio) / (1 + 2 * ratio), top, base)
     if result is not None:
         return result
     if depth == 3:
         raise ModelError(f"Newton did not converge at {t_new * 1e9:.3f} ns ({p.corner})")
     times = np.linspace(t_old, t_new, 5)
     for start, stop in zip(times[:-1], times[1:]):
-        state = advance(p, stress, state, start, stop, r_total, top, depth + 1)
+        state = advance(p, stress, state, start, stop, top, None, depth + 1)
     return state
 
 
-def simulate(parameters, stress, step_fine=20e-12, step_max=100e-12, stop_outside=True):
-    """Integrate the stress with backward Euler, from an unpowered clamp at t = 0.
+def simulate(parameters, stress, step_max=100e-12, stop_outside=True, scale=1.0):
+    """Integrate the stress from its start state at t = 0; scale multiplies every step.
 
     With stop_outside false, a rail that leaves the BFET table ends the run
     early and the waveforms stop there, which the trigger map reads as a
     clamp that failed to hold.
     """
     p = parameters
-    r_total = stress.r_source + stress.r_metal
-    time = stress.time_grid(step_fine, step_max)
+    time = stress.time_grid(step_max, scale)
     count = len(time)
     states = np.zeros((count, 3))
+    states[0] = stress.start()
 
     # iterates stay on the tables; a solution pinned at the top has left them
     top = min(p.bfet.x_stop, p.bfet.y_stop, p.keeper.x_stop)
 
     last = count
     for n in range(1, count):
+        previous = None
+        if n >= 2 and stress.on_edge(0.5 * (time[n - 1] + time[n])):
+            before = time[n - 1] - time[n - 2]
+            if time[n] - time[n - 1] <= GROWTH_LIMIT * before:
+                previous = (tuple(states[n - 2]), before)
         try:
-            states[n] = advance(p, stress, tuple(states[n - 1]), time[n - 1], time[n], r_total, top)
+            states[n] = advance(p, stress, tuple(states[n - 1]), time[n - 1], time[n], top, previous)
         except Outside:
             if stop_outside:
                 raise ModelError(f"the clamp node passed {top:g} V, the top of the BFET table, "
@@ -538,9 +677,16 @@ def simulate(parameters, stress, step_fine=20e-12, step_max=100e-12, stop_outsid
     clamp, gate, det = states[:, 0], states[:, 1], states[:, 2]
     bfet_current = np.array([p.bfet(v, g)[0] for v, g in zip(clamp, gate)])
     generator = np.array([stress.generator(t) for t in time])
-    current = (generator - clamp) / r_total
-    pad = clamp + stress.r_metal * current
-    return Waveforms(time, clamp, gate, det, pad, current, bfet_current)
+    if stress.supply is None:
+        r_total = stress.r_source + stress.r_metal
+        current = (generator - clamp) / r_total
+        pad = clamp + stress.r_metal * current
+        return Waveforms(time, clamp, gate, det, pad, current, bfet_current)
+
+    solved = np.array([stress.inflow(v_gen, v)[:2] for v_gen, v in zip(generator, clamp)])
+    pad, current = solved[:, 0], solved[:, 1]
+    supply = np.array([stress.supply.current(v) for v in pad])
+    return Waveforms(time, clamp, gate, det, pad, current, bfet_current, supply)
 
 
 # ----------------------------------------------------------------------------
@@ -549,6 +695,11 @@ def simulate(parameters, stress, step_fine=20e-12, step_max=100e-12, stop_outsid
 
 def vdd_peak(waves):
     return float(np.max(waves.pad))
+
+
+def vdd_peak_time(waves):
+    """Time of the first sample at the peak pad VDD."""
+    return float(waves.time[np.argmax(waves.pad)])
 
 
 def gate_hold_min(waves, start=10e-9, stop=110e-9):

@@ -13,13 +13,18 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gintrig_model import (Curve, ModelError, Parameters, Stress, Table, gate_hold_min, hold_time,
-                           save_parameters, simulate, trip_point, vdd_peak)
+from gintrig_model import (Curve, ModelError, Parameters, Stress, Supply, Table, gate_hold_min,
+                           hold_time, save_parameters, simulate, trip_point, vdd_peak, vdd_peak_time)
 
 ROOT         = Path(__file__).resolve().parent.parent
 STRESS_DECK  = ROOT / "benches" / "stress_1a.sp"
+POWERED_DECK = ROOT / "benches" / "powered.sp"
+VFTLP_DECK   = ROOT / "benches" / "vftlp_1a.sp"
 PARAMETERS   = "gintrig_params.json"
 TIMEOUT      = 600
+
+# the VF-TLP bench runs on for 10 ns after the fall
+VFTLP_TAIL   = 10e-9
 
 # ----------------------------------------------------------------------------
 # Sweep grids and fit conditions
@@ -101,6 +106,14 @@ def printed(log, name, path):
     if not match:
         fail(f"{path} printed no {name}")
     return float(match.group(1))
+
+
+def printed_at(log, name, path):
+    """A measure printed with the time it was found at, 'name = value at= time'."""
+    match = re.search(rf"^\s*{name}\s*=\s*({NUMBER})\s+at\s*=\s*({NUMBER})", log, re.MULTILINE)
+    if not match:
+        fail(f"{path} printed no {name} with its time")
+    return float(match.group(1)), float(match.group(2))
 
 
 # ----------------------------------------------------------------------------
@@ -306,27 +319,80 @@ def fit_detector(time, det, step, edge):
 # Transistor stress
 # ----------------------------------------------------------------------------
 
-def stress_deck():
-    """The 1 A bench as it stands, and the stress conditions its parameters set."""
+def deck_parameters(path, names):
+    """Text of a bench and the plain-number .param lines that the model reads from it."""
     try:
-        text = STRESS_DECK.read_text()
+        text = Path(path).read_text()
     except FileNotFoundError:
-        fail(f"{STRESS_DECK} is missing")
+        fail(f"{path} is missing")
+    except (OSError, UnicodeDecodeError) as error:
+        fail(f"cannot read {path}: {error}")
     values = {}
-    for name in ("v_open", "r_rail", "r_array"):
+    for name in names:
         match = re.search(rf"^\.param\s+{name}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
         if not match:
-            fail(f"{STRESS_DECK} sets no .param {name}")
+            fail(f"{path} sets no .param {name} as a plain number")
         values[name] = float(match.group(1))
+    return text, values
+
+
+def stress_deck(path=STRESS_DECK):
+    """The 1 A bench as it stands, and the stress conditions its parameters set."""
+    text, values = deck_parameters(path, ("v_open", "r_rail", "r_array"))
     return text, Stress(**values)
 
 
-def transistor_stress(work, header, netlist, text):
+def powered_deck(path=POWERED_DECK):
+    """The 1 A bench on a powered rail; its pulse timing is that of stress_1a."""
+    text, values = deck_parameters(path, ("v_supply", "r_supply", "i_supply",
+                                          "v_open", "r_rail", "r_array"))
+    supply = Supply(values.pop("v_supply"), values.pop("r_supply"), values.pop("i_supply"))
+    if supply.r_supply <= 0 or supply.i_supply < 0:
+        fail(f"{path}: the supply needs a positive r_supply and an i_supply of zero or more")
+    return text, Stress.powered(supply, **values)
+
+
+def vftlp_deck(path=VFTLP_DECK):
+    """The VF-TLP bench, whose fall is as fast as its rise."""
+    text, values = deck_parameters(path, ("v_open", "t_rise", "t_flat", "r_rail", "r_array"))
+    if values["t_rise"] <= 0 or values["t_flat"] < 0:
+        fail(f"{path}: t_rise must be positive and t_flat zero or more")
+    t_stop = 2 * values["t_rise"] + values["t_flat"] + VFTLP_TAIL
+    return text, Stress(t_fall=values["t_rise"], t_stop=t_stop, **values)
+
+
+def transistor_run(work, header, netlist, text, name):
+    """A bench deck behind this corner's models and netlist, which come before its own include."""
     title, _, body = text.partition("\n")
     body = body.replace("$ROOT", str(ROOT))
-    log = run_ngspice(work, "stress_1a", deck(title, body, header, netlist))
+    return run_ngspice(work, name, deck(title, body, header, netlist))
+
+
+def transistor_stress(work, header, netlist, text):
+    log = transistor_run(work, header, netlist, text, "stress_1a")
     path = work / "stress_1a.log"
     return {name: printed(log, name, path) for name in ("vdd_peak", "gate_hold_min")}
+
+
+def transistor_powered(work, header, netlist, text):
+    log = transistor_run(work, header, netlist, text, "powered")
+    peak, time = printed_at(log, "vdd_peak", work / "powered.log")
+    return {"vdd_peak": peak, "t_peak": time}
+
+
+def transistor_vftlp(work, header, netlist, text):
+    log = transistor_run(work, header, netlist, text, "vftlp_1a")
+    path = work / "vftlp_1a.log"
+    return {name: printed(log, name, path) for name in ("vdd_peak", "t_peak")}
+
+
+def percent(value, reference):
+    return abs(value - reference) / reference * 100
+
+
+def halving_change(parameters, stress, peak):
+    """Move of the model's peak pad VDD, in percent, when every step is halved."""
+    return percent(vdd_peak(simulate(parameters, stress, scale=0.5)), peak)
 
 
 # ----------------------------------------------------------------------------
@@ -376,27 +442,52 @@ def main():
             fail(f"{path} is missing")
 
     text, stress = stress_deck()
+    powered_text, powered = powered_deck()
+    vftlp_text, vftlp = vftlp_deck()
     parameters = fit(work, header, netlist, corner, vdd)
     transistors = transistor_stress(work, header, netlist, text)
+    powered_transistors = transistor_powered(work, header, netlist, powered_text)
+    vftlp_transistors = transistor_vftlp(work, header, netlist, vftlp_text)
 
     waves = simulate(parameters, stress)
     model_peak = vdd_peak(waves)
-    error = abs(model_peak - transistors["vdd_peak"]) / transistors["vdd_peak"] * 100
+    error = percent(model_peak, transistors["vdd_peak"])
     hold = hold_time(parameters, stress)
 
+    # the powered and fast-edge stresses
+    powered_waves = simulate(parameters, powered)
+    powered_peak = vdd_peak(powered_waves)
+    vftlp_waves = simulate(parameters, vftlp)
+    vftlp_peak = vdd_peak(vftlp_waves)
+
     figures = {
-        "vdd_peak_error":      error,
-        "model_vdd_peak":      model_peak,
-        "vdd_peak":            transistors["vdd_peak"],
-        "model_gate_hold_min": gate_hold_min(waves),
-        "gate_hold_min":       transistors["gate_hold_min"],
-        "detector_tau_ns":     parameters.tau_detector * 1e9,
-        "detector_feed":       parameters.k_feed,
-        "trip_point":          trip_point(parameters),
-        "c_rail_pf":           parameters.c_rail(CAP_RAIL) * 1e12,
-        "c_gate_pf":           parameters.c_gate(CAP_RAIL) * 1e12,
-        "c_gate_drain_pf":     parameters.c_gate_drain(CAP_RAIL) * 1e12,
-        "bfet_leakage":        parameters.bfet_leakage,
+        "vdd_peak_error":       error,
+        "model_vdd_peak":       model_peak,
+        "vdd_peak":             transistors["vdd_peak"],
+        "model_gate_hold_min":  gate_hold_min(waves),
+        "gate_hold_min":        transistors["gate_hold_min"],
+        "detector_tau_ns":      parameters.tau_detector * 1e9,
+        "detector_feed":        parameters.k_feed,
+        "trip_point":           trip_point(parameters),
+        "c_rail_pf":            parameters.c_rail(CAP_RAIL) * 1e12,
+        "c_gate_pf":            parameters.c_gate(CAP_RAIL) * 1e12,
+        "c_gate_drain_pf":      parameters.c_gate_drain(CAP_RAIL) * 1e12,
+        "bfet_leakage":         parameters.bfet_leakage,
+
+        "model_powered_peak":   powered_peak,
+        "powered_peak":         powered_transistors["vdd_peak"],
+        "powered_peak_error":   percent(powered_peak, powered_transistors["vdd_peak"]),
+        "model_powered_t_peak": vdd_peak_time(powered_waves),
+        "powered_t_peak":       powered_transistors["t_peak"],
+        "model_vftlp_peak":     vftlp_peak,
+        "vftlp_peak":           vftlp_transistors["vdd_peak"],
+        "vftlp_peak_error":     percent(vftlp_peak, vftlp_transistors["vdd_peak"]),
+        "model_vftlp_t_peak":   vdd_peak_time(vftlp_waves),
+        "vftlp_t_peak":         vftlp_transistors["t_peak"],
+
+        "step_halving_stress":  halving_change(parameters, stress, model_peak),
+        "step_halving_powered": halving_change(parameters, powered, powered_peak),
+        "step_halving_vftlp":   halving_change(parameters, vftlp, vftlp_peak),
     }
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -4,6 +4,7 @@
 
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -55,6 +56,13 @@ def resistor_clamp(r_bfet=2.0, c_rail=500e-12, c_gate=5e-12, tau=100e-9, k_feed=
         keeper=table("keeper", AXIS, AXIS, zero),
         c_rail=curve("c_rail", c_rail), c_gate=curve("c_gate", c_gate),
         c_gate_drain=curve("c_gate_drain", 0.0))
+
+
+def off_clamp():
+    """A square-law BFET whose GATE sits at VSS, so nothing conducts at rest."""
+    parameters = resistor_clamp()
+    parameters.bfet = table("bfet", AXIS, AXIS, square_law, "y")
+    return parameters
 
 
 def ramp_response(time, slope, tau):
@@ -163,9 +171,90 @@ def test_driver_currents_pull_gate_up_and_down():
     assert divided.gate[-1] == pytest.approx(divided.clamp[-1] / 2, rel=1e-3)
 
 
+def test_fast_edge_is_integrated_to_second_order():
+    # 1 ps steps against a 100 ps constant: backward Euler alone reads 0.1 % high
+    stress = model.Stress(v_open=5.3, t_rise=200e-12, t_flat=5e-9, t_fall=200e-12, t_stop=300e-12)
+    r_total = stress.r_source + stress.r_metal
+    parameters = off_clamp()
+    parameters.c_rail = curve("c_rail", 100e-12 / r_total)
+    waves = model.simulate(parameters, stress)
+
+    index = np.argmin(abs(waves.time - stress.t_rise))
+    expected = ramp_response(waves.time[index], stress.v_open / stress.t_rise, 100e-12)
+    assert waves.clamp[index] == pytest.approx(expected, rel=2e-5)
+
+
 def test_stress_level_follows_current_and_limit():
     assert model.Stress.for_current(1.0).v_open == pytest.approx(53.3)
     assert model.Stress.for_current(2.0, limit=3.6).v_open == pytest.approx(103.6)
+
+
+# ----------------------------------------------------------------------------
+# Powered start and step grid
+# ----------------------------------------------------------------------------
+
+def test_powered_start_without_stress_stays_put():
+    stress = model.Stress.powered(v_open=1.98, t_stop=50e-9)
+    waves = model.simulate(off_clamp(), stress)
+    assert waves.clamp == pytest.approx(np.full(len(waves.time), 1.98), abs=1e-9)
+    assert waves.det == pytest.approx(np.full(len(waves.time), 1.98), abs=1e-9)
+    assert waves.pad == pytest.approx(np.full(len(waves.time), 1.98), abs=1e-9)
+    assert np.all(waves.gate == 0.0)
+    assert np.max(np.abs(waves.supply)) < 1e-12
+
+
+@pytest.mark.parametrize("i_supply, v_gen, clamp, pad, supply, conductance", [
+    # cut off: (53.3 / 50 + 3.0 / 0.5) / (1 / 50 + 1 / 0.5)
+    (0.2,  53.3, 3.0, 3.498020, 0.0,      1 / 50.5),
+    # sourcing: (1.98 / 50 + 1.5 / 0.5 + 1.98 / 10) / (1 / 50 + 1 / 0.5 + 1 / 10)
+    (0.2,  1.98, 1.5, 1.527170, 0.045283, 1 / (0.5 + 1 / (1 / 50 + 1 / 10))),
+    # at its limit: (1.98 / 50 + 0.5 / 0.5 + 0.05) / (1 / 50 + 1 / 0.5)
+    (0.05, 1.98, 0.5, 0.539406, 0.05,     1 / 50.5),
+])
+def test_pad_solution_of_supply_and_generator(i_supply, v_gen, clamp, pad, supply, conductance):
+    stress = model.Stress.powered(model.Supply(i_supply=i_supply))
+    solved, current, slope = stress.inflow(v_gen, clamp)
+    assert solved == pytest.approx(pad, abs=1e-6)
+    assert stress.supply.current(solved) == pytest.approx(supply, abs=1e-6)
+    assert current == pytest.approx((solved - clamp) / 0.5, rel=1e-12)
+    assert (v_gen - solved) / 50 + stress.supply.current(solved) == pytest.approx(current, rel=1e-9)
+
+    # the conductance is the one the clamp node sees, as Newton needs it
+    assert slope == pytest.approx(conductance, rel=1e-9)
+    nudge = 1e-6
+    numeric = (stress.inflow(v_gen, clamp - nudge)[1] - stress.inflow(v_gen, clamp + nudge)[1]) / (2 * nudge)
+    assert numeric == pytest.approx(conductance, rel=1e-6)
+
+
+def test_pad_solution_without_supply_is_the_series_divider():
+    stress = model.Stress()
+    pad, current, conductance = stress.inflow(53.3, 2.0)
+    assert current == pytest.approx(51.3 / 50.5)
+    assert pad == pytest.approx(2.0 + 0.5 * 51.3 / 50.5)
+    assert conductance == pytest.approx(1 / 50.5)
+
+
+def steps_between(grid, start, stop):
+    inside = (grid >= start - 1e-15) & (grid <= stop + 1e-15)
+    return np.diff(grid[inside])
+
+
+@pytest.mark.parametrize("t_rise, t_flat, t_stop", [(200e-12, 5e-9, 15.4e-9), (10e-9, 100e-9, 200e-9)])
+def test_step_grid_takes_a_two_hundredth_of_each_edge(t_rise, t_flat, t_stop):
+    stress = model.Stress(t_rise=t_rise, t_flat=t_flat, t_fall=t_rise, t_stop=t_stop)
+    grid = stress.time_grid()
+    top = t_rise + t_flat
+    assert steps_between(grid, 0.0, t_rise) == pytest.approx(t_rise / 200, rel=1e-6)
+    assert steps_between(grid, top, top + t_rise) == pytest.approx(t_rise / 200, rel=1e-6)
+    assert steps_between(grid, 0.0, 3e-9) == pytest.approx(t_rise / 200, rel=1e-6)
+
+    # flat parts are coarser, up to 100 ps
+    flat = steps_between(grid, max(t_rise, 3e-9), top)
+    assert np.all(flat > t_rise / 200 * 1.5) and np.all(flat <= 100e-12 * (1 + 1e-9))
+
+    halved = stress.time_grid(scale=0.5)
+    assert steps_between(halved, 0.0, t_rise) == pytest.approx(t_rise / 400, rel=1e-6)
+    assert np.max(np.diff(halved)) == pytest.approx(np.max(np.diff(grid)) / 2, rel=1e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -281,6 +370,44 @@ def test_stress_deck_sets_the_stress_conditions():
     assert stress.v_open == pytest.approx(53.3)
     assert stress.r_rail == pytest.approx(0.3)
     assert stress.r_array >= 0.2
+
+
+def test_powered_deck_sets_the_supply():
+    _, stress = model_bench.powered_deck()
+    assert (stress.supply.v_supply, stress.supply.r_supply) == pytest.approx((1.98, 10.0))
+    assert stress.supply.i_supply == pytest.approx(0.2)
+    assert stress.v_idle == pytest.approx(1.98)
+    assert stress.generator(0.0) == pytest.approx(1.98)
+    assert stress.generator(60e-9) == pytest.approx(53.3)
+
+
+def test_vftlp_deck_sets_the_fast_edge():
+    _, stress = model_bench.vftlp_deck()
+    assert stress.t_rise == pytest.approx(200e-12)
+    assert stress.t_fall == pytest.approx(200e-12)
+    assert stress.t_flat == pytest.approx(5e-9)
+    assert stress.v_open == pytest.approx(53.3)
+    assert stress.t_stop == pytest.approx(15.4e-9)
+    assert stress.supply is None
+
+
+def test_garbled_vftlp_deck_fails_naming_the_file():
+    path = CASES / "model_vftlp_garbled.sp"
+    with pytest.raises(model.ModelError, match=re.escape(str(path)) + ".*t_rise"):
+        model_bench.vftlp_deck(path)
+
+
+def test_missing_vftlp_deck_fails_naming_the_file(tmp_path):
+    path = tmp_path / "vftlp_1a.sp"
+    with pytest.raises(model.ModelError, match=re.escape(str(path)) + " is missing"):
+        model_bench.vftlp_deck(path)
+
+
+def test_printed_figure_with_its_time():
+    log = "vdd_peak            =  3.694496e+00 at=  1.100000e-07\nvdd_90ns = 3.6\n"
+    assert model_bench.printed_at(log, "vdd_peak", "powered.log") == pytest.approx((3.694496, 1.1e-7))
+    with pytest.raises(model.ModelError, match="printed no vdd_90ns with its time"):
+        model_bench.printed_at(log, "vdd_90ns", "powered.log")
 
 
 def test_printed_figure_must_be_there(tmp_path):
