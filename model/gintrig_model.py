@@ -641,6 +641,11 @@ def advance(p, stress, state, t_old, t_new, top, previous=None, depth=0):
     return state
 
 
+def table_top(parameters):
+    """Highest clamp node that every table still covers."""
+    return min(parameters.bfet.x_stop, parameters.bfet.y_stop, parameters.keeper.x_stop)
+
+
 def simulate(parameters, stress, step_max=100e-12, stop_outside=True, scale=1.0):
     """Integrate the stress from its start state at t = 0; scale multiplies every step.
 
@@ -655,7 +660,7 @@ def simulate(parameters, stress, step_max=100e-12, stop_outside=True, scale=1.0)
     states[0] = stress.start()
 
     # iterates stay on the tables; a solution pinned at the top has left them
-    top = min(p.bfet.x_stop, p.bfet.y_stop, p.keeper.x_stop)
+    top = table_top(p)
 
     last = count
     for n in range(1, count):

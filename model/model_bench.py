@@ -14,7 +14,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gintrig_model import (Curve, ModelError, Parameters, Stress, Supply, Table, gate_hold_min,
-                           hold_time, save_parameters, simulate, trip_point, vdd_peak, vdd_peak_time)
+                           hold_time, save_parameters, simulate, table_top, trip_point, vdd_peak,
+                           vdd_peak_time)
 
 ROOT         = Path(__file__).resolve().parent.parent
 STRESS_DECK  = ROOT / "benches" / "stress_1a.sp"
@@ -390,9 +391,27 @@ def percent(value, reference):
     return abs(value - reference) / reference * 100
 
 
-def halving_change(parameters, stress, peak):
+def model_peak(parameters, stress, mode, scale=1.0):
+    """Waveforms and peak pad VDD of one stress in the model.
+
+    A clamp node that leaves the BFET table ends the run there, as a faulted
+    detector can make it do. The peak is then only known to lie above the
+    table's top, so that bound is returned and a note says so; it fails any
+    row that the true peak would fail.
+    """
+    waves = simulate(parameters, stress, scale=scale, stop_outside=False)
+    peak = vdd_peak(waves)
+    if waves.time[-1] < stress.t_stop * (1 - 1e-9):
+        peak = max(peak, table_top(parameters))
+        if scale == 1.0:
+            print(f"note: in the {mode} run the model's clamp node left the BFET table at "
+                  f"{waves.time[-1] * 1e9:.3f} ns, so model peak {peak:.4g} V is a lower bound")
+    return waves, peak
+
+
+def halving_change(parameters, stress, mode, peak):
     """Move of the model's peak pad VDD, in percent, when every step is halved."""
-    return percent(vdd_peak(simulate(parameters, stress, scale=0.5)), peak)
+    return percent(model_peak(parameters, stress, mode, scale=0.5)[1], peak)
 
 
 # ----------------------------------------------------------------------------
@@ -449,20 +468,17 @@ def main():
     powered_transistors = transistor_powered(work, header, netlist, powered_text)
     vftlp_transistors = transistor_vftlp(work, header, netlist, vftlp_text)
 
-    waves = simulate(parameters, stress)
-    model_peak = vdd_peak(waves)
-    error = percent(model_peak, transistors["vdd_peak"])
+    waves, stress_peak = model_peak(parameters, stress, "1 A stress")
+    error = percent(stress_peak, transistors["vdd_peak"])
     hold = hold_time(parameters, stress)
 
     # the powered and fast-edge stresses
-    powered_waves = simulate(parameters, powered)
-    powered_peak = vdd_peak(powered_waves)
-    vftlp_waves = simulate(parameters, vftlp)
-    vftlp_peak = vdd_peak(vftlp_waves)
+    powered_waves, powered_peak = model_peak(parameters, powered, "powered")
+    vftlp_waves, vftlp_peak = model_peak(parameters, vftlp, "VF-TLP")
 
     figures = {
         "vdd_peak_error":       error,
-        "model_vdd_peak":       model_peak,
+        "model_vdd_peak":       stress_peak,
         "vdd_peak":             transistors["vdd_peak"],
         "model_gate_hold_min":  gate_hold_min(waves),
         "gate_hold_min":        transistors["gate_hold_min"],
@@ -485,9 +501,9 @@ def main():
         "model_vftlp_t_peak":   vdd_peak_time(vftlp_waves),
         "vftlp_t_peak":         vftlp_transistors["t_peak"],
 
-        "step_halving_stress":  halving_change(parameters, stress, model_peak),
-        "step_halving_powered": halving_change(parameters, powered, powered_peak),
-        "step_halving_vftlp":   halving_change(parameters, vftlp, vftlp_peak),
+        "step_halving_stress":  halving_change(parameters, stress, "1 A stress", stress_peak),
+        "step_halving_powered": halving_change(parameters, powered, "powered", powered_peak),
+        "step_halving_vftlp":   halving_change(parameters, vftlp, "VF-TLP", vftlp_peak),
     }
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -184,6 +184,29 @@ def test_fast_edge_is_integrated_to_second_order():
     assert waves.clamp[index] == pytest.approx(expected, rel=2e-5)
 
 
+# A 20 ohm BFET settles the clamp node near 15 V, far above the 6 V tables,
+# as a faulted detector can; the bench then reports a lower bound that fails.
+def test_run_off_the_tables_gives_a_bound_above_the_top(capsys):
+    parameters = resistor_clamp(r_bfet=20.0)
+    stress = model.Stress(t_stop=60e-9)
+    with pytest.raises(model.ModelError, match="top of the BFET table"):
+        model.simulate(parameters, stress)
+
+    waves, peak = model_bench.model_peak(parameters, stress, "1 A stress")
+    assert waves.time[-1] < stress.t_stop
+    assert peak >= model.table_top(parameters) == pytest.approx(6.0)
+    assert "lower bound" in capsys.readouterr().out
+
+
+def test_run_on_the_tables_gives_its_own_peak(capsys):
+    parameters = resistor_clamp()
+    stress = model.Stress(t_stop=60e-9)
+    waves, peak = model_bench.model_peak(parameters, stress, "1 A stress")
+    assert peak == pytest.approx(model.vdd_peak(model.simulate(parameters, stress)))
+    assert peak < 3.0
+    assert capsys.readouterr().out == ""
+
+
 def test_stress_level_follows_current_and_limit():
     assert model.Stress.for_current(1.0).v_open == pytest.approx(53.3)
     assert model.Stress.for_current(2.0, limit=3.6).v_open == pytest.approx(103.6)
