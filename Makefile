@@ -19,10 +19,11 @@ SHELL    := /bin/bash
 
 MODEL_RUN := build/model/run
 STRESS_PLOTS := doc/stress_1a_tt.png doc/stress_1a_ss_hot.png doc/stress_1a_ss_cold.png doc/stress_2a_ss_hot.png
+MODE_PLOTS   := doc/powered_ss_cold.png doc/hbm_2kv_ss_cold.png doc/vftlp_1a_ss_cold.png
 
 .PHONY: all netlists layout layout-png tools signoff-tool stress signoff crossings test plots cputime clean \
         model-params map map-check hold ramp-firing ramp-plots model-plots datasheet-plots \
-        risetime tlp
+        risetime tlp powered-study
 
 all: netlists
 
@@ -108,7 +109,7 @@ crossings: netlists signoff-tool
 # Datasheet plots and sweeps, outside CI
 # ----------------------------------------------------------------------------
 
-plots: $(STRESS_PLOTS)
+plots: $(STRESS_PLOTS) $(MODE_PLOTS)
 
 doc/stress_1a_%.png: netlists signoff-tool
 	$(PYTHON) tools/plot_stress.py --bench stress_1a --corner $*
@@ -116,11 +117,24 @@ doc/stress_1a_%.png: netlists signoff-tool
 doc/stress_2a_%.png: netlists signoff-tool
 	$(PYTHON) tools/plot_stress.py --bench stress_2a --corner $*
 
+doc/powered_%.png: netlists signoff-tool
+	$(PYTHON) tools/plot_stress.py --bench powered --corner $*
+
+doc/hbm_2kv_%.png: netlists signoff-tool
+	$(PYTHON) tools/plot_stress.py --bench hbm_2kv --corner $*
+
+doc/vftlp_1a_%.png: netlists signoff-tool
+	$(PYTHON) tools/plot_stress.py --bench vftlp_1a --corner $*
+
 ramp-firing: netlists signoff-tool
 	$(PYTHON) tools/ramp_firing.py
 
 ramp-plots: netlists signoff-tool
 	$(PYTHON) tools/plot_ramps.py
+
+# Sizing variants of the leaves against the powered stress, on the schematic
+powered-study: netlists signoff-tool
+	$(PYTHON) tools/powered_study.py
 
 risetime: netlists signoff-tool
 	$(PYTHON) tools/risetime_table.py
@@ -147,7 +161,7 @@ hold: netlists signoff-tool
 model-plots: model-params
 	$(PYTHON) model/plot_bfet.py --parameters $(MODEL_RUN)/spec/model
 
-datasheet-plots: plots ramp-plots map model-plots layout-png
+datasheet-plots: plots ramp-plots map model-plots layout-png tlp
 
 cputime: netlists
 	$(PYTHON) tools/bench_cputime.py --corner tt

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plot_stress.py   waveform plots of the 1 A and 2 A stresses
+# plot_stress.py   waveform plots of the stress benches
 # ============================================================================
 
 import argparse
@@ -11,21 +11,29 @@ import sys
 
 from signoff_deck import ROOT, composed_deck, fail, read_wrdata, spice_environment
 
-SIGNALS     = "v(pad) v(clamp) v(xdut.gate) v(xdut.det) i(vgen)"
-COLUMNS     = 2 * len(SIGNALS.split())
+VOLTAGES    = "v(pad) v(clamp) v(xdut.gate) v(xdut.det)"
 HOLD_WINDOW = (10.0, 110.0)
 MEASURE     = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
-STRESSES    = {
-    "stress_1a": "1 A for 100 ns",
-    "stress_2a": "2 A for 100 ns",
+
+# bench: title, current vector and its sign, current label, time scale
+STRESSES = {
+    "stress_1a": ("1 A for 100 ns",             "i(vgen)",   -1, "pad current (A)",    "linear"),
+    "stress_2a": ("2 A for 100 ns",             "i(vgen)",   -1, "pad current (A)",    "linear"),
+    "powered":   ("1 A on a rail held at 1.98 V", "i(vclamp)", 1, "clamp current (A)", "log"),
+    "hbm_2kv":   ("2 kV HBM",                   "i(lhbm)",    1, "pad current (A)",    "log"),
+    "vftlp_1a":  ("1 A, 200 ps rise",           "i(vgen)",   -1, "pad current (A)",    "log"),
 }
+
+
+def signals(bench):
+    return f"{VOLTAGES} {STRESSES[bench][1]}"
 
 
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
 
-def with_waveforms(deck, path):
+def with_waveforms(deck, path, wanted):
     """Insert the save and wrdata lines around the one tran line of a deck."""
     control = re.search(r"^\.control\b.*?^\.endc\b", deck, re.M | re.S | re.I)
     if control is None:
@@ -38,16 +46,16 @@ def with_waveforms(deck, path):
     # alone), so every plotted signal is saved again before the tran line.
     tran = lines[0]
     start = control.start() + control.group(0).index(tran)
-    block = f"save {SIGNALS}\n{tran}\nwrdata stress.dat {SIGNALS}"
+    block = f"save {wanted}\n{tran}\nwrdata stress.dat {wanted}"
     return deck[:start] + block + deck[start + len(tran):]
 
 
-def simulate(folder, work):
+def simulate(folder, work, wanted):
     """Rerun the composed stress deck with its waveforms written out."""
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    deck = with_waveforms((folder / "run.sp").read_text(), folder / "run.sp")
+    deck = with_waveforms((folder / "run.sp").read_text(), folder / "run.sp", wanted)
 
     (work / "run.sp").write_text(deck)
     shutil.copy(folder / "cells.spice", work / "cells.spice")
@@ -70,9 +78,9 @@ def simulate(folder, work):
     return data
 
 
-def read_columns(path):
-    time, signals = read_wrdata(path, COLUMNS // 2)
-    return [moment * 1e9 for moment in time], signals
+def read_columns(path, count):
+    time, columns = read_wrdata(path, count)
+    return [moment * 1e9 for moment in time], columns
 
 
 # ----------------------------------------------------------------------------
@@ -96,12 +104,13 @@ def figures(time, pad, clamp, gate):
 # ----------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="waveform plots of the 1 A and 2 A stresses")
+    parser = argparse.ArgumentParser(description="waveform plots of the stress benches")
     parser.add_argument("--bench", choices=sorted(STRESSES), default="stress_1a")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", help="PNG path, default doc/BENCH_CORNER.png")
     args = parser.parse_args()
     name = f"{args.bench}_{args.corner}"
+    title, _, sign, current_label, scale = STRESSES[args.bench]
 
     try:
         import matplotlib
@@ -113,13 +122,22 @@ def main():
     # each plot keeps its own signoff folder, so two can run at once
     build = ROOT / "build" / "plots" / name
     folder = composed_deck(args.bench, args.corner, out=build / "signoff")
-    data = simulate(folder, build / "wave")
-    time, (pad, clamp, gate, det, source) = read_columns(data)
-    current = [-value for value in source]
+    wanted = signals(args.bench)
+    data = simulate(folder, build / "wave", wanted)
+    time, (pad, clamp, gate, det, source) = read_columns(data, len(wanted.split()))
+    current = [sign * value for value in source]
 
     vdd_peak, t_peak, hold = figures(time, pad, clamp, gate)
-    print(f"{name}: vdd_peak = {vdd_peak:.4f} V at {t_peak:.2f} ns, "
-          f"gate_hold_min = {hold:.4f}, pad current peak = {max(current):.3f} A")
+    held = f", gate_hold_min = {hold:.4f}" if args.bench.startswith("stress_") else ""
+    print(f"{name}: vdd_peak = {vdd_peak:.4f} V at {t_peak:.3f} ns{held}, "
+          f"current peak = {max(current):.3f} A")
+
+    # a log time axis starts after t = 0, and the clamp current is shown
+    # in magnitude over its decades
+    if scale == "log":
+        kept = [index for index, moment in enumerate(time) if moment > 0]
+        time, pad, clamp, gate, det = ([series[index] for index in kept] for series in (time, pad, clamp, gate, det))
+        current = [max(abs(current[index]), 1e-12) for index in kept]
 
     figure, (volts, amps) = plt.subplots(
         2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True,
@@ -132,15 +150,20 @@ def main():
     volts.annotate(f"{vdd_peak:.3f} V", (t_peak, vdd_peak), xytext=(6, -2),
                    textcoords="offset points", fontsize=8, va="top")
     volts.set_ylabel("voltage (V)")
-    volts.set_title(f"{args.bench}, {STRESSES[args.bench]}, {args.corner}, extracted macro")
+    volts.set_title(f"{args.bench}, {title}, {args.corner}, extracted macro")
     volts.grid(True, linewidth=0.3)
     volts.legend(loc="upper right", fontsize=8)
 
     amps.plot(time, current, color="C3")
-    amps.set_ylabel("pad current (A)")
+    amps.set_ylabel(current_label)
     amps.set_xlabel("time (ns)")
-    amps.set_xlim(0, time[-1])
     amps.grid(True, linewidth=0.3)
+    if scale == "log":
+        amps.set_xscale("log")
+        amps.set_yscale("log")
+        amps.set_xlim(time[0], time[-1])
+    else:
+        amps.set_xlim(0, time[-1])
     figure.tight_layout()
 
     target = args.out or f"doc/{name}.png"
