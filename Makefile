@@ -23,7 +23,7 @@ MODE_PLOTS   := doc/powered_ss_cold.png doc/hbm_2kv_ss_cold.png doc/vftlp_1a_ss_
 
 .PHONY: all netlists layout layout-png tools signoff-tool stress signoff crossings test plots cputime clean \
         model-params map map-check hold ramp-firing ramp-plots model-plots datasheet-plots \
-        risetime tlp powered-study
+        risetime risetime-model tlp powered-study
 
 all: netlists
 
@@ -138,6 +138,10 @@ powered-study: netlists signoff-tool
 
 risetime: netlists signoff-tool
 	$(PYTHON) tools/risetime_table.py
+
+# the model fitted at every corner against the same sweep
+risetime-model: model-params risetime
+	$(PYTHON) model/risetime_model.py --parameters $(MODEL_RUN)/spec/model
 
 # matplotlib is installed on first use, for the curve alone
 tlp: netlists signoff-tool
