@@ -18,12 +18,13 @@ VSS. A supply that rises slowly is tracked by DET, and the BFET stays off in
 normal use. There is one inversion and no latch, so no DC bias point
 holds the clamp on once DET has charged.
 
-Charge left on GATE can still hold the clamp on for microseconds when a weak
-supply lets the rail collapse after a stress on a powered rail. Both
-pull-downs on GATE take their drive from the rail (the keeper's gate is VDD
-and the driver NMOS's gate is DET), so they lose it as the rail falls. This
-case is not yet measured. The stress-mode benches that follow the macro will
-measure it.
+Charge left on GATE can still hold the clamp on for microseconds when a
+supply that only sources lets the rail collapse after a stress on a powered
+rail. Both pull-downs on GATE take their drive from the rail (the keeper's
+gate is VDD and the driver NMOS's gate is DET), so they lose it as the rail
+falls. With a 1.98 V supply of 0.2 A or 50 mA behind 10 ohm the clamp lets go
+within 1.71 us at every corner, and the rail browns out below 1.62 V for up
+to 1.23 us (section 13.1).
 
 The detector resistor is res_high_po, poly over field oxide, so it cannot
 collect the substrate electrons that hold DET low in a clamp with an n-well
@@ -602,7 +603,7 @@ hold`` (benches/stress_hold.sp, extracted (whole macro)), run outside CI.
      - 0.9890
      - 0.9894
    * - ss_cold
-     - 146.4
+     - 146.6
      - 153.2
      - 0.9530
      - 0.9595
@@ -617,7 +618,7 @@ hold`` (benches/stress_hold.sp, extracted (whole macro)), run outside CI.
      - 0.9915
      - 0.9915
 
-At ss_cold the model releases GATE 6.8 ns early and its least hold is 0.0065
+At ss_cold the model releases GATE 6.6 ns early and its least hold is 0.0065
 lower, so its figures there are on the safe side. At the other corners the
 two hold times agree within 6 ns. Both hold the 100 ns pulse.
 
@@ -633,13 +634,19 @@ against voltage from AC runs of the assembled clamp. GATE takes its share of
 the rail's edge through the gate-drain capacitance and integrates the
 difference of the driver currents. DET is a first-order RC with a
 feed-through of the rail's edge, fitted to a step response of the detector
-loaded by the driver. The stress circuit is integrated with backward Euler
-and 20 ps steps through the edges.
+loaded by the driver. The stress circuit is integrated with a step of a
+two-hundredth of each generator edge (50 ps for the 10 ns rise), with BDF2
+through the edges and the first 3 ns and backward Euler on the flat parts.
+The model starts from an unpowered clamp, or from a rail held by the supply
+of section 13.1, where it also solves the pad node between that supply, the
+generator and the metal.
 
 The model bench (``model`` in signoff/gintrig.toml) runs these block
 simulations at each corner through the sign-off's models and the extracted
-netlists of the drawn blocks, fits the parameters, integrates the 1 A stress,
-and runs the transistor stress on the extracted macro in a deck of its own.
+netlists of the drawn blocks, fits the parameters, integrates the 1 A
+stress, the powered stress and the 1 A VF-TLP pulse, and runs the same three
+stresses on the extracted macro in decks of their own. Section 13.6 compares
+the two stress modes.
 The fitted parameters below were printed by that bench in ``signoff run
 signoff/gintrig.toml`` (model, fitted to the extracted blocks). The detector
 constant is the fitted one, which includes the driver PMOS gate and the drawn
@@ -791,97 +798,97 @@ the point not held while the transistors hold it.
    * - tt
      - 0.1
      - 562 ns
-     - 2.867
+     - 2.863
      - 2.824
      - yes
    * - tt
      - 0.1
      - 1 us
-     - 4.212
+     - 4.206
      - 4.182
      - yes
    * - tt
      - 1
      - 316 ns
-     - 2.751
+     - 2.750
      - 2.717
      - yes
    * - tt
      - 1
      - 562 ns
-     - 3.602
+     - 3.598
      - 3.575
      - yes
    * - ss_cold
      - 0.1
      - 178 ns
-     - 2.552
+     - 2.550
      - 2.471
      - yes
    * - ss_cold
      - 0.1
      - 316 ns
-     - 3.338
+     - 3.335
      - 3.267
-     - no, the model is 71 mV high
+     - no, the model is 68 mV high
    * - ss_cold
      - 1
      - 178 ns
-     - 3.218
+     - 3.217
      - 3.163
      - yes
    * - ss_cold
      - 1
      - 316 ns
-     - 4.045
+     - 4.043
      - 3.989
      - yes
    * - ss_hot
      - 0.1
      - 562 ns
-     - 2.344
+     - 2.339
      - 2.301
      - yes
    * - ss_hot
      - 0.1
      - 1 us
-     - 3.552
+     - 3.545
      - 3.516
      - yes
    * - ss_hot
      - 1
      - 562 ns
-     - 3.197
+     - 3.194
      - 3.194
      - yes
    * - ss_hot
      - 1
      - 1 us
-     - 4.449
+     - 4.442
      - 4.441
      - yes
    * - ff_hot
      - 0.1
      - 1.8 us
-     - 3.141
+     - 3.135
      - 3.118
      - yes
    * - ff_hot
      - 0.1
      - 3.2 us
-     - 5.049
+     - 5.044
      - 5.047
      - yes
    * - ff_hot
      - 1
      - 1 us
-     - 2.843
+     - 2.842
      - 2.852
      - yes
    * - ff_hot
      - 1
      - 1.8 us
-     - 4.003
+     - 4.000
      - 4.014
      - yes
 
@@ -1215,16 +1222,16 @@ the same run, is given below.
      - 7.62
      - VSS
 
-The published studies of interconnect failure and of contact and via failure
-under short pulses ("High-Current Failure Model for VLSI Interconnects under
-Short-Pulse Stress Conditions" and "Characterization of Contact and Via
-Failure under Short Duration High Pulsed Current Stress") could not be read
-for this datasheet, so neither their figures nor a section of them is given.
-The densities are compared instead with the level used by the design review
-(finding R18), 7.9e7 A/cm2 in metal at 100 ns, the level at which aluminium
-fails. The worst metal density at 2 A is 3.9e6 A/cm2 (metal1), about 20 times
-under it. The via figures are given per cut, with no published level to
-compare them with.
+The metal densities are compared with the adiabatic short-pulse level of
+"Short-Time Failure of Metal Interconnect Caused by Current Pulses" (IEEE
+Electron Device Letters, 1993, abstract), J^2 t = 1e8 A^2 s/cm^4 for a 300 C
+rise of an oxide-covered aluminium line, which is 3.2e7 A/cm2 for 100 ns. The
+worst metal density at 2 A is 3.9e6 A/cm2 (metal1), 8 times under it, which
+meets the factor of five of the macro's budget. The via figures are given per
+cut. The study of contact and via failure under short pulses
+("Characterization of Contact and Via Failure under Short Duration High
+Pulsed Current Stress") was not read for this datasheet, so no published
+level is compared with them.
 
 The stress benches carry 0.2 ohm, the larger of the budget and the computed
 0.097 ohm, and a test fails when a bench carries less than the computed
@@ -1257,25 +1264,509 @@ outside CI, with the model loading included. The budget is 30 s a bench and
    * - Bench
      - CPU time at tt (s)
    * - stress_1a
-     - 2.75
+     - 3.43
    * - stress_2a
-     - 3.38
+     - 2.73
    * - ramp_fast
-     - 0.92
+     - 0.67
    * - ramp_slow
-     - 1.05
+     - 1.28
    * - step
-     - 3.40
+     - 3.08
    * - standby
-     - 0.95
+     - 0.98
+   * - powered
+     - 4.92
+   * - negative_1a
+     - 2.55
+   * - hbm_2kv
+     - 3.92
+   * - hbm_4kv
+     - 4.22
+   * - vftlp_1a
+     - 10.26
+   * - vftlp_2a
+     - 9.24
 
-The model bench prints its own CPU time, its ngspice runs included (five
-block runs and the transistor stress on the macro). It took 18.7 s at tt,
-18.4 s at ss_cold, 18.6 s at ss_hot and 17.7 s at ff_hot in ``signoff run
-signoff/gintrig.toml``. In that run the spec check took 62.1 s and the faults
-check 45.0 s, as its report gives them.
+The VF-TLP benches take the longest, because their step is 1 ps through the
+200 ps edges. The model bench prints its own CPU time, its ngspice runs
+included (five block runs and the 1 A, powered and VF-TLP stresses on the
+macro). It took 39.5 s at tt, 37.8 s at ss_cold, 38.2 s at ss_hot and 37.7 s
+at ff_hot in ``signoff run signoff/gintrig.toml``. In that run the spec check
+took 68 s and the faults check 84 s, as its log gives them.
 
-13 Limitations
+13 Stress modes
+---------------
+
+The rows of section 4 judge one stress on an unpowered chip. A
+power-management chip also meets a stress while its rail is up, a stress of
+the other polarity, the HBM network itself and the sub-nanosecond edges of a
+CDM-like discharge. Each mode has a bench of its own in benches/ and rows of
+the project's own in signoff/gintrig.toml, none of them locked. Every figure
+of this section is extracted (whole macro) and was printed by ``signoff run
+signoff/gintrig.toml`` unless another run is named. Every bench also prints
+the largest voltage across a gate oxide of the clamp, v_oxide_max, which in
+every mode and at every corner is the keeper's gate-source voltage, the clamp
+node itself.
+
+The table below gives each mode at its worst corner. Stretch rows gate
+nothing, and three of them are not met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Mode
+     - Limit
+     - Worst figure
+     - Corner
+     - v_oxide_max there (V)
+     - Status
+   * - powered_release
+     - clamp-branch current 5 us after 1 A on a rail held at 1.98 V
+     - 1 mA max
+     - 0.30 uA
+     - ff_hot
+     - 3.413
+     - met
+   * - powered_release_limited
+     - the same with the supply limited to 50 mA (stretch)
+     - 1 mA max
+     - 0.30 uA
+     - ff_hot
+     - 3.413
+     - met
+   * - powered_peak
+     - peak pad VDD, 1 A on a rail held at 1.98 V (stretch)
+     - 3.3 V max
+     - 4.170 V
+     - ss_cold
+     - 3.740
+     - not met, bounded by the topology (section 13.1)
+   * - powered_start
+     - offset of pad, DET and GATE from rest at the stress start
+     - 10 mV max
+     - 0.076 mV
+     - ff_hot
+     - not printed
+     - met
+   * - negative_1a
+     - depth of pad VDD below VSS, 1 A, 100 ns
+     - 3.3 V max
+     - 1.704 V
+     - ss_cold
+     - 1.188
+     - met
+   * - hbm_2kv
+     - peak pad VDD, 2 kV HBM
+     - 3.3 V max
+     - 2.395 V
+     - ss_cold
+     - 2.363
+     - met
+   * - hbm_4kv
+     - peak pad VDD, 4 kV HBM (stretch)
+     - 3.6 V max
+     - 3.808 V
+     - ss_hot
+     - 2.588
+     - not met at ss_hot and ff_hot (3.687 V)
+   * - vftlp_1a
+     - peak pad VDD, 1 A, 200 ps rise (stretch)
+     - 3.3 V max
+     - 3.544 V
+     - ss_hot
+     - 3.375
+     - not met at any corner
+   * - vftlp_2a
+     - peak pad VDD, 2 A, 200 ps rise (stretch)
+     - 3.3 V max
+     - 4.239 V
+     - ss_hot
+     - 3.844
+     - not met at any corner
+   * - model_agreement_powered
+     - model against transistors, powered peak
+     - 10 % max
+     - 1.17 %
+     - ss_cold
+     - not printed
+     - met
+   * - model_agreement_vftlp
+     - model against transistors, 1 A VF-TLP peak
+     - 10 % max
+     - 2.90 %
+     - tt
+     - not printed
+     - met
+
+For comparison, v_oxide_max is 1.867 V under the 1 A stress of section 4
+(ss_cold) and 2.302 V at 2 A (ss_hot). The fast edges and the powered stress
+put 3.4 to 3.8 V across the keeper's oxide for under a nanosecond.
+
+13.1 Powered stress
+~~~~~~~~~~~~~~~~~~~
+
+benches/powered.sp holds the pad at 1.98 V through 10 ohm from a supply that
+only sources current, as a converter's output stage does. Its capability is
+0.2 A, which is what 10 ohm passes into a shorted rail, and 50 mA in the
+limited run (powered_release_limited, which sets i_supply = 0.05). The
+generator idles at 1.98 V behind its 50 ohm, so it draws nothing from the
+rail at rest, and rises to 53.3 V with the edges of section 4. The clamp
+current is read in the clamp's own branch, between the array metal and the
+macro's VDD pin. The transient starts from the operating point, which the
+bench checks (powered_start), and keeps a step near 50 ps through both edges
+of the stress and 5 ns after them.
+
+DET starts at the rail, so the driver PMOS opens only once the rail is a PMOS
+threshold above DET. The clamp then acts as a shunt regulator near DET +
+\|Vtp\|, and the rail creeps up with DET through the flat top. At tt and
+ss_cold the peak is therefore at the end of the pulse. At ss_hot and ff_hot,
+where the thresholds are lower, it is a spike of about 0.5 ns while GATE
+charges. After the pulse a supply that only sources cannot hold the rail
+against the BFET, so the rail collapses while GATE is still charged. Both
+pull-downs take their drive from the rail (the keeper's gate is VDD and the
+driver NMOS's gate is DET), so GATE keeps the BFET on until the supply lifts
+the rail again. The table below gives the figures at each corner, with the
+50 mA supply in the last three columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak (V)
+     - At (ns)
+     - At 90 ns (V)
+     - Current at 5 us (uA)
+     - Under 1 mA at (us)
+     - Lowest rail (V)
+     - Below 1.62 V (us)
+     - 50 mA: under 1 mA at (us)
+     - 50 mA: lowest rail (V)
+     - 50 mA: below 1.62 V (us)
+   * - tt
+     - 3.695
+     - 110
+     - 3.625
+     - 0.0017
+     - 0.46
+     - 0.86
+     - 0.18
+     - 0.48
+     - 0.57
+     - 0.20
+   * - ss_cold
+     - 4.170
+     - 110
+     - 4.053
+     - 0.0004
+     - 0.23
+     - 1.50
+     - 0.02
+     - 0.23
+     - 1.50
+     - 0.02
+   * - ss_hot
+     - 3.532
+     - 0.51
+     - 3.373
+     - 0.16
+     - 1.71
+     - 0.42
+     - 1.23
+     - 1.45
+     - 0.20
+     - 0.96
+   * - ff_hot
+     - 3.422
+     - 0.44
+     - 3.177
+     - 0.30
+     - 1.04
+     - 0.41
+     - 0.58
+     - 0.91
+     - 0.19
+     - 0.47
+
+Times are from the start of the stress. The clamp lets go within 1.71 us at
+every corner with either supply, and the current 5 us after the stress is the
+standby leakage. The rail browns out below 1.62 V for up to 1.23 us (ss_hot),
+which a load on this rail must ride through. The waveform at ss_cold is shown
+below (``make plots``), with the time and the clamp current on log scales.
+
+.. image:: powered_ss_cold.png
+
+The powered peak is bounded by DET + \|Vtp\| in this topology. A sizing study
+within the four blocks (design notes, ``make powered-study``, on the
+schematic) found no change that brings it to 3.3 V at every corner while the
+locked rows keep their margins. A wider driver PMOS raises it, a shorter one
+leaks at ff_hot, more detector capacitance slows the release after a fast
+supply ramp, and a stronger keeper loses the hold at ss_cold. A
+voltage-triggered assist beside the RC trigger would lift the bound, and is
+later work as a variant.
+
+13.2 Negative stress
+~~~~~~~~~~~~~~~~~~~~
+
+benches/negative_1a.sp drives the VDD pad 1 A below VSS through 50 ohm for
+100 ns on an unpowered chip, so the BFET's drain junction carries the
+current. The depth of the pad below VSS is 1.636 V at tt, 1.704 V at
+ss_cold, 1.527 V at ss_hot and 1.527 V at ff_hot, against the 3.3 V of
+negative_1a.
+
+13.3 HBM network
+~~~~~~~~~~~~~~~~
+
+benches/hbm_2kv.sp and benches/hbm_4kv.sp discharge 100 pF through 1.5 kohm
+and 7.5 uH into the pad, behind the rail and array metal, on an unpowered
+chip. This is the network of the HBM simulator circuit in ANSI/ESDA/JEDEC
+JS-001, "Electrostatic Discharge Sensitivity Testing - Human Body Model
+(HBM) - Component Level". The capacitor starts at its voltage through ic=
+and uic. An .ic without uic would hold it at its voltage through the
+operating point with the inductor shorted, and the pad would start at
+17.3 V with no error. Each bench also prints the largest pad voltage after
+the current's peak, which would catch a late rise when GATE releases in the
+tail. The table below gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2 kV peak (V)
+     - 2 kV after the current peak (V)
+     - 4 kV peak (V)
+     - 4 kV after the current peak (V)
+   * - tt
+     - 2.271
+     - 2.210
+     - 3.501
+     - 3.501
+   * - ss_cold
+     - 2.395
+     - 2.174
+     - 3.408
+     - 3.408
+   * - ss_hot
+     - 2.352
+     - 2.352
+     - 3.808
+     - 3.808
+   * - ff_hot
+     - 2.281
+     - 2.281
+     - 3.687
+     - 3.687
+
+The current peaks at 1.219 A (2 kV) and 2.439 A (4 kV) 17.9 ns into the
+discharge at every corner. At 2 kV the pad peaks at tt and ss_cold in a
+spike of about 0.25 ns, while the rail capacitance charges before the BFET
+turns on, and elsewhere at the current's peak. GATE does not release in the
+tail of an unpowered discharge, because neither pull-down has drive, so the
+BFET conducts until the capacitor is spent and no late rise is seen. The 2 kV
+waveform at ss_cold is shown below (``make plots``).
+
+.. image:: hbm_2kv_ss_cold.png
+
+13.4 Fast edges
+~~~~~~~~~~~~~~~
+
+benches/vftlp_1a.sp and benches/vftlp_2a.sp apply a VF-TLP pulse of 200 ps
+rise, 5 ns flat top and 200 ps fall through 50 ohm, the shape of a CDM-like
+event, with a step of a two-hundredth of the rise. The pad peaks before GATE
+is up, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 A peak (V)
+     - At (ps)
+     - GATE there (V)
+     - 2 A peak (V)
+     - At (ps)
+     - GATE there (V)
+   * - tt
+     - 3.371
+     - 72
+     - 0.962
+     - 3.896
+     - 57
+     - 1.066
+   * - ss_cold
+     - 3.406
+     - 72
+     - 0.956
+     - 3.856
+     - 56
+     - 1.037
+   * - ss_hot
+     - 3.544
+     - 77
+     - 0.975
+     - 4.239
+     - 201
+     - 2.147
+   * - ff_hot
+     - 3.314
+     - 72
+     - 0.957
+     - 3.995
+     - 201
+     - 2.098
+
+The 1 A peak against rise time is given below, from ``make risetime``
+(build/risetime/table.md, extracted (whole macro)), with the model's peak
+from ``make risetime-model``. The 10 ns row is the stress of section 4 with a
+5 ns flat top, and its peak is the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rise time
+     - tt (V)
+     - ss_cold (V)
+     - ss_hot (V)
+     - ff_hot (V)
+     - Model error, worst (%)
+   * - 10 ns
+     - 2.017
+     - 1.999
+     - 2.132
+     - 2.067
+     - +0.2 (ss_cold)
+   * - 2 ns
+     - 2.266
+     - 2.392
+     - 2.281
+     - 2.114
+     - -1.5 (ss_cold)
+   * - 1 ns
+     - 2.541
+     - 2.642
+     - 2.585
+     - 2.402
+     - -1.8 (tt)
+   * - 0.2 ns
+     - 3.371
+     - 3.406
+     - 3.544
+     - 3.314
+     - -2.9 (tt)
+
+Up to a 2 ns rise the pad stays under 2.4 V at every corner. The 1 A edge at
+ss_cold is shown below (``make plots``).
+
+.. image:: vftlp_1a_ss_cold.png
+
+13.5 TLP curve
+~~~~~~~~~~~~~~
+
+``make tlp`` (outside CI) applies 100 ns pulses with a 10 ns rise at 14
+levels from 0.1 to 3 A at every corner, reads the quasi-static pad VDD and
+pad current as their means from 70 to 90 ns, and after each pulse brings VDD
+to 1.98 V through 10 ohm and reads the clamp current 30 us later
+(benches/tlp.sp, build/tlp/table.md, extracted (whole macro)). The curve is
+shown below.
+
+.. image:: tlp_curve.png
+
+The table below gives the quasi-static pad VDD at four levels, where the
+quasi-static pad current is 0.44, 1.03, 2.0 and 2.98 A at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level (A)
+     - tt (V)
+     - ss_cold (V)
+     - ss_hot (V)
+     - ff_hot (V)
+   * - 0.4
+     - 1.353
+     - 1.389
+     - 1.393
+     - 1.352
+   * - 1.0
+     - 2.003
+     - 1.993
+     - 2.118
+     - 2.055
+   * - 2.0
+     - 3.044
+     - 2.972
+     - 3.282
+     - 3.183
+   * - 3.0
+     - 4.077
+     - 3.960
+     - 4.459
+     - 4.316
+
+The clamp current at 1.98 V after every level is the standby leakage of the
+corner (1.7 nA at tt, 0.41 nA at ss_cold, 0.16 uA at ss_hot and 0.30 uA at
+ff_hot), so the clamp released after every pulse. ngspice models no damage,
+so this current shows the release only and says nothing of a failure level.
+
+13.6 The model in the modes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench starts the model from a powered rail (the rail and DET at
+1.98 V, GATE at VSS, with the supply of section 13.1) and drives it with the
+VF-TLP edge, and it runs the transistor decks of both modes on the extracted
+macro. Through each edge its step is a two-hundredth of the edge, with BDF2
+on the edges and backward Euler on the flat parts, and halving every step
+moves no peak by more than 0.36 % (model_step_halving_stress,
+model_step_halving_powered and model_step_halving_vftlp, 1 % max). The table
+below compares the peaks and their times (model, and extracted (whole
+macro)).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Powered, model (V at ns)
+     - Powered, extracted (V at ns)
+     - Error (%)
+     - VF-TLP 1 A, model (V at ps)
+     - VF-TLP 1 A, extracted (V at ps)
+     - Error (%)
+   * - tt
+     - 3.731 at 110
+     - 3.695 at 110
+     - 0.98
+     - 3.273 at 72
+     - 3.371 at 72
+     - 2.90
+   * - ss_cold
+     - 4.219 at 110
+     - 4.170 at 110
+     - 1.17
+     - 3.310 at 72
+     - 3.406 at 72
+     - 2.80
+   * - ss_hot
+     - 3.554 at 0.50
+     - 3.532 at 0.51
+     - 0.63
+     - 3.455 at 78
+     - 3.544 at 77
+     - 2.51
+   * - ff_hot
+     - 3.427 at 0.45
+     - 3.422 at 0.44
+     - 0.15
+     - 3.220 at 72
+     - 3.314 at 72
+     - 2.83
+
+The model follows both kinds of powered peak, the creep to the end of the
+flat top and the early spike. On the 200 ps edge it reads 2.5 to 2.9 % low at
+every corner, a bias that halving the step does not move. At 2 A with a
+200 ps rise the transistors peak at 56 ps at tt and ss_cold in a spike that
+the model does not carry, so there is no agreement row at 2 A.
+
+14 Limitations
 --------------
 
 ngspice models channel conduction only, with no snapback or second
@@ -1288,12 +1779,33 @@ The trigger map and the hold time are from the behavioural model, checked on
 the transistors at the points named in sections 7 and 9. The extraction is
 capacitance only, so the stress benches carry r_array as a resistor.
 
-The clamp can be held on by charge left on GATE when a weak supply lets the
-rail collapse after a stress on a powered rail (section 1). That case is not
-yet measured.
+The clamp can be held on by charge left on GATE when a supply that only
+sources lets the rail collapse after a stress on a powered rail. It is
+measured with the two supplies of section 13.1 only, and a supply of less
+than 50 mA, or a load that pulls the rail down after the stress, can hold
+it on longer. After an unpowered stress GATE keeps about 0.3 to 0.6 V for
+microseconds, which draws nothing until a supply comes up.
 
-The 100 ns failure levels of the published studies of interconnect and of
-contact and via failure were not read for this datasheet, so the densities of
-section 11 are compared only with the level used by the design review.
+The powered peak (4.17 V at ss_cold), the 4 kV HBM peak at ss_hot and ff_hot
+and the VF-TLP peaks at every corner are above their stretch rows (section
+13). The powered peak is bounded by DET + \|Vtp\| in this topology. The
+fast-edge peaks put up to 3.8 V across the keeper's gate oxide for under a
+nanosecond, and no row limits that voltage.
 
-Every row of the specification is met. No row is out of reach.
+The model reads the 200 ps edge 2.5 to 2.9 % low at every corner, and does
+not carry the 56 ps spike of the 2 A VF-TLP pulse at tt and ss_cold, so its
+VF-TLP agreement is held at 1 A only. A model run whose clamp node leaves its
+6 V tables stops there, and the model bench then gives the tables' top as a
+lower bound on the peak, with a note.
+
+The TLP curve's post-pulse current shows the release only, because ngspice
+models no damage.
+
+The 100 ns failure level of contacts and vias was not read from a published
+study, so the per-cut via currents of section 11 are given with no level to
+compare them with.
+
+Every row of the specification is met. No row is out of reach. The rows of
+the project's own that gate (powered_release, powered_start, negative_1a,
+hbm_2kv and the model's agreement and step-halving rows) are met at every
+corner.

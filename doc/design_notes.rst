@@ -574,3 +574,220 @@ least hold is 0.954 at ff_cold_low, the slowest release 24 uA at 2 us at
 ss_hot_high, the worst 2 A peak 3.304 V at ss_hot_high, the detector's 63%
 time 162 to 293 ns and the rail capacitance 2.58 to 2.78 pF. The datasheet
 gives the figures of each crossing.
+
+28 Powered stress above 3.3 V
+-----------------------------
+
+The powered bench (benches/powered.sp) holds the pad at 1.98 V through
+10 ohm from a supply that only sources, up to 0.2 A, and adds the 1 A,
+100 ns stress from a generator that idles at 1.98 V. On the extracted macro
+(``signoff run``) the pad peaks at 3.69 V at tt, 4.17 V at ss_cold, 3.53 V
+at ss_hot and 3.42 V at ff_hot, against the 3.3 V of the powered_peak stretch
+row. DET starts at the rail, so the driver PMOS only opens once the rail is
+a PMOS threshold above DET. At tt and ss_cold the rail then regulates near
+DET + \|Vtp\| and creeps up with DET until the end of the flat top (DET is
+2.44 V at 110 ns at tt). At ss_hot and ff_hot, where the thresholds are
+lower, the peak is a spike of about 0.5 ns while GATE charges. The release
+row is met at every corner with both supplies. The clamp current 5 us after
+the stress is at most 0.3 uA, and it falls under 1 mA 0.23 to 1.71 us after
+the stress starts. The rail browns out below 1.62 V for up to 1.23 us
+(ss_hot) on the full supply and 0.96 us on the 50 mA supply, and its lowest
+point is 0.19 V (ff_hot, 50 mA).
+
+29 Powered-stress study within the four blocks
+----------------------------------------------
+
+tools/powered_study.py (``make powered-study``) edits one device of the
+schematic netlist that signoff composes and runs the powered bench with both
+supplies at every corner, and the 1 A stress, step, fast ramp and standby
+benches at ss_cold and ff_hot. The table below gives its figures, all on the
+schematic, where the baseline reads 3.709 V at tt against 3.694 V extracted.
+"failed" marks a run in which ngspice found no operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Powered peak tt / ss_cold / ss_hot / ff_hot (V)
+     - Limited supply, latest fall under 1 mA (us)
+     - gate_hold ss_cold
+     - release_2us ff_hot (uA)
+     - step ff_hot (uA)
+     - standby ff_hot (nA)
+   * - baseline
+     - 3.709 / 4.145 / 3.521 / 3.403
+     - 1.30
+     - 0.952
+     - 1.93
+     - 32.7
+     - 295
+   * - driver PMOS 2000 um
+     - 3.962 / 4.542 / 3.771 / 3.529
+     - 1.34
+     - 0.721
+     - 3560
+     - 51.4
+     - 310
+   * - driver PMOS 100 um
+     - 3.745 / 4.162 / 3.639 / 3.536
+     - 1.31
+     - 0.945
+     - 1.36
+     - 31.2
+     - 294
+   * - driver PMOS 50 um
+     - 3.852 / 4.195 / 3.801 / 3.694
+     - 1.07
+     - 0.936
+     - 1.11
+     - 30.4
+     - 294
+   * - driver PMOS L 0.20 um
+     - 3.621 / 4.069 / 3.427 / 3.301
+     - 1.35
+     - 0.963
+     - 12.9
+     - 32.9
+     - 314
+   * - driver PMOS L 0.18 um
+     - 3.526 / 3.998 / 3.363 / 3.165
+     - 1.40
+     - 0.970
+     - 3530
+     - 36.3
+     - 611
+   * - driver PMOS L 0.15 um
+     - 3.284 / 3.791 / 3.182 / failed
+     - failed
+     - 0.978
+     - 88900
+     - 30000
+     - 12.7e6
+   * - keeper L 2 um
+     - 3.858 / 4.319 / 3.623 / 3.407
+     - 0.59
+     - 0.781
+     - 0.38
+     - 32.5
+     - 295
+   * - keeper L 6 um
+     - 3.768 / 4.224 / 3.524 / 3.406
+     - 0.93
+     - 0.876
+     - 0.50
+     - 32.4
+     - 295
+   * - keeper L 20 um
+     - 3.695 / failed / failed / 3.402
+     - failed
+     - failed
+     - 4.8
+     - 33.0
+     - 295
+   * - detector 3 pF
+     - 3.573 / 3.940 / 3.490 / 3.375
+     - 1.09
+     - 0.988
+     - 295
+     - 32.8
+     - 295
+   * - detector 4 pF
+     - 3.551 / 3.824 / 3.472 / 3.362
+     - 0.99
+     - 0.989
+     - 20200
+     - 32.9
+     - 295
+   * - detector split (one MIM at the chain's middle)
+     - 3.774 / 4.230 / 3.621 / 3.483
+     - 1.46
+     - 0.935
+     - 0.76
+     - 33.9
+     - 295
+
+A wider driver PMOS raises the powered peak, because its gate capacitance
+from VDD to DET makes DET follow the rail, and at 2000 um it loses the hold at
+ss_cold. A narrower one is too weak to lift GATE against the pull-down. A
+shorter PMOS lowers the threshold that sets the bound, by 0.09 V at 0.20 um
+and 0.18 V at 0.18 um, but its leakage at ff_hot slows the release after the
+fast ramp (3.5 mA at 2 us at 0.18 um) and at 0.15 um holds the clamp on in
+standby (12.7 mA), as in note 2. More detector capacitance slows the creep of
+DET and lowers the peak by 0.15 to 0.32 V at 4 pF, while the release after
+the fast ramp at ff_hot reaches 20 mA at 2 us. A stronger keeper halves the
+release on the 50 mA supply (0.59 us at L = 2 um) and drops the hold at
+ss_cold to 0.78, under the 0.9 budget, so the weak pull-down of R8 stays: the
+release on the limited supply is already met with more than 3.5 us to spare.
+A keeper of L = 20 um left ngspice without an operating point at ss_cold and
+ss_hot. The step row and the standby current move by under 10% in every
+variant that keeps the fast ramp's release.
+
+No variant brings the powered peak to 3.3 V at every corner while the locked
+rows and budgets keep their margins, so no change was kept. The best one
+that keeps them, a 0.20 um driver PMOS, buys 0.08 to 0.10 V, reaches the
+stretch row at no corner but ff_hot (3.301 V), and raises the release at
+2 us at ff_hot sevenfold. The powered peak therefore stays unmet as a stretch
+row, bounded by DET + \|Vtp\| in this topology, and a voltage-triggered
+assist is the way past it.
+
+30 Step schedule of the powered bench
+-------------------------------------
+
+The powered bench must run 20 us for the release and the brown-out, while the
+stress edges need a step near 50 ps. With one maximum step of 2 ns the deck
+took 10.0 s at tt and sampled the edges coarsely. ngspice takes one maximum
+step for the whole transient, so the bench adds a pulse train on a dummy node
+whose corners fall every 200 ps over the first 160 ns. Every corner is a
+breakpoint, which keeps the step near 50 ps through both edges, and the
+5 ns maximum step takes over once the train ends. The deck now runs in about
+5 s at each corner, and its figures agree with a run at a 25 ps schedule
+within 0.1 mV at the peak.
+
+31 HBM spike under-read
+-----------------------
+
+The first HBM deck ran with a 50 ps maximum step and read 2.19 V at tt for
+2 kV. In the first 0.25 ns the rail capacitance charges before the BFET
+turns on, and the pad spikes to 2.27 V, which the coarse step sampled past.
+The deck now holds the step under 5 ps for the first nanosecond and under
+60 ps to 61 ns with two breakpoint trains on dummy nodes, and 1 ns after
+that. A rerun at 1 ps moved the ss_cold figure by 0.02 %. A pulse train with
+zero width has two corners at one time, after which ngspice dropped every
+later breakpoint, so both trains keep a flat top.
+
+32 VF-TLP and TLP measures
+--------------------------
+
+The vector that ``meas`` leaves after a max is rounded to seven digits, which
+missed the time of the VF-TLP peak, so t_peak is read with ``vecmax``
+instead. ``meas avg`` misread a step inside the window of the TLP deck by up
+to 2 %, so v_qs and i_qs are the ``integ`` over 70 to 90 ns divided by 20 ns.
+After each TLP pulse a generator idling at 0 V behind 50 ohm would load the
+rail with 40 mA at 1.98 V and mask the clamp's own current, so the generator
+and the supply each sit behind a switch that is 1e12 ohm when open, and the
+current is read in the clamp's own branch.
+
+33 Model step on the fast edges
+-------------------------------
+
+With its step tied to a two-hundredth of each edge, the backward-Euler model
+still moved the powered peak at ff_hot by 1.03 % when every step was halved,
+against the 1 % of model_step_halving_powered. The peak sat at 3.368 V at
+the end of the rise with the normal step and at the 0.45 ns spike with the
+halved one. The edges and the first 3 ns are now integrated with BDF2 on a
+variable step. With the capacitances frozen at the start of each step, as
+backward Euler takes them, BDF2 stayed first order (0.27 % on the VF-TLP
+edge), so they are taken at the new point with their slopes in the Jacobian.
+The largest halving change is now 0.36 % (powered, ff_hot).
+
+34 Model fault without a figure
+-------------------------------
+
+After the change of note 33 the first ``signoff run`` failed its faults
+check on detector_short_segment_model. With the short detector, the model's
+powered run at ss_cold passed 6 V at 94.3 ns, the top of its tables, and the
+model bench stopped with an error, so no run of model_vdd_peak went from
+pass to fail at ss_cold. A run that leaves the tables now stops there and
+gives the tables' top as a lower bound on its peak, with a note, which fails
+any row that the true peak would fail. The fault is caught again, with
+model_vdd_peak at 5.385 V at ss_cold (5.418 V on the transistors).

@@ -241,8 +241,7 @@ the same columns.
 With every row met on the extracted core, the build was read as netlists,
 layout and waveforms by one reviewer with no part in it, beside a set of
 stress modes that the project's benches did not cover. Its findings use the
-same columns. The stress-mode benches of R17, R19 and R21 are not built yet
-and are listed in signoff/pending.
+same columns.
 
 .. list-table::
    :header-rows: 1
@@ -266,14 +265,19 @@ and are listed in signoff/pending.
        the four blocks.
      - The powered-stress bench at every corner, and the study in the design
        notes.
-     - Not built yet. The bench, its rows and the study belong to the
-       stress-mode work that follows this macro.
+     - Run. powered_release is met at every corner (0.30 uA at 5 us at
+       ff_hot), and the pad peaks at 3.695 V at tt and 4.170 V at ss_cold,
+       so the powered_peak stretch row is not met. The study of the driver
+       PMOS width and length, the keeper and the detector's capacitance
+       and split found no change that meets 3.3 V while the locked rows
+       keep their margins, so none was kept (design notes 28 and 29).
    * - R18
      - The BFET's VDD and VSS ports were two 3 um metal4 strips that every
        bench treated as one node, and r_array stopped at via3. A bus landed at
        one end would add about 0.46 ohm to each net and carry 7.9e7 A/cm2 in
-       metal4 at 2 A, which is at the failure level of aluminium for 100 ns,
-       and 2 A at ss_hot would read 4.90 V.
+       metal4 at 2 A, about 2.5 times the 3.2e7 A/cm2 at which a 100 ns pulse
+       heats an oxide-covered aluminium line by 300 C, and 2 A at ss_hot
+       would read 4.90 V.
      - serious
      - The macro's pins are a metal4 plate with metal5 above over each half
        of the array, so a chip's bus lands along the whole array. r_array
@@ -283,8 +287,8 @@ and are listed in signoff/pending.
        stress_2a carrying the result, and the densities in the datasheet.
      - Run and met. r_array is 0.0489 ohm on VDD and 0.0480 ohm on VSS,
        0.097 ohm in all, and the benches carry 0.2 ohm. The worst density at
-       2 A is 3.9e6 A/cm2 (metal1), about 20 times under 7.9e7 A/cm2, and the
-       worst via cut carries 7.6 mA (via4). 2 A at ss_hot reads 3.305 V.
+       2 A is 3.9e6 A/cm2 (metal1), 8 times under 3.2e7 A/cm2 (R27), and
+       the worst via cut carries 7.6 mA (via4). 2 A at ss_hot reads 3.305 V.
    * - R19
      - Fast edges. With a 200 ps rise and a 5 ns pulse the pad peaks before
        GATE is up: 3.41 V at 1 A and 3.86 V at 2 A at ss_cold.
@@ -292,7 +296,10 @@ and are listed in signoff/pending.
      - A VF-TLP bench at 1 A and 2 A at every corner with stretch rows at
        3.3 V, and the 1 A peak against rise time in the datasheet.
      - The VF-TLP bench and the rise-time table.
-     - Not built yet. It belongs to the stress-mode work.
+     - Run. vftlp_1a reads 3.314 to 3.544 V and vftlp_2a 3.856 to
+       4.239 V, so both stretch rows are not met at any corner. The 1 A
+       peak against rise time is in the datasheet, under 2.4 V up to a
+       2 ns rise.
    * - R20
      - No bench printed the voltage across any gate oxide, although the
        keeper's gate sits on VDD and the driver PMOS and the BFET see the rail
@@ -304,8 +311,11 @@ and are listed in signoff/pending.
      - Run. stress_1a and stress_2a print v_oxide_max and the keeper, driver
        and BFET terms. The worst is 1.867 V at 1 A (ss_cold) and 2.302 V at
        2 A (ss_hot), set at each corner by the keeper's VGS, which is the
-       clamp node. The benches of the stress modes will print the same
-       figure when they are built.
+       clamp node. The stress-mode benches print the same terms. The
+       worst is the keeper's VGS in every mode: 3.740 V in the powered
+       stress (ss_cold), 1.188 V in the negative stress, 2.363 V and
+       2.588 V in the 2 kV and 4 kV HBM, and 3.375 V and 3.844 V in the
+       1 A and 2 A VF-TLP (ss_hot).
    * - R21
      - The model's agreement was measured on one stress, where the rail drop
        and the BFET's DC table set most of the peak, so it said little about
@@ -314,7 +324,9 @@ and are listed in signoff/pending.
      - Model agreement also in the powered stress, the VF-TLP edge and the
        2 ns rise, each at every corner, as rows of the project's own at 10%.
      - The model bench in those modes.
-     - Not built yet. It belongs to the stress-mode work.
+     - Run and met. model_agreement_powered reads 0.15 to 1.17 % and
+       model_agreement_vftlp 2.51 to 2.90 %. The 2 ns rise is compared
+       outside CI by ``make risetime-model``, 0.1 to 1.5 % low.
 
 5 Review of the plan for the macro and the stress modes
 -------------------------------------------------------
@@ -347,8 +359,12 @@ same columns.
        runs again with a 50 mA supply. The design study weighs the weak
        pull-down of R8 against this release.
      - The powered bench at every corner, with both supplies.
-     - Not built yet. The README and the datasheet no longer say that no
-       state can hold the clamp on, and name this case.
+     - Run and met with both supplies. The clamp current falls under 1 mA
+       within 1.71 us with 0.2 A and 1.45 us with 50 mA, and reads at most
+       0.30 uA at 5 us. The rail browns out below 1.62 V for up to 1.23 us
+       (ss_hot). A stronger keeper halves the limited release and loses
+       the hold at ss_cold (0.78), so the weak pull-down of R8 stays
+       (design note 29).
    * - R23
      - Once every bench simulates the macro's extraction, a patch on a
        schematic reaches no simulated figure, so the circuit faults would pass
@@ -370,7 +386,11 @@ same columns.
        must move the peak by under 1%, and the time of the peak is compared
        too. The VF-TLP agreement row is held at 1 A only.
      - model_agreement_vftlp at every corner, with the step-halving check.
-     - Not built yet. It belongs to the stress-mode work.
+     - Run and met. The step is a two-hundredth of each edge, with BDF2
+       through the edges (design note 33), and halving it moves no peak
+       by more than 0.36 %. The model reads the 200 ps edge 2.5 to 2.9 %
+       low, and its peak times agree within 1 ps. The 2 A spike is stated
+       as a limitation in the datasheet.
    * - R25
      - The detector's window did not say which figure it bounds, and the
        clean design sat 2 ns inside its edge in one measure and 6% inside in
@@ -396,3 +416,99 @@ same columns.
      - Run and met. The resistor is folded into eight segments of 53.07 um
        with the two MIMs over it, so the detector takes 22.6 x 58.9 um. The
        macro's bounding box is 90.635 x 51.3 um, 4646.8 um2 (macro_area).
+
+6 Review of the whole macro
+---------------------------
+
+The landed macro was read as a designer would, from its layout scripts,
+picture, configurations, LEF, faults, r_array output, datasheet and
+waveforms. One finding needed a repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 18 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R27
+     - The datasheet compared the macro's densities at 2 A with 7.9e7 A/cm2
+       and called it aluminium's failure level at 100 ns. The published
+       adiabatic level is 3.2e7 A/cm2 at 100 ns (J^2 t = 1e8 A^2 s/cm^4 for a
+       300 C rise, "Short-Time Failure of Metal Interconnect Caused by
+       Current Pulses", IEEE Electron Device Letters, 1993, abstract).
+     - moderate
+     - The datasheet and this table compare with 3.2e7 A/cm2 and cite it.
+       The open item on failure levels narrows to the vias.
+     - The r_array script's densities against the cited level, in the
+       datasheet.
+     - Done. The worst metal density at 2 A, 3.9e6 A/cm2 in metal1, is 8
+       times under 3.2e7 A/cm2, which meets the factor of five of the
+       budget. The via level is still open in signoff/pending.
+
+7 Review of the plan for the 5 V variant and the pad diodes
+-----------------------------------------------------------
+
+One reviewer read the plan for the 5 V variant and the pad diodes before any
+of it was built, and checked it with single ngspice runs on a stand-in 5 V
+clamp and on single kit diodes. Nothing of this plan is built yet, so every
+row below is open and listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 18 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R28
+     - A placeholder r_diode of 1.0 ohm cannot meet the 2.0 V pad rows. At
+       1 A the kit's models drop 1.11 V across a 1,000 um2 pd2nw_05v5 and
+       0.98 V across a 100 um2 pw2nd_05v5 at tt, so pad_pd_1a reads 2.03 V
+       at tt and 2.41 V with the rail.
+     - serious
+     - r_diode is 0.4 ohm for the upper diode (about 1,000 um2) and 0.6 ohm
+       for the lower one (about 300 um2), as placeholders and budgets.
+     - pad_pd_1a, pad_ns_1a and pad_ps_1a at every corner, with r_diode from
+       the drawn cell.
+     - Not built yet.
+   * - R29
+     - The kit's diode models put a series resistance of picoohms on an
+       internal node, which stopped pad transients with "timestep too small"
+       and quantised a DC sweep.
+     - moderate
+     - Every pad diode instance sets rs_int=0, and all the resistance is
+       carried in r_diode.
+     - Every pad bench at every corner completes.
+     - Not built yet.
+   * - R30
+     - While the 5 V clamp regulates after a 5.5 V ramp, the rail sits only
+       Vx above DET, so the release takes 7 to 10 RC. A 350 um driver PMOS
+       drew 81 mA at 2 us, and 7 um lost the hold.
+     - moderate
+     - The release bounds the driver's strength from above as the hold
+       bounds it from below. The design notes record the window found.
+     - ramp5v_fast_release and the 2 us budget at every corner and crossing.
+     - Not built yet.
+   * - R31
+     - The kit rates cap_mim_m3_1 for 0 to 5.0 V, below the 5.5 V supply,
+       and two MIMs in series would not fit the 8,000 um2 budget.
+     - moderate
+     - The 5 V detector uses an nfet_g5v0d10v5 as its capacitor, as the
+       kit's own 5 V clamp does.
+     - The detector's own row and the hold at every corner.
+     - Not built yet.
+   * - R32
+     - The model's BFET table stops at 6 V of drain, while a powered 1 A
+       stress on a 5.5 V rail peaks at 7.2 to 7.7 V.
+     - moderate
+     - The 5 V fit extends the BFET and driver tables to 10.5 V, and the
+       detector's capacitance is a table of DET.
+     - model5v_agreement at every corner.
+     - Not built yet.

@@ -1,6 +1,6 @@
 # Gintrig
 
-Gintrig is a transistor-level power-rail ESD clamp for the 1.8 V core domain of a SKY130 power-management chip, delivered as one drawn macro that is placed between VDD and VSS. A fast edge on VDD leaves the detector node DET low, so a single driver inverter pulls GATE to the rail and a 3600 um non-snapback BFET carries the stress current. After about one RC constant DET has charged, the driver trips and GATE returns to VSS. A slow supply ramp (1 ms) is tracked by DET, so the BFET stays off in normal use. There is one inversion and no latch, so no DC bias point holds the clamp on once DET has charged. Charge left on GATE is another matter. After a stress on a powered rail, a supply that cannot hold the rail lets it collapse while GATE is still charged, and both pull-downs lose their drive with it (the keeper's gate is VDD and the driver NMOS's gate is DET), so GATE can hold the BFET on for microseconds. That case is not measured yet. The stress-mode benches that follow this release measure it. The detector resistor is poly over field oxide, not n-well, so it cannot collect the substrate electrons whose current through an n-well resistor would hold DET low. A study of 1-stage and 3-stage inverter controlling circuits for NMOS power-rail ESD clamps (section III.D) traced the latch-on of a three-inverter clamp with an n-well detector resistor to that collection.
+Gintrig is a transistor-level power-rail ESD clamp for the 1.8 V core domain of a SKY130 power-management chip, delivered as one drawn macro that is placed between VDD and VSS. A fast edge on VDD leaves the detector node DET low, so a single driver inverter pulls GATE to the rail and a 3600 um non-snapback BFET carries the stress current. After about one RC constant DET has charged, the driver trips and GATE returns to VSS. A slow supply ramp (1 ms) is tracked by DET, so the BFET stays off in normal use. There is one inversion and no latch, so no DC bias point holds the clamp on once DET has charged. Charge left on GATE is another matter. After a stress on a powered rail, a supply that cannot hold the rail lets it collapse while GATE is still charged, and both pull-downs lose their drive with it (the keeper's gate is VDD and the driver NMOS's gate is DET), so GATE can hold the BFET on for microseconds. With a 1.98 V supply of 0.2 A or 50 mA behind 10 ohm the clamp lets go within 1.71 us of a 1 A stress at every corner (datasheet, section 13.1). The detector resistor is poly over field oxide, not n-well, so it cannot collect the substrate electrons whose current through an n-well resistor would hold DET low. A study of 1-stage and 3-stage inverter controlling circuits for NMOS power-rail ESD clamps (section III.D) traced the latch-on of a three-inverter clamp with an n-well detector resistor to that collection.
 
 ```
   VDD ──┬──────────────┬──────────────────────────┬────────┐
@@ -44,6 +44,25 @@ Three budgets of the architecture are held as rows of the project's own in the s
 | gate_hold_mismatch_cold, 10 samples | 0.9 min | 0.9589 | ss_cold | extracted (whole macro) |
 | release_2us | 1 mA max | 4.0 uA | ff_hot | extracted (whole macro) |
 | model_vdd_peak | 3.3 V max | 2.132 V | ss_hot | model |
+
+The stress modes beyond the specification have rows of the project's own in the same configuration, none of them locked, and the same run printed them. The powered bench holds the pad at 1.98 V through 10 ohm from a supply that only sources (0.2 A, or 50 mA in the limited row) and adds the 1 A stress from a generator that idles at 1.98 V. The negative stress drives the pad 1 A below VSS, the HBM benches discharge 100 pF through 1.5 kohm and 7.5 uH, and the VF-TLP benches apply a 200 ps rise and a 5 ns flat top.
+
+| Row | Limit | Figure | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| powered_release, clamp current 5 us after the powered stress | 1 mA max | 0.30 uA | ff_hot | extracted (whole macro) | met |
+| powered_release_limited, the same with 50 mA (stretch) | 1 mA max | 0.30 uA | ff_hot | extracted (whole macro) | met |
+| powered_peak, pad peak of the powered stress (stretch) | 3.3 V max | 4.170 V | ss_cold | extracted (whole macro) | not met |
+| powered_start, offset from rest at the stress start | 10 mV max | 0.076 mV | ff_hot | extracted (whole macro) | met |
+| negative_1a, depth of the pad below VSS | 3.3 V max | 1.704 V | ss_cold | extracted (whole macro) | met |
+| hbm_2kv, pad peak | 3.3 V max | 2.395 V | ss_cold | extracted (whole macro) | met |
+| hbm_4kv, pad peak (stretch) | 3.6 V max | 3.808 V | ss_hot | extracted (whole macro) | not met |
+| vftlp_1a, pad peak (stretch) | 3.3 V max | 3.544 V | ss_hot | extracted (whole macro) | not met |
+| vftlp_2a, pad peak (stretch) | 3.3 V max | 4.239 V | ss_hot | extracted (whole macro) | not met |
+| model_agreement_powered | 10 % max | 1.17 % | ss_cold | model and extracted (whole macro) | met |
+| model_agreement_vftlp | 10 % max | 2.90 % | tt | model and extracted (whole macro) | met |
+| model_step_halving_stress, _powered and _vftlp | 1 % max | 0.36 % | ff_hot (powered) | model | met |
+
+The powered peak is bounded in this topology. DET starts at the rail, so the driver opens only once the rail is a PMOS threshold above DET, and the rail regulates near DET + \|Vtp\| and creeps up as DET charges. A sizing study of the four blocks (design notes, `make powered-study`) found no change that brings it to 3.3 V while the locked rows keep their margins. The datasheet's section 13 gives every mode at every corner, the TLP curve, the peak against rise time and the gate-oxide voltages, which reach 3.74 V in the powered stress and 3.84 V at 2 A with a 200 ps rise, always across the keeper's oxide.
 
 The ten ss_cold mismatch samples give gate_hold_min of 0.9596, 0.9598, 0.9598, 0.9593, 0.9600, 0.9589, 0.9594, 0.9599, 0.9597 and 0.9592 (samples 1 to 10), and the nominal ss_cold run gives 0.9595. The early pad peak v_early (the highest pad VDD in the first 3 ns) must not exceed vdd_90ns at any corner. Both stress benches also print the largest voltage across a gate oxide of the clamp, v_oxide_max, which at every corner is the keeper's VGS, the clamp node itself. The table below gives these figures from the stress_1a and stress_2a runs of the same sign-off.
 
@@ -112,7 +131,7 @@ Each drawn cell is checked in a configuration of kind analog in signoff/, with z
 | gintrig_driver | driver_turn_on, DET falling to GATE at 90 % of the rail, BFET gate as load | 10 ns max | 4.54 ns | ss_cold |
 | gintrig_keeper | keeper_standby_gate, GATE against the off driver PMOS | 5 mV max | 0.21 mV | ff_hot |
 
-The metal, via and contact resistance from the macro's pins to the BFET's diffusion, r_array, is computed from the drawn layout by tools/r_array.py, because the extraction is capacitance only. It is 0.0489 ohm on VDD and 0.0480 ohm on VSS, 0.097 ohm in all (calculation in the design notes). The script also prints the worst current density in each layer at 2 A. The worst metal is metal1 at 3.9e6 A/cm2, about 20 times under the 7.9e7 A/cm2 at which aluminium fails in 100 ns according to the design review (finding R18), and the worst via cut carries 7.6 mA (via4). The published studies of interconnect and via failure under short pulses were not read here, so no published level is given for the vias. Both stress benches carry the larger of the computed r_array and the 0.2 ohm budget, and a test fails when either carries less.
+The metal, via and contact resistance from the macro's pins to the BFET's diffusion, r_array, is computed from the drawn layout by tools/r_array.py, because the extraction is capacitance only. It is 0.0489 ohm on VDD and 0.0480 ohm on VSS, 0.097 ohm in all (calculation in the design notes). The script also prints the worst current density in each layer at 2 A. The worst metal is metal1 at 3.9e6 A/cm2, 8 times under the 3.2e7 A/cm2 at which a 100 ns pulse heats an oxide-covered aluminium line by 300 C ("Short-Time Failure of Metal Interconnect Caused by Current Pulses", IEEE Electron Device Letters, 1993, abstract), and the worst via cut carries 7.6 mA (via4). No published study of via failure under short pulses was read here, so no level is given for the vias. Both stress benches carry the larger of the computed r_array and the 0.2 ohm budget, and a test fails when either carries less.
 
 ## 4 Commands
 
@@ -138,36 +157,47 @@ and the tests, which are what `.ci/run` runs after the sign-off, are run by
 | `make crossings` | every bench, the detector's and the macro's block benches included, at the four crossings, `VIEW=schematic` for the schematic (outside CI) |
 | `make datasheet-plots` | every PNG of the datasheet (needs matplotlib) |
 | `make cputime` | the CPU time of each bench at tt |
+| `make powered-study` | sizing variants of the leaves against the powered stress, on the schematic, build/powered_study/table.md (outside CI) |
+| `make risetime` | the 1 A VF-TLP peak for rises of 10, 2, 1 and 0.2 ns, build/risetime/table.md (outside CI) |
+| `make risetime-model` | the model against the same sweep, build/risetime/model.md (outside CI) |
+| `make tlp` | the TLP curve from 0.1 to 3 A, build/tlp/table.md and doc/tlp_curve.png (outside CI) |
 
 `bash .ci/run` is the CI script: it installs pytest, klayout, NumPy and pyslang when they are missing, netlists the leaves, draws the macro, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
 ## 5 Sign-off
 
-The project needs the `signoff` command, which judges the benches against the specification's rows at every corner and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Every configuration in signoff/ gives SIGNOFF PASS. signoff/pending lists no row of a configuration. It lists the stress modes beyond the specification (powered, negative, HBM, fast edges, the TLP curve and the model in those modes), which are not built yet, and the published failure levels that were not read.
+The project needs the `signoff` command, which judges the benches against the specification's rows at every corner and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Every configuration in signoff/ gives SIGNOFF PASS. signoff/pending lists no row of a configuration. Stretch rows gate nothing, and four of them are printed as not met: powered_peak, hbm_4kv, vftlp_1a and vftlp_2a. signoff/pending lists these four with their worst figures, the published failure level of vias, which was not read, and the 5 V variant and the pad diodes, which are not built yet.
 
-Six faults are planted, each a slip in a layout script, because the layout is where every simulated netlist comes from. The figures below were printed by the sign-off runs of the configuration named.
+Seven faults are planted, each a slip in a layout script, because the layout is where every simulated netlist comes from. The figures below were printed by the sign-off runs of the configuration named.
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
 | detector_short_segment | gintrig | detector segments drawn 0.5307 um long in place of 53.07 um | clamp_tt, 5.375 V at tt (extracted whole macro) |
 | detector_short_segment_model | gintrig | the same slip | model_vdd_peak, 2.86 to 5.39 V over the corners, over the limit at three (model) |
 | det_gate_swapped | gintrig | the GATE trunk routed to the driver's input and the detector's DET wire to its output | clamp_tt, 5.609 V at tt (extracted whole macro) |
+| det_ring_via | gintrig | a via1 dropped where the detector's DET strip crosses the metal1 of its VSS ring | powered_release, 0.120 to 0.126 A over the corners (extracted whole macro) |
 | keeper_gate_open | gintrig_macro | the via2 of the keeper's gate stack left out | LVS of the macro (the keeper's gate off VDD) |
 | detector_short_segment_layout | gintrig_detector | the same slip as detector_short_segment | detector_time_constant, 5.2 to 9.1 ns (extracted) |
 | bfet_gate_comb_open | gintrig_bfet | the BFET's bottom gate comb left unstrapped | LVS of gintrig_bfet (90 fingers with a floating gate) |
 
 ## 6 Bench CPU time
 
-Each bench was run once at tt by `make cputime` on this machine, with the model loading included, on the extracted macro. The budget is 30 s a bench and 60 s for ramp_slow. The model bench prints its own CPU time, its ngspice runs included, which was 17 to 19 s at each corner.
+Each bench was run once at tt by `make cputime` on this machine, with the model loading included, on the extracted macro. The budget is 30 s a bench and 60 s for ramp_slow. The model bench prints its own CPU time, its ngspice runs included, which was 37.7 to 39.5 s at each corner.
 
 | Bench | CPU time at tt (s) |
 |---|---|
-| stress_1a | 2.75 |
-| stress_2a | 3.38 |
-| ramp_fast | 0.92 |
-| ramp_slow | 1.05 |
-| step | 3.40 |
-| standby | 0.95 |
+| stress_1a | 3.43 |
+| stress_2a | 2.73 |
+| ramp_fast | 0.67 |
+| ramp_slow | 1.28 |
+| step | 3.08 |
+| standby | 0.98 |
+| powered | 4.92 |
+| negative_1a | 2.55 |
+| hbm_2kv | 3.92 |
+| hbm_4kv | 4.22 |
+| vftlp_1a | 10.26 |
+| vftlp_2a | 9.24 |
 
 The whole of `.ci/run` on a clean clone with an empty HOME, the six sign-off configurations with their faults and the tests included, took 147 s of wall time on 8 cores.
 
