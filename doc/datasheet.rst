@@ -548,6 +548,51 @@ The least hold is at ff_cold_low, where the fast driver NMOS and the shortest
 detector constant release GATE earliest. The release after the fast ramp is
 slowest at ss_hot_high, where the detector constant is longest.
 
+The gating rows of the stress modes (section 13) were taken to the same
+crossings by ``signoff sim crossings/gintrig_crossings.toml`` for the
+powered, negative_1a and hbm_2kv benches (extracted (whole macro)), and are
+met at each. The table below gives their figures, with the 50 mA supply in
+the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Powered peak (V)
+     - Powered, current at 5 us (uA)
+     - Powered, under 1 mA at (us)
+     - Negative depth (V)
+     - HBM 2 kV peak (V)
+     - 50 mA, under 1 mA at (us)
+   * - ss_cold_high
+     - 3.901
+     - 0.0004
+     - 0.28
+     - 1.704
+     - 2.365
+     - 0.28
+   * - ff_cold_low
+     - 4.079
+     - 0.0004
+     - 0.20
+     - 1.702
+     - 2.253
+     - 0.20
+   * - ff_hot_low
+     - 3.440
+     - 0.30
+     - 1.17
+     - 1.527
+     - 2.281
+     - 1.08
+   * - ss_hot_high
+     - 3.509
+     - 0.16
+     - 1.37
+     - 1.527
+     - 2.352
+     - 1.15
+
 7 Hold time and early peak
 --------------------------
 

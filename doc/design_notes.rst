@@ -791,3 +791,14 @@ pass to fail at ss_cold. A run that leaves the tables now stops there and
 gives the tables' top as a lower bound on its peak, with a note, which fails
 any row that the true peak would fail. The fault is caught again, with
 model_vdd_peak at 5.385 V at ss_cold (5.418 V on the transistors).
+
+35 Stress modes at the crossings
+--------------------------------
+
+The powered, negative_1a and hbm_2kv benches were run at the four crossings
+(``signoff sim crossings/gintrig_crossings.toml``, extracted macro), and
+``make crossings`` now takes them too. Every gating row is met there. The
+powered peak is highest at ff_cold_low (4.079 V), below the 4.170 V of
+ss_cold, and the slowest release is 1.37 us at ss_hot_high. The negative
+depth reads 1.527 to 1.704 V and the 2 kV HBM peak 2.253 to 2.365 V. No block
+was mended.
