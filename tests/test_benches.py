@@ -232,7 +232,7 @@ def test_gate_hold_min_unpowered(tmp_path):
 # Gate-oxide voltage
 # ----------------------------------------------------------------------------
 
-OXIDE_DECKS   = ["stress_1a", "stress_2a", "powered"]
+OXIDE_DECKS   = ["stress_1a", "stress_2a", "powered", "negative_1a", "hbm_2kv", "hbm_4kv"]
 OXIDE_FIGURES = ["v_ox_keeper", "v_ox_driver_p", "v_ox_driver_gd", "v_ox_driver_n",
                  "v_ox_bfet_gs", "v_ox_bfet_dg", "v_oxide_max"]
 
@@ -307,8 +307,8 @@ def test_oxide_missing_net(tmp_path, deck, standin):
     assert run.reported_error(), run.log()
 
 
-@pytest.mark.parametrize("deck", ["stress_1a", "stress_2a", "ramp_fast",
-                                  "ramp_slow", "step", "standby", "powered"])
+@pytest.mark.parametrize("deck", ["stress_1a", "stress_2a", "ramp_fast", "ramp_slow", "step",
+                                  "standby", "powered", "negative_1a", "hbm_2kv", "hbm_4kv"])
 def test_garbled_standin(tmp_path, deck):
     run = run_deck(tmp_path, deck, "garbled.spice")
     assert run.figures == {}, run.log()

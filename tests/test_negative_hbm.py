@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from test_benches import (BENCHES, OXIDE_CASES, OXIDE_NEEDS, R_GEN, R_METAL,
+from test_benches import (BENCHES, OXIDE_CASES, R_GEN, R_METAL,
                           TOLERANCE, printed_count, run_deck)
 
 # ----------------------------------------------------------------------------
@@ -209,31 +209,8 @@ def test_oxide_negative(tmp_path, params, expected):
     check_oxide(run_deck(tmp_path, "negative_1a", "stress_oxide.spice", **params), expected)
 
 
-@pytest.mark.parametrize("deck", HBM_DECKS)
-@pytest.mark.parametrize("params, expected", OXIDE_CASES)
-def test_oxide_hbm(tmp_path, deck, params, expected):
-    check_oxide(run_deck(tmp_path, deck, "stress_oxide.spice", **params), expected)
-
-
-# ----------------------------------------------------------------------------
-# Inputs that must fail the run
-# ----------------------------------------------------------------------------
-
-
-@pytest.mark.parametrize("deck", ALL_DECKS)
-@pytest.mark.parametrize("standin", sorted(OXIDE_NEEDS))
-def test_oxide_missing_net(tmp_path, deck, standin):
-    run = run_deck(tmp_path, deck, standin)
-    printed = [name for name in OXIDE_NEEDS[standin] if name in run.figures]
-    assert printed == [], run.log()
-    assert run.reported_error(), run.log()
-
-
-@pytest.mark.parametrize("deck", ALL_DECKS)
-def test_garbled_standin(tmp_path, deck):
-    run = run_deck(tmp_path, deck, "garbled.spice")
-    assert run.figures == {}, run.log()
-    assert run.reported_error(), run.log()
+# The oxide cases on the positive stand-in, the missing nets and the garbled
+# stand-in run on these decks from test_benches.py.
 
 
 # ----------------------------------------------------------------------------

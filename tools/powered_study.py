@@ -9,7 +9,6 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from signoff_deck import BUILD, CONFIG, ROOT, fail, spice_environment
 

@@ -5,12 +5,10 @@
 
 import argparse
 import re
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
 from signoff_deck import ROOT, fail
+from sweep_runs import RunError, run_sweep, sweep_command, write_table
 
 CONFIG  = "sweeps/gintrig_ramp_firing.toml"
 BENCH   = "ramp_firing"
@@ -33,20 +31,9 @@ NAMED_LINE  = re.compile(rf"^\s*({'|'.join(FIGURES)})\s*=")
 TROUBLE     = re.compile(r"error|fatal|abort|failed|timestep too small", re.IGNORECASE)
 
 
-class RunError(Exception):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Run folders and logs
 # ----------------------------------------------------------------------------
-
-
-def sweep_command(out):
-    return ["signoff", "sim", CONFIG, BENCH,
-            "--corner", ",".join(CORNERS),
-            "--at", "t_ramp=" + ",".join(RAMPS),
-            "--samples", "0", "--out", str(out), "-j", str(JOBS)]
 
 
 def run_folder(out, corner, ramp):
@@ -156,20 +143,6 @@ def collect(out):
 # ----------------------------------------------------------------------------
 
 
-def run_sweep(out, command):
-    if shutil.which("signoff") is None:
-        fail("signoff is not on PATH")
-    if shutil.which("ngspice") is None:
-        fail("ngspice is not on PATH")
-
-    # signoff refuses an --out folder holding files of others, so the log is
-    # written only after a run that made the folder its own
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=7200)
-    if result.returncode != 0:
-        fail(f"{' '.join(command)} exited with {result.returncode}\n{result.stdout}{result.stderr}")
-    (out / "signoff.log").write_text(result.stdout + result.stderr)
-
-
 def main():
     parser = argparse.ArgumentParser(description="clamp firing table over ramp time and corner")
     parser.add_argument("--out", default=OUT)
@@ -178,21 +151,14 @@ def main():
     args = parser.parse_args()
 
     out = ROOT / args.out
-    command = sweep_command(args.out)
+    command = sweep_command(CONFIG, BENCH, CORNERS, "t_ramp", RAMPS, args.out, JOBS)
     if not args.no_run:
-        run_sweep(out, command)
+        run_sweep(out, command, timeout=7200)
     elif not out.is_dir():
         fail(f"no sweep folder {out}")
 
     results = collect(out)
-    text = table(results, command)
-    (out / "table.md").write_text(text)
-    print(text, end="")
-
-    failures = [result for result in results.values() if isinstance(result, RunError)]
-    for failure in failures:
-        print(f"error: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return write_table(out, table(results, command), results)
 
 
 if __name__ == "__main__":

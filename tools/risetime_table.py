@@ -4,12 +4,10 @@
 # ============================================================================
 
 import argparse
-import re
-import shutil
-import subprocess
 import sys
 
 from signoff_deck import ROOT, fail
+from sweep_runs import RunError, check_extracted, read_figures, run_sweep, sweep_command, write_table
 
 CONFIG  = "sweeps/gintrig_risetime.toml"
 BENCH   = "vftlp_1a"
@@ -17,25 +15,12 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 RISES   = ["10n", "2n", "1n", "200p"]
 OUT     = "build/risetime"
 JOBS    = 3
+FIGURES = ["vdd_peak", "t_peak"]
 
 # pulse of the bench apart from its rise, and the quiet tail after it
 T_FLAT    = 5e-9
 T_TAIL    = 10e-9
 PREFIXES  = {"n": 1e-9, "p": 1e-12}
-EXTRACTED = "* gintrig, extracted by Magic"
-
-FIGURES     = ["vdd_peak", "t_peak"]
-NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE_LINE = re.compile(
-    rf"^\s*({'|'.join(FIGURES)})\s*=\s*({NUMBER})"
-    rf"(?:\s+(?:at|from|to)\s*=\s*{NUMBER})*\s*$"
-)
-NAMED_LINE  = re.compile(rf"^\s*({'|'.join(FIGURES)})\s*=")
-TROUBLE     = re.compile(r"error|fatal|abort|failed|timestep too small", re.IGNORECASE)
-
-
-class RunError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -57,46 +42,13 @@ def rise_label(rise):
 # ----------------------------------------------------------------------------
 
 
-def sweep_command(out):
-    return ["signoff", "sim", CONFIG, BENCH,
-            "--corner", ",".join(CORNERS),
-            "--at", "t_rise=" + ",".join(RISES),
-            "--samples", "0", "--out", str(out), "-j", str(JOBS)]
-
-
 def run_folder(out, corner, rise):
     return out / "spec" / BENCH / f"{corner}_t_rise_{rise}"
 
 
 def read_log(path):
     """Peak pad VDD and its time from one run."""
-    if not path.is_file():
-        raise RunError(f"no log {path}")
-
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            if match.group(1) in figures:
-                raise RunError(f"{match.group(1)} printed twice in {path}")
-            figures[match.group(1)] = float(match.group(2))
-        elif NAMED_LINE.match(line):
-            raise RunError(f"unparsed figure line in {path}: {line.strip()!r}")
-        elif TROUBLE.search(line):
-            raise RunError(f"simulation failed in {path}: {line.strip()!r}")
-
-    for name in FIGURES:
-        if name not in figures:
-            raise RunError(f"no {name} figure in {path}")
-    return figures
-
-
-def check_extracted(path):
-    """The table claims the extracted macro, so every run is held to it."""
-    if not path.is_file():
-        raise RunError(f"no cell netlist {path}")
-    if EXTRACTED not in path.read_text(errors="replace"):
-        raise RunError(f"gintrig is not the extracted netlist in {path}")
+    return read_figures(path, FIGURES)
 
 
 def read_run(out, corner, rise):
@@ -167,20 +119,6 @@ def collect(out):
 # ----------------------------------------------------------------------------
 
 
-def run_sweep(out, command):
-    if shutil.which("signoff") is None:
-        fail("signoff is not on PATH")
-    if shutil.which("ngspice") is None:
-        fail("ngspice is not on PATH")
-
-    # signoff refuses an --out folder holding files of others, so the log is
-    # written only after a run that made the folder its own
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
-    if result.returncode != 0:
-        fail(f"{' '.join(command)} exited with {result.returncode}\n{result.stdout}{result.stderr}")
-    (out / "signoff.log").write_text(result.stdout + result.stderr)
-
-
 def main():
     parser = argparse.ArgumentParser(description="1 A VF-TLP peak over rise time and corner")
     parser.add_argument("--out", default=OUT)
@@ -189,21 +127,14 @@ def main():
     args = parser.parse_args()
 
     out = ROOT / args.out
-    command = sweep_command(args.out)
+    command = sweep_command(CONFIG, BENCH, CORNERS, "t_rise", RISES, args.out, JOBS)
     if not args.no_run:
-        run_sweep(out, command)
+        run_sweep(out, command, timeout=3600)
     elif not out.is_dir():
         fail(f"no sweep folder {out}")
 
     results = collect(out)
-    text = table(results, command)
-    (out / "table.md").write_text(text)
-    print(text, end="")
-
-    failures = [result for result in results.values() if isinstance(result, RunError)]
-    for failure in failures:
-        print(f"error: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return write_table(out, table(results, command), results)
 
 
 if __name__ == "__main__":

@@ -4,12 +4,10 @@
 # ============================================================================
 
 import argparse
-import re
-import shutil
-import subprocess
 import sys
 
 from signoff_deck import ROOT, fail
+from sweep_runs import RunError, check_extracted, read_figures, run_sweep, sweep_command, write_table
 
 CONFIG  = "sweeps/gintrig_tlp.toml"
 BENCH   = "tlp"
@@ -19,33 +17,11 @@ LEVELS  = ["0.1", "0.2", "0.4", "0.6", "0.8", "1.0", "1.25", "1.5",
 OUT     = "build/tlp"
 PLOT    = "doc/tlp_curve.png"
 JOBS    = 3
-
-EXTRACTED = "* gintrig, extracted by Magic"
-
-FIGURES     = ["v_qs", "i_qs", "i_after"]
-NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE_LINE = re.compile(
-    rf"^\s*({'|'.join(FIGURES)})\s*=\s*({NUMBER})"
-    rf"(?:\s+(?:at|from|to)\s*=\s*{NUMBER})*\s*$"
-)
-NAMED_LINE  = re.compile(rf"^\s*({'|'.join(FIGURES)})\s*=")
-TROUBLE     = re.compile(r"error|fatal|abort|failed|timestep too small", re.IGNORECASE)
-
-
-class RunError(Exception):
-    pass
-
+FIGURES = ["v_qs", "i_qs", "i_after"]
 
 # ----------------------------------------------------------------------------
 # Run folders and logs
 # ----------------------------------------------------------------------------
-
-
-def sweep_command(out):
-    return ["signoff", "sim", CONFIG, BENCH,
-            "--corner", ",".join(CORNERS),
-            "--at", "i_level=" + ",".join(LEVELS),
-            "--samples", "0", "--out", str(out), "-j", str(JOBS)]
 
 
 def run_folder(out, corner, level):
@@ -56,36 +32,11 @@ def run_folder(out, corner, level):
 
 def read_log(path):
     """Quasi-static pad VDD and current, and the release current, of one run."""
-    if not path.is_file():
-        raise RunError(f"no log {path}")
-
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            if match.group(1) in figures:
-                raise RunError(f"{match.group(1)} printed twice in {path}")
-            figures[match.group(1)] = float(match.group(2))
-        elif NAMED_LINE.match(line):
-            raise RunError(f"unparsed figure line in {path}: {line.strip()!r}")
-        elif TROUBLE.search(line):
-            raise RunError(f"simulation failed in {path}: {line.strip()!r}")
-
-    for name in FIGURES:
-        if name not in figures:
-            raise RunError(f"no {name} figure in {path}")
+    figures = read_figures(path, FIGURES)
     if figures["v_qs"] <= 0 or figures["i_qs"] <= 0:
         raise RunError(f"the quasi-static point in {path} is not positive "
                        f"(v_qs {figures['v_qs']:.4g} V, i_qs {figures['i_qs']:.4g} A)")
     return figures
-
-
-def check_extracted(path):
-    """The table claims the extracted macro, so every run is held to it."""
-    if not path.is_file():
-        raise RunError(f"no cell netlist {path}")
-    if EXTRACTED not in path.read_text(errors="replace"):
-        raise RunError(f"gintrig is not the extracted netlist in {path}")
 
 
 def read_run(out, corner, level):
@@ -190,20 +141,6 @@ def plot(points, path):
 # ----------------------------------------------------------------------------
 
 
-def run_sweep(out, command):
-    if shutil.which("signoff") is None:
-        fail("signoff is not on PATH")
-    if shutil.which("ngspice") is None:
-        fail("ngspice is not on PATH")
-
-    # signoff refuses an --out folder holding files of others, so the log is
-    # written only after a run that made the folder its own
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=7200)
-    if result.returncode != 0:
-        fail(f"{' '.join(command)} exited with {result.returncode}\n{result.stdout}{result.stderr}")
-    (out / "signoff.log").write_text(result.stdout + result.stderr)
-
-
 def main():
     parser = argparse.ArgumentParser(description="TLP curve and release current over level and corner")
     parser.add_argument("--out", default=OUT)
@@ -213,23 +150,17 @@ def main():
     args = parser.parse_args()
 
     out = ROOT / args.out
-    command = sweep_command(args.out)
+    command = sweep_command(CONFIG, BENCH, CORNERS, "i_level", LEVELS, args.out, JOBS)
     if not args.no_run:
-        run_sweep(out, command)
+        run_sweep(out, command, timeout=7200)
     elif not out.is_dir():
         fail(f"no sweep folder {out}")
 
     results = collect(out)
-    text = table(results, command)
-    (out / "table.md").write_text(text)
-    print(text, end="")
 
     # a curve with gaps would pass for a whole one, so it is drawn only from
     # a complete sweep
-    failures = [result for result in results.values() if isinstance(result, RunError)]
-    for failure in failures:
-        print(f"error: {failure}", file=sys.stderr)
-    if failures:
+    if write_table(out, table(results, command), results):
         print(f"error: {args.plot} not drawn", file=sys.stderr)
         return 1
 
