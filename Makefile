@@ -89,11 +89,13 @@ stress: netlists signoff-tool
 signoff: netlists signoff-tool
 	signoff run $(CONFIG)
 
-# pytest and pyslang are installed on first use, so a fresh machine needs no
-# other step. The r_array tests read the drawn macro, so it is drawn first.
+# pytest, pyslang and matplotlib are installed on first use, so a fresh
+# machine needs no other step. The r_array tests read the drawn macro, so it
+# is drawn first.
 test: layout
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	@$(PYTHON) -c 'import pyslang' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pyslang
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) -m pytest -q tests
 
 # Crossings run outside CI: the extracted macro by default, the schematic with

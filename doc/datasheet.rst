@@ -1711,8 +1711,8 @@ ss_cold is shown below (``make plots``).
 levels from 0.1 to 3 A at every corner, reads the quasi-static pad VDD and
 pad current as their means from 70 to 90 ns, and after each pulse brings VDD
 to 1.98 V through 10 ohm and reads the clamp current 30 us later
-(benches/tlp.sp, build/tlp/table.md, extracted (whole macro)). The curve is
-shown below.
+(benches/tlp.sp, build/tlp/table.md, extracted (whole macro)), with the
+largest gate-oxide voltage of the run. The curve is shown below.
 
 .. image:: tlp_curve.png
 
@@ -1748,8 +1748,11 @@ quasi-static pad current is 0.44, 1.03, 2.0 and 2.98 A at every corner.
      - 4.459
      - 4.316
 
-The clamp current at 1.98 V after every level is the standby leakage of the
-corner (1.7 nA at tt, 0.41 nA at ss_cold, 0.16 uA at ss_hot and 0.30 uA at
+The largest gate-oxide voltage over each TLP run is 1.98 V up to 1 A, the
+supply itself on the keeper's gate after the pulse, and grows to 2.60 V (tt),
+2.48 V (ss_cold), 2.99 V (ss_hot) and 2.84 V (ff_hot) at 3 A, across the
+keeper's oxide. The clamp current at 1.98 V after every level is the standby
+leakage of the corner (1.7 nA at tt, 0.41 nA at ss_cold, 0.16 uA at ss_hot and 0.30 uA at
 ff_hot), so the clamp released after every pulse. ngspice models no damage,
 so this current shows the release only and says nothing of a failure level.
 

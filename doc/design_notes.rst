@@ -600,111 +600,204 @@ point is 0.19 V (ff_hot, 50 mA).
 tools/powered_study.py (``make powered-study``) edits one device of the
 schematic netlist that signoff composes and runs the powered bench with both
 supplies at every corner, and the 1 A stress, step, fast ramp and standby
-benches at ss_cold and ff_hot. The table below gives its figures, all on the
+benches at ss_cold and ff_hot. The tables below give its figures, all on the
 schematic, where the baseline reads 3.709 V at tt against 3.694 V extracted.
-"failed" marks a run in which ngspice found no operating point.
+"failed" marks a run in which ngspice found no operating point. The first
+table gives what each variant buys on the powered stress, with the release
+and the brown-out of both supplies taken at their worst corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Variant
      - Powered peak tt / ss_cold / ss_hot / ff_hot (V)
-     - Limited supply, latest fall under 1 mA (us)
-     - gate_hold ss_cold
-     - release_2us ff_hot (uA)
-     - step ff_hot (uA)
-     - standby ff_hot (nA)
+     - 0.2 A: latest fall under 1 mA (us)
+     - 0.2 A: longest below 1.62 V (us)
+     - 50 mA: latest fall under 1 mA (us)
+     - 50 mA: lowest rail (V)
+     - 50 mA: longest below 1.62 V (us)
    * - baseline
      - 3.709 / 4.145 / 3.521 / 3.403
-     - 1.30
-     - 0.952
-     - 1.93
-     - 32.7
-     - 295
+     - 1.57
+     - 1.11
+     - 1.3
+     - 0.182
+     - 0.839
    * - driver PMOS 2000 um
      - 3.962 / 4.542 / 3.771 / 3.529
+     - 1.1
+     - 0.604
      - 1.34
-     - 0.721
-     - 3560
-     - 51.4
-     - 310
+     - 0.424
+     - 0.817
    * - driver PMOS 100 um
      - 3.745 / 4.162 / 3.639 / 3.536
+     - 1.6
+     - 1.14
      - 1.31
-     - 0.945
-     - 1.36
-     - 31.2
-     - 294
+     - 0.171
+     - 0.859
    * - driver PMOS 50 um
      - 3.852 / 4.195 / 3.801 / 3.694
+     - 1.32
+     - 0.865
      - 1.07
-     - 0.936
-     - 1.11
-     - 30.4
-     - 294
+     - 0.194
+     - 0.615
    * - driver PMOS L 0.20 um
      - 3.621 / 4.069 / 3.427 / 3.301
+     - 1.62
+     - 1.16
      - 1.35
-     - 0.963
-     - 12.9
-     - 32.9
-     - 314
+     - 0.181
+     - 0.88
    * - driver PMOS L 0.18 um
      - 3.526 / 3.998 / 3.363 / 3.165
-     - 1.40
-     - 0.970
-     - 3530
-     - 36.3
-     - 611
+     - 1.68
+     - 1.2
+     - 1.4
+     - 0.181
+     - 0.919
    * - driver PMOS L 0.15 um
      - 3.284 / 3.791 / 3.182 / failed
      - failed
-     - 0.978
-     - 88900
-     - 30000
-     - 12.7e6
+     - failed
+     - failed
+     - failed
+     - failed
    * - keeper L 2 um
      - 3.858 / 4.319 / 3.623 / 3.407
-     - 0.59
-     - 0.781
-     - 0.38
-     - 32.5
-     - 295
+     - 0.598
+     - 0.365
+     - 0.586
+     - 0.191
+     - 0.35
    * - keeper L 6 um
      - 3.768 / 4.224 / 3.524 / 3.406
-     - 0.93
-     - 0.876
-     - 0.50
-     - 32.4
-     - 295
+     - 1.09
+     - 0.748
+     - 0.925
+     - 0.183
+     - 0.578
    * - keeper L 20 um
      - 3.695 / failed / failed / 3.402
      - failed
      - failed
-     - 4.8
-     - 33.0
-     - 295
+     - failed
+     - failed
+     - failed
    * - detector 3 pF
-     - 3.573 / 3.940 / 3.490 / 3.375
+     - 3.573 / 3.94 / 3.49 / 3.375
+     - 1.32
+     - 0.844
      - 1.09
-     - 0.988
-     - 295
-     - 32.8
-     - 295
+     - 0.181
+     - 0.615
    * - detector 4 pF
      - 3.551 / 3.824 / 3.472 / 3.362
-     - 0.99
-     - 0.989
-     - 20200
-     - 32.9
-     - 295
+     - 1.19
+     - 0.705
+     - 0.992
+     - 0.181
+     - 0.514
    * - detector split (one MIM at the chain's middle)
-     - 3.774 / 4.230 / 3.621 / 3.483
+     - 3.774 / 4.23 / 3.621 / 3.483
+     - 1.73
+     - 1.29
      - 1.46
-     - 0.935
-     - 0.76
-     - 33.9
-     - 295
+     - 0.183
+     - 1.01
+
+The second table gives what each variant costs on the locked rows and
+budgets at ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - gate_hold ss_cold / ff_hot
+     - step ss_cold / ff_hot (uA)
+     - ramp_fast at 2 us, ss_cold / ff_hot (uA)
+     - ramp_fast at 3 us, ss_cold / ff_hot (uA)
+     - standby ss_cold / ff_hot (nA)
+   * - baseline
+     - 0.952 / 0.991
+     - 37.8 / 32.7
+     - 0.000341 / 1.93
+     - 2.77e-05 / 0.321
+     - 0.0134 / 295
+   * - driver PMOS 2000 um
+     - 0.721 / 0.994
+     - 56.3 / 51.4
+     - 0.0124 / 3.56e+03
+     - 0.000582 / 0.804
+     - 0.0166 / 310
+   * - driver PMOS 100 um
+     - 0.945 / 0.985
+     - 36.2 / 31.2
+     - 0.000214 / 1.36
+     - 2.18e-05 / 0.312
+     - 0.0132 / 294
+   * - driver PMOS 50 um
+     - 0.936 / 0.971
+     - 35.4 / 30.4
+     - 0.000128 / 1.11
+     - 1.56e-05 / 0.308
+     - 0.0131 / 294
+   * - driver PMOS L 0.20 um
+     - 0.963 / 0.993
+     - 37.4 / 32.9
+     - 0.000365 / 12.9
+     - 3.84e-05 / 0.371
+     - 0.0143 / 314
+   * - driver PMOS L 0.18 um
+     - 0.97 / 0.994
+     - 37.2 / 36.3
+     - 0.000399 / 3.53e+03
+     - 6.89e-05 / 0.946
+     - 0.0171 / 611
+   * - driver PMOS L 0.15 um
+     - 0.978 / 0.995
+     - 37 / 3e+04
+     - 0.000615 / 8.89e+04
+     - 9.89e-05 / 6.73e+04
+     - 0.0198 / 1.27e+07
+   * - keeper L 2 um
+     - 0.781 / 0.991
+     - 37.7 / 32.5
+     - 0.000175 / 0.382
+     - 2.38e-05 / 0.298
+     - 0.0134 / 295
+   * - keeper L 6 um
+     - 0.876 / 0.991
+     - 37.4 / 32.4
+     - 0.00021 / 0.499
+     - 2.56e-05 / 0.301
+     - 0.0134 / 295
+   * - keeper L 20 um
+     - failed / 0.991
+     - failed / 33
+     - failed / 4.8
+     - failed / 0.342
+     - failed / 295
+   * - detector 3 pF
+     - 0.988 / 0.992
+     - 38 / 32.8
+     - 0.0118 / 295
+     - 0.000207 / 0.591
+     - 0.0134 / 295
+   * - detector 4 pF
+     - 0.989 / 0.992
+     - 38.1 / 32.9
+     - 0.0865 / 2.02e+04
+     - 0.00344 / 1.91
+     - 0.0134 / 295
+   * - detector split (one MIM at the chain's middle)
+     - 0.935 / 0.99
+     - 39.6 / 33.9
+     - 3.64e-05 / 0.759
+     - 2.44e-05 / 0.299
+     - 0.0134 / 295
 
 A wider driver PMOS raises the powered peak, because its gate capacitance
 from VDD to DET makes DET follow the rail, and at 2000 um it loses the hold at
@@ -715,11 +808,11 @@ fast ramp (3.5 mA at 2 us at 0.18 um) and at 0.15 um holds the clamp on in
 standby (12.7 mA), as in note 2. More detector capacitance slows the creep of
 DET and lowers the peak by 0.15 to 0.32 V at 4 pF, while the release after
 the fast ramp at ff_hot reaches 20 mA at 2 us. A stronger keeper halves the
-release on the 50 mA supply (0.59 us at L = 2 um) and drops the hold at
-ss_cold to 0.78, under the 0.9 budget, so the weak pull-down of R8 stays: the
-release on the limited supply is already met with more than 3.5 us to spare.
-A keeper of L = 20 um left ngspice without an operating point at ss_cold and
-ss_hot. The step row and the standby current move by under 10% in every
+release on the 50 mA supply (0.59 us at L = 2 um), shortens the brown-out
+from 0.84 to 0.35 us, and drops the hold at ss_cold to 0.78, under the 0.9
+budget, so the weak pull-down of R8 stays. The release on the limited supply
+is already met with more than 3.5 us to spare. A keeper of L = 20 um left
+ngspice without an operating point at ss_cold and ss_hot. The step row and the standby current move by under 10% in every
 variant that keeps the fast ramp's release.
 
 No variant brings the powered peak to 3.3 V at every corner while the locked

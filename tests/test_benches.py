@@ -232,7 +232,7 @@ def test_gate_hold_min_unpowered(tmp_path):
 # Gate-oxide voltage
 # ----------------------------------------------------------------------------
 
-OXIDE_DECKS   = ["stress_1a", "stress_2a", "powered", "negative_1a", "hbm_2kv", "hbm_4kv"]
+OXIDE_DECKS   = ["stress_1a", "stress_2a", "powered", "negative_1a", "hbm_2kv", "hbm_4kv", "tlp"]
 OXIDE_FIGURES = ["v_ox_keeper", "v_ox_driver_p", "v_ox_driver_gd", "v_ox_driver_n",
                  "v_ox_bfet_gs", "v_ox_bfet_dg", "v_oxide_max"]
 

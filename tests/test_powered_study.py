@@ -74,13 +74,13 @@ def test_edit_that_matches_nothing_fails():
 # ----------------------------------------------------------------------------
 
 
-def results(variant, release_times, currents):
-    """Figures of every run of one variant; the limited runs take the given releases."""
+def results(variant, limited, full=None):
+    """Figures of every run of one variant; each supply's runs take the figures given a corner."""
+    quiet = {"i_5us": 1e-9, "t_release": 1e-7, "rail_min": 1.5, "t_brownout": 1e-8}
     found = {}
-    for corner, release, current in zip(CORNERS, release_times, currents):
-        found[(variant, "powered", corner)] = {"vdd_peak": 3.5, "i_5us": 1e-9, "t_release": 1e-7}
-        found[(variant, "powered", f"{corner}_{LIMITED}")] = {"vdd_peak": 3.5, "i_5us": current,
-                                                             "t_release": release}
+    for index, corner in enumerate(CORNERS):
+        found[(variant, "powered", corner)] = dict(quiet, vdd_peak=3.5, **(full or {}).get(index, {}))
+        found[(variant, "powered", f"{corner}_{LIMITED}")] = dict(quiet, vdd_peak=3.5, **limited.get(index, {}))
     for corner in COSTS:
         found[(variant, "stress_1a", corner)] = {"gate_hold_min": 0.95}
         found[(variant, "step", corner)] = {"i_peak": 40e-6}
@@ -97,26 +97,31 @@ def row(text, variant):
     pytest.fail(f"no row {variant} in\n{text}")
 
 
-# the latest release and the largest current, whichever corner holds them
-@pytest.mark.parametrize("releases, currents", [
-    ([2e-6, 1e-6, 1e-6, 1e-6], [5e-7, 1e-7, 1e-7, 1e-7]),
-    ([1e-6, 1e-6, 1e-6, 2e-6], [1e-7, 1e-7, 1e-7, 5e-7]),
-])
-def test_limited_release_takes_the_worst(releases, currents):
-    cells = row(table(results("baseline", releases, currents), ["baseline"]), "baseline")
-    assert cells[5] == "0.5"
-    assert cells[6] == "2"
+# each supply's worst current, latest release, lowest rail and longest
+# brown-out, whichever corner holds them
+WORST = {"i_5us": 5e-7, "t_release": 2e-6, "rail_min": 0.2, "t_brownout": 1.2e-6}
+
+
+@pytest.mark.parametrize("corner", [0, 3], ids=["worst-first", "worst-last"])
+@pytest.mark.parametrize("supply, columns", [("full", slice(5, 9)), ("limited", slice(9, 13))])
+def test_supply_takes_the_worst(corner, supply, columns):
+    worst = {corner: WORST}
+    found = results("baseline", worst if supply == "limited" else {}, worst if supply == "full" else None)
+    cells = row(table(found, ["baseline"]), "baseline")
+    assert cells[columns] == ["0.5", "2", "0.2", "1.2"]
+    other = slice(9, 13) if supply == "full" else slice(5, 9)
+    assert cells[other] == ["0.001", "0.1", "1.5", "0.01"]
 
 
 def test_failed_run_is_marked():
-    found = results("baseline", [1e-6] * 4, [1e-7] * 4)
+    found = results("baseline", {})
     found[("baseline", "step", "ff_hot")] = None
     cells = row(table(found, ["baseline"]), "baseline")
     assert "failed" in cells
 
 
 def test_missing_figure_fails():
-    found = results("baseline", [1e-6] * 4, [1e-7] * 4)
+    found = results("baseline", {})
     del found[("baseline", "standby", "ss_cold")]["i_standby"]
     with pytest.raises(SystemExit, match="i_standby"):
         table(found, ["baseline"])

@@ -39,7 +39,7 @@ R_BUDGET    = 0.2
 VFTLP_FIGURES = ["vdd_peak", "t_peak", "gate_at_peak", "v_ox_keeper", "v_ox_driver_p",
                  "v_ox_driver_gd", "v_ox_driver_n", "v_ox_bfet_gs", "v_ox_bfet_dg",
                  "v_oxide_max"]
-TLP_FIGURES   = ["v_qs", "i_qs", "i_after"]
+TLP_FIGURES   = ["v_qs", "i_qs", "i_after", "v_oxide_max"]
 
 # the deck's parameters as the model bench reads them
 DECK_PARAMETER = r"^\.param\s+{name}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$"
@@ -283,7 +283,7 @@ def test_tlp_window_and_read_time(tmp_path, currents):
 
 
 def test_tlp_each_figure_printed_once(tmp_path):
-    run = run_bench(tmp_path, "tlp", "supply_resistor.spice")
+    run = run_bench(tmp_path, "tlp", "tlp_current.spice", **CURRENTS_FIRST)
     assert not run.reported_error(), run.log()
     for name in TLP_FIGURES:
         count = printed_count(run.stdout, name)
@@ -424,8 +424,8 @@ def tlp_sweep(tmp_path, placed):
 def test_tlp_point_log():
     figures = tlp_curve.read_log(CASES / "tlp_point.log")
     assert figures == {"v_qs": pytest.approx(2.002838), "i_qs": pytest.approx(1.025923),
-                       "i_after": pytest.approx(1.718458e-9)}
-    assert tlp_curve.cells(figures) == ("2.003", "1.026", "0.00172")
+                       "i_after": pytest.approx(1.718458e-9), "v_oxide_max": pytest.approx(1.98)}
+    assert tlp_curve.cells(figures) == ("2.003", "1.026", "0.00172", "1.980")
 
 
 def test_tlp_levels_and_folder(tmp_path):
@@ -439,18 +439,18 @@ def test_tlp_levels_and_folder(tmp_path):
 
 def test_tlp_table_columns(tmp_path):
     results = tlp_sweep(tmp_path, {})
-    results[("1.5", "ss_hot")] = {"v_qs": 2.5, "i_qs": 1.5, "i_after": 2.5e-7}
+    results[("1.5", "ss_hot")] = {"v_qs": 2.5, "i_qs": 1.5, "i_after": 2.5e-7, "v_oxide_max": 2.25}
     text = tlp_curve.table(results, ["signoff", "sim"])
 
     assert text.splitlines()[0].startswith("From the whole macro extracted by Magic")
-    column = 1 + 3 * tlp_curve.CORNERS.index("ss_hot")
-    assert table_row(text, "1.5")[column:column + 3] == ["2.500", "1.500", "0.25"]
-    assert table_row(text, "1.5")[column - 3:column] == ["2.003", "1.026", "0.00172"]
+    column = 1 + 4 * tlp_curve.CORNERS.index("ss_hot")
+    assert table_row(text, "1.5")[column:column + 4] == ["2.500", "1.500", "0.25", "2.250"]
+    assert table_row(text, "1.5")[column - 4:column] == ["2.003", "1.026", "0.00172", "1.980"]
 
 
 def test_tlp_curves_in_level_order(tmp_path):
     results = tlp_sweep(tmp_path, {})
-    results[("3.0", "tt")] = {"v_qs": 4.1, "i_qs": 2.98, "i_after": 1.7e-9}
+    results[("3.0", "tt")] = {"v_qs": 4.1, "i_qs": 2.98, "i_after": 1.7e-9, "v_oxide_max": 3.6}
     points = tlp_curve.curves(results)
     assert list(points) == tlp_curve.CORNERS
     assert len(points["tt"]) == len(tlp_curve.LEVELS)
@@ -459,7 +459,6 @@ def test_tlp_curves_in_level_order(tmp_path):
 
 
 def test_tlp_plot(tmp_path):
-    pytest.importorskip("matplotlib")
     path = tmp_path / "tlp_curve.png"
     tlp_curve.plot({"tt": [(1.0, 0.1), (2.0, 1.0), (4.1, 3.0)]}, path)
     assert path.read_bytes().startswith(b"\x89PNG")

@@ -113,9 +113,23 @@ def value(results, variant, bench, run_name, figure, scale=1.0, digits=3):
     return f"{figures[figure] * scale:.{digits}g}"
 
 
+def supply_cells(results, variant, suffix):
+    """Worst release and brown-out of the powered runs with one supply, over the corners."""
+    runs = [results.get((variant, "powered", corner + suffix)) for corner in CORNERS]
+    if any(figures is None for figures in runs):
+        return ["failed"] * 4
+    return [f"{max(figures['i_5us'] for figures in runs) * 1e6:.3g}",
+            f"{max(figures['t_release'] for figures in runs) * 1e6:.3g}",
+            f"{min(figures['rail_min'] for figures in runs):.3g}",
+            f"{max(figures['t_brownout'] for figures in runs) * 1e6:.3g}"]
+
+
 def table(results, variants):
+    supply_header = ["worst i_5us (uA)", "latest fall under 1 mA (us)", "lowest rail (V)",
+                     "longest below 1.62 V (us)"]
     header = (["Variant"] + [f"powered peak {corner} (V)" for corner in CORNERS]
-              + ["limited release, worst i_5us (uA)", "limited, latest t_release (us)"]
+              + [f"0.2 A, {name}" for name in supply_header]
+              + [f"50 mA, {name}" for name in supply_header]
               + [f"gate_hold {corner}" for corner in COSTS]
               + [f"step i_peak {corner} (uA)" for corner in COSTS]
               + [f"ramp_fast i_2us {corner} (uA)" for corner in COSTS]
@@ -123,14 +137,9 @@ def table(results, variants):
               + [f"standby {corner} (nA)" for corner in COSTS])
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for variant in variants:
-        limited = [results.get((variant, "powered", f"{corner}_{LIMITED}")) for corner in CORNERS]
-        if any(figures is None for figures in limited):
-            worst_current = latest_release = "failed"
-        else:
-            worst_current = f"{max(figures['i_5us'] for figures in limited) * 1e6:.3g}"
-            latest_release = f"{max(figures['t_release'] for figures in limited) * 1e6:.3g}"
         cells = ([variant] + [value(results, variant, "powered", corner, "vdd_peak", digits=4) for corner in CORNERS]
-                 + [worst_current, latest_release]
+                 + supply_cells(results, variant, "")
+                 + supply_cells(results, variant, f"_{LIMITED}")
                  + [value(results, variant, "stress_1a", corner, "gate_hold_min") for corner in COSTS]
                  + [value(results, variant, "step", corner, "i_peak", 1e6) for corner in COSTS]
                  + [value(results, variant, "ramp_fast", corner, "i_2us", 1e6) for corner in COSTS]

@@ -17,7 +17,7 @@ LEVELS  = ["0.1", "0.2", "0.4", "0.6", "0.8", "1.0", "1.25", "1.5",
 OUT     = "build/tlp"
 PLOT    = "doc/tlp_curve.png"
 JOBS    = 3
-FIGURES = ["v_qs", "i_qs", "i_after"]
+FIGURES = ["v_qs", "i_qs", "i_after", "v_oxide_max"]
 
 # ----------------------------------------------------------------------------
 # Run folders and logs
@@ -65,20 +65,22 @@ def collect(out):
 
 
 def cells(figures):
-    """Pad VDD in V, current in A and release current in uA."""
+    """Pad VDD in V, current in A, release current in uA and gate-oxide voltage in V."""
     return (f"{figures['v_qs']:.3f}", f"{figures['i_qs']:.3f}",
-            f"{figures['i_after'] * 1e6:.3g}")
+            f"{figures['i_after'] * 1e6:.3g}", f"{figures['v_oxide_max']:.3f}")
 
 
 def table(results, command):
     lines = [f"From the whole macro extracted by Magic, made by `{' '.join(command)}`. "
              f"The open-circuit level is 50 ohm x i_level + 3.3 V. v_qs and i_qs are "
              f"the means from 70 to 90 ns, and i_after is the clamp current 30 us "
-             f"after the pulse with 1.98 V through 10 ohm.", ""]
+             f"after the pulse with 1.98 V through 10 ohm. v_oxide_max is the largest "
+             f"voltage across a gate oxide of the clamp over the whole run.", ""]
 
     header = ["i_level (A)"]
     for corner in CORNERS:
-        header += [f"{corner} v_qs (V)", f"{corner} i_qs (A)", f"{corner} i_after (uA)"]
+        header += [f"{corner} v_qs (V)", f"{corner} i_qs (A)", f"{corner} i_after (uA)",
+                   f"{corner} v_oxide_max (V)"]
     lines.append("| " + " | ".join(header) + " |")
     lines.append("|" + "---|" * len(header))
 
@@ -86,7 +88,7 @@ def table(results, command):
         row = [level]
         for corner in CORNERS:
             result = results[(level, corner)]
-            row += ["failed"] * 3 if isinstance(result, RunError) else list(cells(result))
+            row += ["failed"] * len(FIGURES) if isinstance(result, RunError) else list(cells(result))
         lines.append("| " + " | ".join(row) + " |")
 
     failures = [result for result in results.values() if isinstance(result, RunError)]

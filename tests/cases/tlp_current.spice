@@ -34,4 +34,8 @@ Bload VDD VSS I = pwl(time,
 +   31u,    0,
 +   1,      0)
 
+* detector node and BFET gate at rest, for the oxide lines
+Rdet  DET  VSS 1k
+Rgate GATE VSS 1k
+
 .ends gintrig

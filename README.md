@@ -143,7 +143,7 @@ and the tests, which are what `.ci/run` runs after the sign-off, are run by
 
     make test
 
-`make test` installs pytest and pyslang first when they are missing, and draws the macro first because the r_array tests read it. The other targets are listed below. Those marked outside CI write their results under build/ and are recorded in the datasheet.
+`make test` installs pytest, pyslang and matplotlib first when they are missing, and draws the macro first because the r_array tests read it. The other targets are listed below. Those marked outside CI write their results under build/ and are recorded in the datasheet.
 
 | Target | What it does |
 |---|---|
@@ -162,7 +162,7 @@ and the tests, which are what `.ci/run` runs after the sign-off, are run by
 | `make risetime-model` | the model against the same sweep, build/risetime/model.md (outside CI) |
 | `make tlp` | the TLP curve from 0.1 to 3 A, build/tlp/table.md and doc/tlp_curve.png (outside CI) |
 
-`bash .ci/run` is the CI script: it installs pytest, klayout, NumPy and pyslang when they are missing, netlists the leaves, draws the macro, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
+`bash .ci/run` is the CI script: it installs pytest, klayout, NumPy, pyslang and matplotlib when they are missing, netlists the leaves, draws the macro, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
 ## 5 Sign-off
 
