@@ -8,7 +8,7 @@ hbm_2kv: 2 kV human-body-model discharge into an unpowered Gintrig
 * HBM network and rail metal
 * 100 pF, 1.5 kohm and 7.5 uH of the HBM simulator circuit of ANSI/ESDA/JEDEC
 * JS-001, "Electrostatic Discharge Sensitivity Testing - Human Body Model
-* (HBM) - Component Level".
+* (HBM) - Component Level", section 4 (apparatus).
 .param v_hbm   = 2000
 .param r_rail  = 0.3
 .param r_array = 0.2

@@ -1536,7 +1536,12 @@ the rail again. The table below gives the figures at each corner, with the
 
 Times are from the start of the stress. The clamp lets go within 1.71 us at
 every corner with either supply, and the current 5 us after the stress is the
-standby leakage. The rail browns out below 1.62 V for up to 1.23 us (ss_hot),
+standby leakage. A load that pulls the rail down after the stress holds the
+clamp on longer. With the generator idling at 0 V behind its 50 ohm and the
+supply behind a diode, the design review of the plan (finding R22) found
+56 mA still flowing 5 us after the stress at tt and more than 1 mA until
+16.3 us. That case was not rerun here, and it is why the bench's generator
+idles at the supply. The rail browns out below 1.62 V for up to 1.23 us (ss_hot),
 which a load on this rail must ride through. The waveform at ss_cold is shown
 below (``make plots``), with the time and the clamp current on log scales.
 
@@ -1567,7 +1572,12 @@ benches/hbm_2kv.sp and benches/hbm_4kv.sp discharge 100 pF through 1.5 kohm
 and 7.5 uH into the pad, behind the rail and array metal, on an unpowered
 chip. This is the network of the HBM simulator circuit in ANSI/ESDA/JEDEC
 JS-001, "Electrostatic Discharge Sensitivity Testing - Human Body Model
-(HBM) - Component Level". The capacitor starts at its voltage through ic=
+(HBM) - Component Level", section 4 (apparatus). The standard itself was not
+read here, and the network's values are those that the design review gives
+for it. It holds no stray capacitance of a real tester, so the current
+starts at the full slope that the 7.5 uH allows, 267 A/us at 2 kV. The
+capacitor starts at its
+voltage through ic=
 and uic. An .ic without uic would hold it at its voltage through the
 operating point with the inductor shorted, and the pad would start at
 17.3 V with no error. Each bench also prints the largest pad voltage after
