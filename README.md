@@ -199,7 +199,7 @@ Each bench was run once at tt by `make cputime` on this machine, with the model 
 | vftlp_1a | 10.26 |
 | vftlp_2a | 9.24 |
 
-The whole of `.ci/run` on a clean clone with an empty HOME, the six sign-off configurations with their seven faults and the 320 tests included, took 223 s of wall time on 8 cores.
+The whole of `.ci/run` on a clean clone with an empty HOME, the six sign-off configurations with their seven faults and the 330 tests included, took 215 s of wall time on 8 cores.
 
 ## 7 Documents
 
