@@ -4,14 +4,12 @@
 
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from test_benches import (BENCHES, OXIDE_CASES, OXIDE_NEEDS, TIMEOUT, TOLERANCE, Run, compose,
-                          printed_count)
+from test_benches import BENCHES, OXIDE_CASES, OXIDE_NEEDS, TOLERANCE, printed_count, run_deck
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -98,18 +96,8 @@ def with_overrides(text, overrides):
 
 
 def run_bench(tmp_path, deck, standin, overrides=None, **params):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH; the bench tests need ngspice -b")
-
-    path = tmp_path / f"{deck}.sp"
-    path.write_text(with_overrides(compose(deck, standin, params), overrides or {}))
-    try:
-        completed = subprocess.run(
-            ["ngspice", "-b", path.name], cwd=tmp_path,
-            capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice did not finish {deck} within {TIMEOUT} s")
-    return Run(deck, completed)
+    text = with_overrides((BENCHES / f"{deck}.sp").read_text(), overrides or {})
+    return run_deck(tmp_path, deck, standin, deck_text=text, **params)
 
 
 # ----------------------------------------------------------------------------
