@@ -2,12 +2,14 @@
 # Makefile   build, simulation and sign-off targets of Gintrig
 # ============================================================================
 
-CELLS    := gintrig_detector gintrig_driver gintrig_keeper gintrig_bfet
+CELLS    := gintrig_detector gintrig_driver gintrig_keeper gintrig_bfet \
+            gintrig5v_detector gintrig5v_driver gintrig5v_keeper gintrig5v_bfet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUT_CELLS := gintrig_driver gintrig_keeper gintrig_bfet gintrig_detector gintrig
 LAYOUT_SCRIPTS := layout/gintrig_core.tcl layout/gintrig_detector.tcl layout/gintrig_macro.tcl
 LAYOUTS  := $(LAYOUT_CELLS:%=build/layout/%.mag)
 CONFIG   := signoff/gintrig.toml
+CONFIG5V := signoff/gintrig5v.toml
 CROSSINGS := crossings/gintrig_crossings.toml
 BENCHES  := stress_1a stress_2a ramp_fast ramp_slow step standby
 CROSSING_CORNERS := ss_cold_high ff_cold_low ff_hot_low ss_hot_high
@@ -20,10 +22,11 @@ SHELL    := /bin/bash
 MODEL_RUN := build/model/run
 STRESS_PLOTS := doc/stress_1a_tt.png doc/stress_1a_ss_hot.png doc/stress_1a_ss_cold.png doc/stress_2a_ss_hot.png
 MODE_PLOTS   := doc/powered_ss_cold.png doc/hbm_2kv_ss_cold.png doc/vftlp_1a_ss_cold.png
+PLOTS5V      := doc/gintrig5v_stress_1a_ss_hot.png doc/ramp5v_release.png
 
-.PHONY: all netlists layout layout-png tools signoff-tool stress signoff crossings test plots cputime clean \
+.PHONY: all netlists layout layout-png tools signoff-tool stress signoff signoff5v crossings test plots cputime clean \
         model-params map map-check hold ramp-firing ramp-plots model-plots datasheet-plots \
-        risetime risetime-model tlp powered-study
+        risetime risetime-model tlp powered-study driver-window bfet-width detector-window crossings5v
 
 all: netlists
 
@@ -89,6 +92,9 @@ stress: netlists signoff-tool
 signoff: netlists signoff-tool
 	signoff run $(CONFIG)
 
+signoff5v: netlists signoff-tool
+	signoff run $(CONFIG5V)
+
 # pytest, pyslang and matplotlib are installed on first use, so a fresh
 # machine needs no other step. The r_array tests read the drawn macro, so it
 # is drawn first.
@@ -107,11 +113,22 @@ crossings: netlists signoff-tool
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 $(if $(filter schematic,$(VIEW)),--schematic) || status=1; \
 	  done; done; exit $$status; } 2>&1 | tee build/crossings/$(or $(VIEW),extracted).log
 
+# The 5 V crossings run every bench but the model on the schematic, as
+# Gintrig5v is not drawn yet, each run alone in a folder of its own.
+crossings5v: netlists signoff-tool
+	@mkdir -p build/crossings5v
+	@set -o pipefail; status=0; { \
+	  for bench in stress_1a stress_2a ramp_fast ramp_slow step standby powered block_detector; do \
+	    for corner in $(CROSSING_CORNERS); do \
+	      signoff sim crossings/gintrig5v_crossings.toml $$bench --corner $$corner --samples 0 --schematic \
+	        --out build/crossings5v/$$bench.$$corner || status=1; \
+	  done; done; exit $$status; } 2>&1 | tee build/crossings5v/schematic.log
+
 # ----------------------------------------------------------------------------
 # Datasheet plots and sweeps, outside CI
 # ----------------------------------------------------------------------------
 
-plots: $(STRESS_PLOTS) $(MODE_PLOTS)
+plots: $(STRESS_PLOTS) $(MODE_PLOTS) $(PLOTS5V)
 
 doc/stress_1a_%.png: netlists signoff-tool
 	$(PYTHON) tools/plot_stress.py --bench stress_1a --corner $*
@@ -128,6 +145,9 @@ doc/hbm_2kv_%.png: netlists signoff-tool
 doc/vftlp_1a_%.png: netlists signoff-tool
 	$(PYTHON) tools/plot_stress.py --bench vftlp_1a --corner $*
 
+doc/gintrig5v_stress_1a_%.png: netlists signoff-tool
+	$(PYTHON) tools/plot_stress.py --config $(CONFIG5V) --bench stress_1a --corner $*
+
 ramp-firing: netlists signoff-tool
 	$(PYTHON) tools/ramp_firing.py
 
@@ -137,6 +157,21 @@ ramp-plots: netlists signoff-tool
 # Sizing variants of the leaves against the powered stress, on the schematic
 powered-study: netlists signoff-tool
 	$(PYTHON) tools/powered_study.py
+
+# Driver and BFET widths of Gintrig5v against its rows, on the schematic
+driver-window: netlists signoff-tool
+	$(PYTHON) tools/driver_window.py --study driver
+
+bfet-width: netlists signoff-tool
+	$(PYTHON) tools/driver_window.py --study bfet
+
+detector-window: netlists signoff-tool
+	$(PYTHON) tools/driver_window.py --study detector
+
+# matplotlib is installed on first use, for the release plot alone
+doc/ramp5v_release.png: driver-window
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/driver_window.py --plot $@
 
 risetime: netlists signoff-tool
 	$(PYTHON) tools/risetime_table.py
@@ -171,6 +206,7 @@ datasheet-plots: plots ramp-plots map model-plots layout-png tlp
 
 cputime: netlists
 	$(PYTHON) tools/bench_cputime.py --corner tt
+	$(PYTHON) tools/bench_cputime.py --corner tt --config $(CONFIG5V)
 
 clean:
 	rm -rf build

@@ -53,25 +53,7 @@ meas tran i_peak max i_branch
 * pad from the current peak on
 meas tran t_i_peak max_at i_branch
 meas tran vdd_after_peak max v(pad) from=$&t_i_peak
-
-* gate-oxide voltage of each device
-* The terms and the single ox_worst line are those of stress_1a.sp, so a
-* missing DET or GATE voids v_oxide_max here as well.
-let ox_keeper    = abs(v(clamp))
-let ox_driver_p  = abs(v(clamp) - v(xdut.det))
-let ox_driver_gd = abs(v(xdut.det) - v(xdut.gate))
-let ox_driver_n  = abs(v(xdut.det))
-let ox_bfet_gs   = abs(v(xdut.gate))
-let ox_bfet_dg   = abs(v(clamp) - v(xdut.gate))
-let ox_worst     = max(max(max(ox_keeper, ox_driver_p), max(ox_driver_gd, ox_driver_n)), max(ox_bfet_gs, ox_bfet_dg))
-
-meas tran v_ox_keeper    max ox_keeper
-meas tran v_ox_driver_p  max ox_driver_p
-meas tran v_ox_driver_gd max ox_driver_gd
-meas tran v_ox_driver_n  max ox_driver_n
-meas tran v_ox_bfet_gs   max ox_bfet_gs
-meas tran v_ox_bfet_dg   max ox_bfet_dg
-meas tran v_oxide_max    max ox_worst
 .endc
+.include "$ROOT/benches/common/oxide.inc"
 
 .end

@@ -27,25 +27,7 @@ tran 50p 200n 0 50p
 * depth of the pad below VSS
 let pad_below = -v(pad)
 meas tran vdd_negative max pad_below
-
-* gate-oxide voltage of each device
-* The terms and the single ox_worst line are those of stress_1a.sp, so a
-* missing DET or GATE voids v_oxide_max here as well.
-let ox_keeper    = abs(v(clamp))
-let ox_driver_p  = abs(v(clamp) - v(xdut.det))
-let ox_driver_gd = abs(v(xdut.det) - v(xdut.gate))
-let ox_driver_n  = abs(v(xdut.det))
-let ox_bfet_gs   = abs(v(xdut.gate))
-let ox_bfet_dg   = abs(v(clamp) - v(xdut.gate))
-let ox_worst     = max(max(max(ox_keeper, ox_driver_p), max(ox_driver_gd, ox_driver_n)), max(ox_bfet_gs, ox_bfet_dg))
-
-meas tran v_ox_keeper    max ox_keeper
-meas tran v_ox_driver_p  max ox_driver_p
-meas tran v_ox_driver_gd max ox_driver_gd
-meas tran v_ox_driver_n  max ox_driver_n
-meas tran v_ox_bfet_gs   max ox_bfet_gs
-meas tran v_ox_bfet_dg   max ox_bfet_dg
-meas tran v_oxide_max    max ox_worst
 .endc
+.include "$ROOT/benches/common/oxide.inc"
 
 .end

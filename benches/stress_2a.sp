@@ -5,45 +5,14 @@ stress_2a: 2 A, 100 ns stress on an unpowered Gintrig
 
 .include "$ROOT/cells/gintrig.spice"
 
-* stress source, rail and array metal
+* stress source (50 ohm x 2 A + 3.6 V), rail and array metal
 .param v_open  = 103.6
 .param r_rail  = 0.3
 .param r_array = 0.2
 
-vgen  gen  0     pwl(0 0 10n {v_open} 110n {v_open} 120n 0)
-rgen  gen  pad   50
-rrail pad  rail  {r_rail}
-rarr  rail clamp {r_array}
-
 xdut clamp 0 gintrig
 
-.control
-set num_threads=1
-save v(pad) v(clamp) v(xdut.gate) v(xdut.det)
-tran 50p 200n 0 50p
-
-meas tran vdd_peak max v(pad) from=0 to=200n
-
-* gate-oxide voltage of each device
-* DET to GATE is the gate-to-drain voltage of both driver devices. max() of
-* two vectors works point by point. Every term enters the one ox_worst line,
-* so a missing DET or GATE voids v_oxide_max instead of leaving the worst of
-* the remaining terms.
-let ox_keeper    = abs(v(clamp))
-let ox_driver_p  = abs(v(clamp) - v(xdut.det))
-let ox_driver_gd = abs(v(xdut.det) - v(xdut.gate))
-let ox_driver_n  = abs(v(xdut.det))
-let ox_bfet_gs   = abs(v(xdut.gate))
-let ox_bfet_dg   = abs(v(clamp) - v(xdut.gate))
-let ox_worst     = max(max(max(ox_keeper, ox_driver_p), max(ox_driver_gd, ox_driver_n)), max(ox_bfet_gs, ox_bfet_dg))
-
-meas tran v_ox_keeper    max ox_keeper
-meas tran v_ox_driver_p  max ox_driver_p
-meas tran v_ox_driver_gd max ox_driver_gd
-meas tran v_ox_driver_n  max ox_driver_n
-meas tran v_ox_bfet_gs   max ox_bfet_gs
-meas tran v_ox_bfet_dg   max ox_bfet_dg
-meas tran v_oxide_max    max ox_worst
-.endc
+.include "$ROOT/benches/common/stress.inc"
+.include "$ROOT/benches/common/oxide.inc"
 
 .end

@@ -58,25 +58,7 @@ print v_qs i_qs
 * ngspice models no damage, so this shows whether the clamp released, not
 * the leakage of a stressed device.
 meas tran i_after find i(vclamp) at=30u
-
-* gate-oxide voltage of each device
-* The terms and the single ox_worst line are those of stress_1a.sp, so a
-* missing DET or GATE voids v_oxide_max here as well.
-let ox_keeper    = abs(v(clamp))
-let ox_driver_p  = abs(v(clamp) - v(xdut.det))
-let ox_driver_gd = abs(v(xdut.det) - v(xdut.gate))
-let ox_driver_n  = abs(v(xdut.det))
-let ox_bfet_gs   = abs(v(xdut.gate))
-let ox_bfet_dg   = abs(v(clamp) - v(xdut.gate))
-let ox_worst     = max(max(max(ox_keeper, ox_driver_p), max(ox_driver_gd, ox_driver_n)), max(ox_bfet_gs, ox_bfet_dg))
-
-meas tran v_ox_keeper    max ox_keeper
-meas tran v_ox_driver_p  max ox_driver_p
-meas tran v_ox_driver_gd max ox_driver_gd
-meas tran v_ox_driver_n  max ox_driver_n
-meas tran v_ox_bfet_gs   max ox_bfet_gs
-meas tran v_ox_bfet_dg   max ox_bfet_dg
-meas tran v_oxide_max    max ox_worst
 .endc
+.include "$ROOT/benches/common/oxide.inc"
 
 .end

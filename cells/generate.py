@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# generate.py   writes the leaf symbols and the BFET schematic
+# generate.py   writes the leaf symbols and the BFET schematics
 # ============================================================================
 
 import argparse
@@ -13,6 +13,10 @@ SYMBOLS = {
     "gintrig_driver":   ("driver symbol", [("VDD", "inout"), ("DET", "in"), ("GATE", "out"), ("VSS", "inout")]),
     "gintrig_keeper":   ("keeper symbol", [("VDD", "inout"), ("GATE", "inout"), ("VSS", "inout")]),
     "gintrig_bfet":     ("BFET array symbol", [("VDD", "inout"), ("GATE", "in"), ("VSS", "inout")]),
+    "gintrig5v_detector": ("5 V detector symbol", [("VDD", "inout"), ("DET", "out"), ("VSS", "inout")]),
+    "gintrig5v_driver":   ("5 V driver symbol", [("VDD", "inout"), ("DET", "in"), ("GATE", "out"), ("VSS", "inout")]),
+    "gintrig5v_keeper":   ("5 V keeper symbol", [("VDD", "inout"), ("GATE", "inout"), ("VSS", "inout")]),
+    "gintrig5v_bfet":     ("5 V BFET array symbol", [("VDD", "inout"), ("GATE", "in"), ("VSS", "inout")]),
 }
 
 # BFET array
@@ -30,7 +34,24 @@ L = 0.18 um, a little over the minimum, because the drain sees
 up to 2.4 V during a stress, above the 1.8 V rating.
 {BFET_WIDTH} um per device because the kit bins stop at 1010 um."""
 
-MOSFET = """C {{sky130_fd_pr/nfet_01v8.sym}} {x} -250 0 0 {{name=M{index}
+# 5 V BFET array, on g5v0d10v5 devices
+BFET5V_DEVICES = 8
+BFET5V_WIDTH   = 500
+BFET5V_FINGERS = 25
+BFET5V_LENGTH  = 0.5
+BFET5V_LOADS   = (("C1", "100f", "GATE"), ("C2", "400f", "VDD"))
+
+BFET5V_NOTE = f"""M1-M{BFET5V_DEVICES}: {BFET5V_DEVICES} x nfet_g5v0d10v5 {BFET5V_WIDTH} / {BFET5V_LENGTH} um, \
+{BFET5V_FINGERS} fingers of {BFET5V_WIDTH // BFET5V_FINGERS} um each,
+{BFET5V_DEVICES * BFET5V_FINGERS} fingers and {BFET5V_DEVICES * BFET5V_WIDTH} um in all. About 2,200 um holds the clamp
+node under the 5.0 V budget at 1 A, ss_hot; {BFET5V_DEVICES * BFET5V_WIDTH} um holds pad VDD
+under 4.5 V at 1 A and 7.0 V at 2 A at ss_hot, where the kit's clamp does not.
+L = 0.5 um, the g5v0d10v5 minimum, rated for a 10.5 V drain.
+{BFET5V_WIDTH} um per device because the kit bins stop at 1010 um.
+C1, C2: estimated wire loads of the gate comb and drain straps,
+twice the 1.8 V array's for its longer buses."""
+
+MOSFET = """C {{sky130_fd_pr/{model}.sym}} {x} -250 0 0 {{name=M{index}
 L={length}
 W={width}
 nf={fingers}
@@ -41,7 +62,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model={model}
 spiceprefix=X
 }}
 """
@@ -73,11 +94,13 @@ def label(x, y, flip, index, net):
     return f"C {{devices/lab_pin.sym}} {x} {y} 0 {flip} {{name=l{index} lab={net}}}\n"
 
 
-def bfet_schematic():
-    text = "\n".join(banner("gintrig_bfet.sch",
-                            f"BFET array, {BFET_DEVICES * BFET_WIDTH} um, written by generate.py")) + "\n"
+def bfet_schematic(name="gintrig_bfet", model="nfet_01v8", devices=BFET_DEVICES,
+                   width=BFET_WIDTH, fingers=BFET_FINGERS, length=BFET_LENGTH, note=BFET_NOTE,
+                   loads=()):
+    text = "\n".join(banner(f"{name}.sch",
+                            f"BFET array, {devices * width} um, written by generate.py")) + "\n"
     text += "G {}\nK {}\nV {}\nS {}\nE {}\n"
-    text += f"T {{{BFET_NOTE}}} 0 -460 0 0 0.3 0.3 {{}}\n"
+    text += f"T {{{note}}} 0 -460 0 0 0.3 0.3 {{}}\n"
 
     # ports
     text += "C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}\n"
@@ -89,19 +112,28 @@ def bfet_schematic():
 
     # devices, each pin met by a label
     index = 4
-    for device in range(1, BFET_DEVICES + 1):
+    for device in range(1, devices + 1):
         x = 40 + BFET_PITCH * (device - 1)
-        text += MOSFET.format(x=x, index=device, length=BFET_LENGTH, width=BFET_WIDTH, fingers=BFET_FINGERS)
+        text += MOSFET.format(x=x, index=device, length=length, width=width, fingers=fingers,
+                              model=model)
         text += label(x + 20, -280, 1, index, "VDD")
         text += label(x - 20, -250, 0, index + 1, "GATE")
         text += label(x + 20, -250, 1, index + 2, "VSS")
         text += label(x + 20, -220, 1, index + 3, "VSS")
         index += 4
+
+    # estimated wire loads, each to VSS
+    for number, (device, value, net) in enumerate(loads):
+        x = 40 + 200 * number
+        text += (f'C {{devices/capa.sym}} {x} -120 0 0 {{name={device} m=1 value={value} '
+                 f'footprint=1206 device="wire load"}}\n')
+        text += label(x, -150, 1, index, net) + label(x, -90, 1, index + 1, "VSS")
+        index += 2
     return text
 
 
 def main():
-    parser = argparse.ArgumentParser(description="writes the leaf symbols and the BFET schematic")
+    parser = argparse.ArgumentParser(description="writes the leaf symbols and the BFET schematics")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent))
     args = parser.parse_args()
 
@@ -110,6 +142,9 @@ def main():
     for name, (description, pins) in SYMBOLS.items():
         (out / f"{name}.sym").write_text(symbol(name, description, pins))
     (out / "gintrig_bfet.sch").write_text(bfet_schematic())
+    (out / "gintrig5v_bfet.sch").write_text(
+        bfet_schematic("gintrig5v_bfet", "nfet_g5v0d10v5", BFET5V_DEVICES, BFET5V_WIDTH,
+                       BFET5V_FINGERS, BFET5V_LENGTH, BFET5V_NOTE, BFET5V_LOADS))
 
 
 if __name__ == "__main__":

@@ -72,6 +72,10 @@ The blocks and their devices are listed below.
        cells/gintrig.spice as its LVS reference
      - drawn
 
+Gintrig5v, the same clamp for a 5 V domain on the kit's g5v0d10v5 devices,
+is described in section 14. It is signed off on its schematic at every
+corner and is not drawn yet.
+
 2 Pins
 ------
 
@@ -222,7 +226,7 @@ array metal between the pad and the macro's pins, and VDD is read at the pad.
      - extracted (whole macro)
    * - model_agreement, model against transistors, peak pad VDD at 1 A
      - 10 % max
-     - 0.47 %
+     - 0.48 %
      - ss_cold
      - model and extracted (whole macro)
    * - vdd_peak_1a_stretch (stretch)
@@ -678,8 +682,11 @@ stays inside them. The rail, GATE and gate-drain capacitances are curves
 against voltage from AC runs of the assembled clamp. GATE takes its share of
 the rail's edge through the gate-drain capacitance and integrates the
 difference of the driver currents. DET is a first-order RC with a
-feed-through of the rail's edge, fitted to a step response of the detector
-loaded by the driver. The stress circuit is integrated with a step of a
+feed-through of the rail's edge. Its capacitance is a curve against DET from
+an AC run of the detector loaded by the driver, and its resistance is fitted
+so that DET crosses 1 - 1/e of a rail step when the transistors' DET does.
+For the MIM of this detector the curve is flat within 0.5 %, and the curve
+serves the MOS capacitor of Gintrig5v (section 14). The stress circuit is integrated with a step of a
 two-hundredth of each generator edge (50 ps for the 10 ns rise), with BDF2
 through the edges and the first 3 ns and backward Euler on the flat parts.
 The model starts from an unpowered clamp, or from a rail held by the supply
@@ -759,9 +766,9 @@ model_vdd_peak holds the model's peak at 3.3 V.
      - 2.0171
      - 0.03
    * - ss_cold
-     - 2.0429
+     - 2.0433
      - 2.0334
-     - 0.47
+     - 0.48
    * - ss_hot
      - 2.1323
      - 2.1323
@@ -1336,9 +1343,9 @@ outside CI, with the model loading included. The budget is 30 s a bench and
 The VF-TLP benches take the longest, because their step is 1 ps through the
 200 ps edges. The model bench prints its own CPU time, its ngspice runs
 included (five block runs and the 1 A, powered and VF-TLP stresses on the
-macro). It took 39.5 s at tt, 37.8 s at ss_cold, 38.2 s at ss_hot and 37.7 s
+macro). It took 35.3 s at tt, 36.2 s at ss_cold, 33.7 s at ss_hot and 32.8 s
 at ff_hot in ``signoff run signoff/gintrig.toml``. In that run the spec check
-took 68 s and the faults check 84 s, as its log gives them.
+took 61 s and the faults check 77 s, as its log gives them.
 
 13 Stress modes
 ---------------
@@ -1433,7 +1440,7 @@ nothing, and three of them are not met.
    * - model_agreement_powered
      - model against transistors, powered peak
      - 10 % max
-     - 1.17 %
+     - 1.15 %
      - ss_cold
      - not printed
      - met
@@ -1790,16 +1797,16 @@ macro)).
      - VF-TLP 1 A, extracted (V at ps)
      - Error (%)
    * - tt
-     - 3.731 at 110
+     - 3.730 at 110
      - 3.695 at 110
-     - 0.98
+     - 0.97
      - 3.273 at 72
      - 3.371 at 72
      - 2.90
    * - ss_cold
-     - 4.219 at 110
+     - 4.218 at 110
      - 4.170 at 110
-     - 1.17
+     - 1.15
      - 3.310 at 72
      - 3.406 at 72
      - 2.80
@@ -1824,7 +1831,311 @@ every corner, a bias that halving the step does not move. At 2 A with a
 200 ps rise the transistors peak at 56 ps at tt and ss_cold in a spike that
 the model does not carry, so there is no agreement row at 2 A.
 
-14 Limitations
+14 Gintrig5v
+------------
+
+Gintrig5v is the same single-inverter clamp for a 5 V domain (4.5 to 5.5 V,
+-40 to 125 C), on the kit's g5v0d10v5 devices, whose gate oxide is rated
+5.5 V in operation and whose drain 10.5 V. It is placed between the 5 V
+rail and VSS. Its leaves are xschem schematics and its assembly is
+cells/gintrig5v.spice. It is not drawn yet, so every figure of this section
+is on the schematic, with estimated wire loads (100 fF on GATE and 400 fF on
+VDD) and r_array at its 0.2 ohm budget, and was printed by ``signoff run
+signoff/gintrig5v.toml`` unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Sized by
+   * - gintrig5v_detector
+     - 8 x res_high_po 1.41 x 53.07 um in series (100 kohm), nfet_g5v0d10v5
+       85 / 8 um in 10 fingers as a capacitor (gate on DET; source, drain
+       and body on VSS)
+     - the hold at ss_cold and the release at ff_hot (detector5v_time_constant)
+   * - gintrig5v_driver
+     - pfet_g5v0d10v5 200 / 0.5 um in 10 fingers, nfet_g5v0d10v5 1 / 0.5 um
+     - the window between the hold and the release after the 5.5 V ramp
+   * - gintrig5v_keeper
+     - nfet_g5v0d10v5 0.42 / 20 um, gate on VDD
+     - as weak as the kit's 5 V device allows
+   * - gintrig5v_bfet
+     - 8 x nfet_g5v0d10v5 500 / 0.5 um, 200 fingers of 20 um
+     - the 5.0 V clamp-node budget, then the stretch rows
+
+The kit rates cap_mim_m3_1 for 0 to 5.0 V, below the 5.5 V supply, so the
+detector's capacitor is a 5 V NMOS. With the driver's gate as its load, DET
+sees 1.24 pF at 0 V, 2.26 pF at 1 V and 2.33 pF at 3 V (the model bench's AC
+sweep at tt), so DET rises quickly through its first volt before the RC sets
+in.
+
+14.1 Rows
+~~~~~~~~~
+
+The rows are the project's own, none of them locked, and follow those of the
+specification scaled to the 5 V window. The benches are those of the 1.8 V
+clamp. Each deck in benches/gintrig5v/ sets the 5 V levels (the generator's
+open circuit of 50 ohm times the current plus the row's limit, the ramps and
+the powered supply at 5.5 V) and takes its measures from the same files in
+benches/common/. The table below gives every row at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - vdd5v_peak_1a (V), clamp5v_tt at tt
+     - 8.0 max
+     - 3.508
+     - 3.420
+     - 3.928
+     - 3.745
+   * - vdd5v_90ns_1a (V)
+     - 7.5 max
+     - 3.473
+     - 3.391
+     - 3.883
+     - 3.702
+   * - ramp5v_fast_release, 3 us after the 5.5 V ramp (A)
+     - 1e-3 max
+     - 7.1e-09
+     - 1.0e-09
+     - 4.9e-07
+     - 2.1e-06
+   * - ramp5v_slow_peak (A)
+     - 2e-4 max
+     - 3.7e-08
+     - 4.2e-08
+     - 5.2e-07
+     - 2.1e-06
+   * - step5v_peak (A)
+     - 1e-3 max
+     - 4.13e-05
+     - 4.24e-05
+     - 4.14e-05
+     - 4.36e-05
+   * - standby5v_tt, standby5v_ff_hot (A)
+     - 2e-6, 1e-4 max
+     - 4.6e-09
+     - 
+     - 
+     - 2.07e-06
+   * - powered5v_release, 5 us after 1 A on 5.5 V (A)
+     - 1e-3 max
+     - 6.4e-09
+     - 9.1e-10
+     - 5.0e-07
+     - 2.07e-06
+   * - model5v_agreement (%)
+     - 10 max
+     - 0.001
+     - 0.012
+     - 0.006
+     - 0.008
+   * - vdd5v_peak_1a_stretch (V, stretch)
+     - 4.5 max
+     - 3.508
+     - 3.420
+     - 3.928
+     - 3.745
+   * - vdd5v_peak_2a (V, stretch)
+     - 7.0 max
+     - 5.491
+     - 5.289
+     - 6.168
+     - 5.960
+   * - powered5v_peak (V, stretch)
+     - 9.0 max
+     - 7.748
+     - 8.114
+     - 7.675
+     - 7.369
+
+Every row is met at every corner, the three stretch rows included. Those are
+set where the kit's own 5 V clamp does not reach at its worst corner
+(architecture, section 13.1); that clamp was not simulated for this
+datasheet. The budgets of the architecture are held as the rows below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - gate5v_hold
+     - 0.9 min
+     - 0.985
+     - 0.986
+     - 0.983
+     - 0.983
+   * - clamp5v_node_1a, clamp node at 1 A (V)
+     - 5.0 max, ss_hot
+     - 
+     - 
+     - 3.388
+     - 
+   * - release5v_2us (A)
+     - 1e-3 max
+     - 6.5e-08
+     - 6.7e-09
+     - 5.2e-07
+     - 2.75e-06
+   * - detector5v_time_constant (ns)
+     - 110 to 300
+     - 184.7
+     - 149.2
+     - 166.4
+     - 228.9
+   * - powered5v_start (V)
+     - 0.01 max
+     - 8.6e-07
+     - 6.7e-07
+     - 4.0e-06
+     - 1.7e-05
+   * - model5v_agreement_powered (%)
+     - 10 max
+     - 2.14
+     - 2.93
+     - 1.59
+     - 1.24
+   * - model5v_vdd_peak (V)
+     - 8.0 max
+     - 3.508
+     - 3.420
+     - 3.928
+     - 3.745
+
+The ten mismatch samples at ss_cold give gate_hold_min of 0.98628 to 0.98635
+(gate5v_hold_mismatch_cold, 0.9 min), against 0.98631 for the nominal run.
+The four crossings of the 5 V domain (ss_cold_high, ff_cold_low, ff_hot_low
+and ss_hot_high at 5.5 or 4.5 V) meet every row and budget, with a least
+hold of 0.983 and a slowest release of 2.15 uA at 2 us at ff_hot_low (design
+notes, ``make crossings5v``).
+
+14.2 Stress waveform
+~~~~~~~~~~~~~~~~~~~~
+
+The 1 A stress at ss_hot, the worst corner, is shown below (``make
+doc/gintrig5v_stress_1a_ss_hot.png``, schematic). The pad peaks at 3.93 V at
+the end of the rise, GATE stays at 0.98 of the clamp node through the flat
+top, and DET reaches 0.6 V by the end of the rise, while the MOS capacitor
+is below its threshold, and then follows the RC. At 200 ns GATE still holds
+about 0.5 V with the rail at 0 V, as in the 1.8 V clamp.
+
+.. image:: gintrig5v_stress_1a_ss_hot.png
+
+The 2 A stress peaks at 6.168 V at ss_hot. The powered stress on a rail held
+at 5.5 V through 10 ohm, with 0.55 A of supply capability, peaks at 7.37 to
+8.11 V, near DET + \|Vtp\| of the 5 V PMOS as in the 1.8 V clamp, and the
+clamp lets go within 132 ns of the stress's start with the rail at or above
+5.0 V.
+
+14.3 Driver window
+~~~~~~~~~~~~~~~~~~
+
+After a ramp to 5.5 V in 100 ns the clamp regulates the rail a little above
+DET, so DET charges slowly and a strong driver PMOS keeps the BFET on past
+2 us. The hold during the 1 A stress bounds the PMOS from below. The plot
+below is the release at ff_hot against the driver PMOS width (``make
+doc/ramp5v_release.png``, from ``make driver-window``, schematic). With the
+1 / 0.5 um NMOS the window is 30 to 1500 um, and the 200 um PMOS draws
+2.75 uA at 2 us. With the 1.8 V driver's 0.42 / 8 um NMOS there is no window,
+because the NMOS sets how far the rail sits above DET while the clamp
+regulates. Design note 37 gives every attempt with its hold, release, step
+and standby figures.
+
+.. image:: ramp5v_release.png
+
+14.4 BFET width and cost
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 5.0 V clamp-node budget at 1 A and ss_hot needs 2200 um of BFET. The
+4000 um array meets the 1 A stretch row with 0.57 V and the 2 A stretch row
+with 0.83 V to spare at ss_hot (``make bfet-width``, design note 38). Against
+the budget's width the stretch rows cost about 1,580 um2 of array, 0.93 uA
+more standby at ff_hot and 2.7 pF more BFET gate, and the array takes about
+3,510 um2 of the 8,000 um2 macro budget.
+
+14.5 Gate-oxide voltage
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The largest voltage across a gate oxide is the keeper's gate-source voltage,
+the clamp node itself, in every stress. It is 3.39 V at 1 A and 5.16 V at
+2 A (ss_hot) on an unpowered chip, under the oxide's 5.5 V operating rating,
+and 7.08 to 7.64 V for about 100 ns in the powered stress (ss_cold worst),
+with the BFET's drain-gate voltage at 6.79 V there. No row limits these
+voltages.
+
+14.6 Model
+~~~~~~~~~~
+
+The behavioural model of section 8 is fitted to the 5 V blocks by the same
+model bench (``python3 model/model_bench.py --domain gintrig5v``), with no
+new equations. Its BFET, driver and keeper tables and its capacitance curves
+reach the 10.5 V drain rating, its driver table is taken on a 5.0 V rail, and
+its detector capacitance is the curve of DET of section 8. The fitted
+parameters below were printed by the bench in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Detector constant (ns)
+     - Detector R (kohm)
+     - C at 0 V, above 1 V (pF)
+     - Trip point (V)
+     - Rail at 3 V (pF)
+     - GATE at 3 V (pF)
+     - CPU time (s)
+   * - tt
+     - 225.0
+     - 99.2
+     - 1.24, 2.33
+     - 3.871
+     - 2.13
+     - 6.11
+     - 27.4
+   * - ss_cold
+     - 183.0
+     - 80.8
+     - 1.25, 2.32
+     - 3.242
+     - 2.16
+     - 6.02
+     - 28.4
+   * - ss_hot
+     - 200.1
+     - 89.2
+     - 1.30, 2.31
+     - 3.504
+     - 2.13
+     - 6.03
+     - 24.0
+   * - ff_hot
+     - 275.6
+     - 121.6
+     - 1.34, 2.33
+     - 4.548
+     - 2.11
+     - 6.25
+     - 21.9
+
+At 1 A the peak falls at the end of the 10 ns rise with GATE near the rail,
+where the BFET's own curve sets it, so the model agrees within 0.012 %. The
+powered stress also exercises the detector and driver tables, and the model
+reads it 1.24 to 2.93 % high. The planted detector fault puts the model's
+clamp node past its 10.5 V tables within 14 to 38 ns, and the bench then
+gives 10.95 to 10.96 V as a lower bound on the peak.
+
+15 Limitations
 --------------
 
 ngspice models channel conduction only, with no snapback or second
@@ -1853,7 +2164,7 @@ nanosecond, and no row limits that voltage.
 The model reads the 200 ps edge 2.5 to 2.9 % low at every corner, and does
 not carry the 56 ps spike of the 2 A VF-TLP pulse at tt and ss_cold, so its
 VF-TLP agreement is held at 1 A only. A model run whose clamp node leaves its
-6 V tables stops there, and the model bench then gives the tables' top as a
+tables (6 V, or 10.5 V for Gintrig5v) stops there, and the model bench then gives the tables' top as a
 lower bound on the peak, with a note.
 
 The TLP curve's post-pulse current shows the release only, because ngspice
@@ -1863,7 +2174,16 @@ The 100 ns failure level of contacts and vias was not read from a published
 study, so the per-cut via currents of section 11 are given with no level to
 compare them with.
 
+Gintrig5v is not drawn yet. Its figures are on the schematic, with estimated
+wire loads and r_array at its budget, and its rows that are to be held on the
+extraction are open in signoff/pending until the macro is drawn. The powered
+stress puts up to 7.64 V across the keeper's 5 V gate oxide for the length of
+the flat top, above the oxide's 5.5 V operating rating, and no row limits it.
+Gintrig5v's negative, HBM and fast-edge modes were not run. The pad diodes
+of either domain are not built yet.
+
 Every row of the specification is met. No row is out of reach. The rows of
 the project's own that gate (powered_release, powered_start, negative_1a,
 hbm_2kv and the model's agreement and step-halving rows) are met at every
-corner.
+corner. Every row of Gintrig5v, its three stretch rows included, is met at
+every corner on the schematic.

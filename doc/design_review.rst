@@ -324,7 +324,7 @@ same columns.
      - Model agreement also in the powered stress, the VF-TLP edge and the
        2 ns rise, each at every corner, as rows of the project's own at 10%.
      - The model bench in those modes.
-     - Run and met. model_agreement_powered reads 0.15 to 1.17 % and
+     - Run and met. model_agreement_powered reads 0.15 to 1.15 % and
        model_agreement_vftlp 2.51 to 2.90 %. The 2 ns rise is compared
        outside CI by ``make risetime-model``, 0.1 to 1.5 % low.
 
@@ -454,8 +454,9 @@ waveforms. One finding needed a repair.
 
 One reviewer read the plan for the 5 V variant and the pad diodes before any
 of it was built, and checked it with single ngspice runs on a stand-in 5 V
-clamp and on single kit diodes. Nothing of this plan is built yet, so every
-row below is open and listed in signoff/pending.
+clamp and on single kit diodes. Gintrig5v is now built on its schematic, and
+R30 to R32 are closed there. The pad diodes are not built yet, so R28 and
+R29 stay open and are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -477,7 +478,8 @@ row below is open and listed in signoff/pending.
        for the lower one (about 300 um2), as placeholders and budgets.
      - pad_pd_1a, pad_ns_1a and pad_ps_1a at every corner, with r_diode from
        the drawn cell.
-     - Not built yet.
+     - Not built yet. The pad diodes do not exist yet, and the item
+       gintrig_pad in signoff/pending holds them.
    * - R29
      - The kit's diode models put a series resistance of picoohms on an
        internal node, which stopped pad transients with "timestep too small"
@@ -486,7 +488,8 @@ row below is open and listed in signoff/pending.
      - Every pad diode instance sets rs_int=0, and all the resistance is
        carried in r_diode.
      - Every pad bench at every corner completes.
-     - Not built yet.
+     - Not built yet. The pad diodes do not exist yet, and the item
+       gintrig_pad in signoff/pending holds them.
    * - R30
      - While the 5 V clamp regulates after a 5.5 V ramp, the rail sits only
        Vx above DET, so the release takes 7 to 10 RC. A 350 um driver PMOS
@@ -495,7 +498,11 @@ row below is open and listed in signoff/pending.
      - The release bounds the driver's strength from above as the hold
        bounds it from below. The design notes record the window found.
      - ramp5v_fast_release and the 2 us budget at every corner and crossing.
-     - Not built yet.
+     - Run and met on the schematic. With a 1 / 0.5 um driver NMOS the PMOS
+       window is 30 to 1500 um (``make driver-window``, design note 37), and
+       the 200 um PMOS draws 2.75 uA at 2 us at ff_hot and keeps a hold of
+       0.983. With the 1.8 V driver's 0.42 / 8 um NMOS there is no window.
+       The crossings give at most 2.15 uA at 2 us.
    * - R31
      - The kit rates cap_mim_m3_1 for 0 to 5.0 V, below the 5.5 V supply,
        and two MIMs in series would not fit the 8,000 um2 budget.
@@ -503,7 +510,11 @@ row below is open and listed in signoff/pending.
      - The 5 V detector uses an nfet_g5v0d10v5 as its capacitor, as the
        kit's own 5 V clamp does.
      - The detector's own row and the hold at every corner.
-     - Not built yet.
+     - Run and met on the schematic. detector5v_time_constant reads 149.2 to
+       228.9 ns against 110 to 300 ns, limits taken from the hold and the
+       release in ``make detector-window`` (design note 36), and gate5v_hold
+       is at least 0.983 at every corner and 0.9863 in every ss_cold
+       mismatch sample.
    * - R32
      - The model's BFET table stops at 6 V of drain, while a powered 1 A
        stress on a 5.5 V rail peaks at 7.2 to 7.7 V.
@@ -511,4 +522,7 @@ row below is open and listed in signoff/pending.
      - The 5 V fit extends the BFET and driver tables to 10.5 V, and the
        detector's capacitance is a table of DET.
      - model5v_agreement at every corner.
-     - Not built yet.
+     - Run and met. The 5 V tables reach 10.5 V, the detector's capacitance
+       is a curve of DET in both domains, and model5v_agreement reads at
+       most 0.012 % and model5v_agreement_powered at most 2.93 %. The 1.8 V
+       rows moved by under 0.02 points (design note 40).

@@ -6,7 +6,11 @@
 #
 #   C_dd(V) dV/dt - C_gd(G) dG/dt = I_in(t, V) - I_bfet(V, G) - I_up(V - D, V - G)
 #   C_gg(G) dG/dt - C_gd(G) dV/dt = I_up(V - D, V - G) - I_down(D, G) - I_keep(V, G)
-#                           dD/dt = (V - D) / tau + k_feed dV/dt
+#                           dD/dt = (V - D) / (R_det C_det(D)) + k_feed dV/dt
+#
+# C_det is a table of DET from a block run, because a MOS capacitor loses
+# about half its capacitance below its threshold and so DET runs through its
+# first volt about twice as fast. A MIM gives a nearly flat table.
 #
 #   I_in = (V_gen(t) - V) / (R_gen + R_rail + R_array)
 #   V_pad = V + (R_rail + R_array) I_in
@@ -28,7 +32,7 @@ from typing import Optional
 
 import numpy as np
 
-FORMAT = "gintrig-model-parameters 1"
+FORMAT = "gintrig-model-parameters 2"
 
 
 class ModelError(Exception):
@@ -181,27 +185,34 @@ class Curve:
 # Parameters of one corner
 # ----------------------------------------------------------------------------
 
+# clamp: the top of every table and curve, the drain rating of its devices
+DOMAIN_TOPS = {
+    "gintrig":   6.0,
+    "gintrig5v": 10.5,
+}
+
 # name: (low, high, unit); a fitted value outside its range means a broken fit
 SCALAR_RANGES = {
-    "vdd":          (1.0,     2.5,    "V"),
-    "tau_detector": (1e-10,   2e-6,   "s"),
-    "k_feed":       (0.0,     0.9,    ""),
+    "vdd":          (1.0,     6.0,    "V"),
+    "r_detector":   (1e3,     1e8,    "ohm"),
+    "k_feed":       (0.0,     0.99,   ""),
     "bfet_leakage": (0.0,     1e-3,   "A"),
 }
 
-# name: (x, y, the voltage span each axis must reach)
+# name: (x, y, lowest start of both axes as a fraction of the top)
 TABLES = {
-    "bfet":   ("drain", "gate", (0.0, 6.0),  (0.0, 6.0)),
-    "pullup": ("vsg",   "vsd",  (-3.0, 6.0), (-3.0, 6.0)),
-    "nmos":   ("det",   "gate", (0.0, 6.0),  (0.0, 6.0)),
-    "keeper": ("rail",  "gate", (0.0, 6.0),  (0.0, 6.0)),
+    "bfet":   ("drain", "gate", 0.0),
+    "pullup": ("vsg",   "vsd",  -0.5),
+    "nmos":   ("det",   "gate", 0.0),
+    "keeper": ("rail",  "gate", 0.0),
 }
 
-# name: (its voltage, the span it must reach, lowest and highest value in F)
+# name: (its voltage, lowest and highest value in F); each spans VSS to the top
 CURVES = {
-    "c_rail":       ("rail", (0.0, 6.0), 1e-13, 1e-9),
-    "c_gate":       ("gate", (0.0, 6.0), 1e-13, 1e-9),
-    "c_gate_drain": ("gate", (0.0, 6.0), 0.0,   1e-10),
+    "c_rail":       ("rail", 1e-13, 1e-9),
+    "c_gate":       ("gate", 1e-13, 1e-9),
+    "c_gate_drain": ("gate", 0.0,   1e-10),
+    "c_detector":   ("det",  1e-14, 1e-9),
 }
 
 CURRENT_LIMIT = 1e3
@@ -211,7 +222,7 @@ CURRENT_LIMIT = 1e3
 class Parameters:
     corner:       str
     vdd:          float
-    tau_detector: float
+    r_detector:   float
     k_feed:       float
     bfet_leakage: float
     bfet:         Table
@@ -221,7 +232,16 @@ class Parameters:
     c_rail:       Curve
     c_gate:       Curve
     c_gate_drain: Curve
+    c_detector:   Curve
+    domain:       str  = "gintrig"
     source:       dict = field(default_factory=dict)
+
+    @property
+    def top(self):
+        return DOMAIN_TOPS[self.domain]
+
+    def tau_detector(self, det):
+        return self.r_detector * self.c_detector(det)
 
 
 def table_to_json(table):
@@ -231,7 +251,8 @@ def table_to_json(table):
 
 
 def save_parameters(parameters, path):
-    data = {"format": FORMAT, "corner": parameters.corner, "source": parameters.source}
+    data = {"format": FORMAT, "corner": parameters.corner, "domain": parameters.domain,
+            "source": parameters.source}
     for name in SCALAR_RANGES:
         data[name] = getattr(parameters, name)
     for name in TABLES:
@@ -275,8 +296,11 @@ def curve_from_json(name, data, path):
     return Curve(name, start, step, values)
 
 
-def load_parameters(path):
-    """Read one corner's parameter file, and stop on anything the model cannot use."""
+def load_parameters(path, domain=None):
+    """Read one corner's parameter file, and stop on anything the model cannot use.
+
+    With domain given, a file fitted to another clamp fails as well.
+    """
     path = str(path)
     try:
         text = Path(path).read_text()
@@ -286,27 +310,41 @@ def load_parameters(path):
         data = json.loads(text)
     except json.JSONDecodeError as error:
         raise ModelError(f"parameter file {path} is not valid JSON: {error}")
-    if not isinstance(data, dict) or data.get("format") != FORMAT:
+    found = data.get("format") if isinstance(data, dict) else None
+    if isinstance(found, str) and found.startswith(FORMAT.rsplit(" ", 1)[0]) and found != FORMAT:
+        raise ModelError(f"parameter file {path} is in format '{found}', not '{FORMAT}'; "
+                         f"fit it again with the model bench")
+    if found != FORMAT:
         raise ModelError(f"{path} is not a Gintrig model parameter file (no '{FORMAT}' format line)")
 
     corner = data.get("corner")
     if not isinstance(corner, str) or not corner:
         raise ModelError(f"{path}: 'corner' is missing")
+    if data.get("domain") not in DOMAIN_TOPS:
+        raise ModelError(f"{path}: domain {data.get('domain')!r} is none of {', '.join(DOMAIN_TOPS)}")
+    if domain is not None and data["domain"] != domain:
+        raise ModelError(f"{path} holds the {data['domain']} model, not the {domain} model")
     scalars = {name: number(data, name, path) for name in SCALAR_RANGES}
     tables  = {name: table_from_json(name, data.get(name), path) for name in TABLES}
     curves  = {name: curve_from_json(name, data.get(name), path) for name in CURVES}
-    parameters = Parameters(corner=corner, source=data.get("source", {}), **scalars, **tables, **curves)
+    parameters = Parameters(corner=corner, domain=data["domain"], source=data.get("source", {}),
+                            **scalars, **tables, **curves)
     check_parameters(parameters, path)
     return parameters
 
 
 def check_parameters(parameters, path):
+    if parameters.domain not in DOMAIN_TOPS:
+        raise ModelError(f"{path}: domain {parameters.domain!r} is none of {', '.join(DOMAIN_TOPS)}")
+    top = parameters.top
+
     for name, (low, high, unit) in SCALAR_RANGES.items():
         value = getattr(parameters, name)
         if not low <= value <= high:
             raise ModelError(f"{path}: {name} = {value:g} {unit} is outside {low:g} to {high:g} {unit}")
 
-    for name, (_, _, x_span, y_span) in TABLES.items():
+    for name, (_, _, start) in TABLES.items():
+        span = (start * top, top)
         table = getattr(parameters, name)
         current = table.current
         if current.ndim != 2 or min(current.shape) < 2:
@@ -315,11 +353,12 @@ def check_parameters(parameters, path):
             raise ModelError(f"{path}: table '{name}' holds a current that is not finite or above {CURRENT_LIMIT:g} A")
         if table.x_step <= 0 or table.y_step <= 0:
             raise ModelError(f"{path}: table '{name}' has a step that is not positive")
-        if (table.x_start > x_span[0] + 1e-9 or table.x_stop < x_span[1] - 1e-9
-                or table.y_start > y_span[0] + 1e-9 or table.y_stop < y_span[1] - 1e-9):
-            raise ModelError(f"{path}: table '{name}' does not span {x_span} V by {y_span} V")
+        if (table.x_start > span[0] + 1e-9 or table.x_stop < span[1] - 1e-9
+                or table.y_start > span[0] + 1e-9 or table.y_stop < span[1] - 1e-9):
+            raise ModelError(f"{path}: table '{name}' does not span {span} V on both axes")
 
-    for name, (_, span, low, high) in CURVES.items():
+    span = (0.0, top)
+    for name, (_, low, high) in CURVES.items():
         curve = getattr(parameters, name)
         values = curve.values
         if values.ndim != 1 or len(values) < 2 or curve.step <= 0:
@@ -329,11 +368,15 @@ def check_parameters(parameters, path):
         if not np.all(np.isfinite(values)) or values.min() < low or values.max() > high:
             raise ModelError(f"{path}: curve '{name}' leaves {low:g} to {high:g} F")
 
-    # the coupling must stay below both node capacitances for a positive-definite matrix
-    for voltage in np.linspace(0.0, 6.0, 61):
+    # The capacitance matrix must stay positive definite for any pair of rail
+    # and GATE, and the least rail capacitance stands for every rail.
+    voltages = np.linspace(0.0, top, int(round(top * 10)) + 1)
+    rail = min(parameters.c_rail(voltage) for voltage in voltages)
+    for voltage in voltages:
         coupling = parameters.c_gate_drain(voltage)
-        if coupling >= min(parameters.c_rail(voltage), parameters.c_gate(voltage)):
-            raise ModelError(f"{path}: c_gate_drain is not below both node capacitances at {voltage:.1f} V")
+        if coupling ** 2 >= rail * parameters.c_gate(voltage):
+            raise ModelError(f"{path}: c_gate_drain at {voltage:.1f} V makes the capacitance "
+                             f"matrix singular against the least c_rail")
 
 
 # ----------------------------------------------------------------------------
@@ -554,7 +597,7 @@ def newton_step(p, stress, state, t_new, h, top, base=None):
     Backward Euler passes h as the step and no base. BDF2 passes its
     extrapolated base and h times its weight, so both share one residual.
     """
-    tau, k_feed = p.tau_detector, p.k_feed
+    r_det, k_feed = p.r_detector, p.k_feed
     v_gen = stress.generator(t_new)
     v0, g0, d0 = state
     second_order = base is not None
@@ -565,13 +608,16 @@ def newton_step(p, stress, state, t_new, h, top, base=None):
     # keeps its Jacobian exact. BDF2 takes them at the new point with their
     # slopes, because frozen capacitances leave it first order.
     c_dd, c_gg, c_gd = p.c_rail(v0), p.c_gate(g0), p.c_gate_drain(g0)
-    s_dd = s_gg = s_gd = 0.0
+    c_det = p.c_detector(d0)
+    s_dd = s_gg = s_gd = s_det = 0.0
 
     for iteration in range(NEWTON_LIMIT):
         if second_order:
             c_dd, s_dd = p.c_rail.with_slope(v)
             c_gg, s_gg = p.c_gate.with_slope(g)
             c_gd, s_gd = p.c_gate_drain.with_slope(g)
+            c_det, s_det = p.c_detector.with_slope(d)
+        rate = 1 / (r_det * c_det)
         i_b, dib_dv, dib_dg = p.bfet(v, g)
         i_up, diu_dsg, diu_dsd = p.pullup(v - d, v - g)
         i_n, din_dd, din_dg = p.nmos(d, g)
@@ -580,7 +626,7 @@ def newton_step(p, stress, state, t_new, h, top, base=None):
 
         f_rail = c_dd * (v - v_base) - c_gd * (g - g_base) - h * (i_in - i_b - i_up)
         f_gate = c_gg * (g - g_base) - c_gd * (v - v_base) - h * (i_up - i_n - i_k)
-        f_det  = (d - d_base) - h * (v - d) / tau - k_feed * (v - v_base)
+        f_det  = (d - d_base) - h * (v - d) * rate - k_feed * (v - v_base)
 
         # d(i_up)/dv = diu_dsg + diu_dsd, d/dd = -diu_dsg, d/dg = -diu_dsd
         jacobian = (
@@ -590,9 +636,9 @@ def newton_step(p, stress, state, t_new, h, top, base=None):
             (-c_gd - h * (diu_dsg + diu_dsd - dik_dv),
              c_gg + s_gg * (g - g_base) - s_gd * (v - v_base) + h * (diu_dsd + din_dg + dik_dg),
              h * (diu_dsg + din_dd)),
-            (-h / tau - k_feed,
+            (-h * rate - k_feed,
              0.0,
-             1 + h / tau),
+             1 + h * rate * (1 + (v - d) * s_det / c_det)),
         )
         dv, dg, dd = solve3(jacobian, (-f_rail, -f_gate, -f_det))
         largest = max(abs(dv), abs(dg), abs(dd))

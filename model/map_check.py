@@ -84,7 +84,7 @@ def bracket(peaks):
 
 
 def corner_points(corner, path):
-    parameters = load_parameters(path)
+    parameters = load_parameters(path, "gintrig")
     points = []
     for current in CURRENTS:
         peaks = [trigger_map.point(parameters, rise, current) for rise in trigger_map.RISE_TIMES]

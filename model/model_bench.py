@@ -3,19 +3,21 @@
 # model_bench.py   model fit and agreement at one corner
 # ============================================================================
 
+import argparse
 import os
 import re
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gintrig_model import (Curve, ModelError, Parameters, Stress, Supply, Table, gate_hold_min,
-                           hold_time, save_parameters, simulate, table_top, trip_point, vdd_peak,
-                           vdd_peak_time)
+from gintrig_model import (DOMAIN_TOPS, Curve, ModelError, Parameters, Stress, Supply, Table,
+                           gate_hold_min, hold_time, save_parameters, simulate, table_top,
+                           trip_point, vdd_peak, vdd_peak_time)
 
 ROOT         = Path(__file__).resolve().parent.parent
 STRESS_DECK  = ROOT / "benches" / "stress_1a.sp"
@@ -31,32 +33,72 @@ VFTLP_TAIL   = 10e-9
 # Sweep grids and fit conditions
 # ----------------------------------------------------------------------------
 
-BFET_STEP    = 0.1       # V, drain and gate 0 to 6 V
-DRIVER_STEP  = 0.1       # V, DET and GATE -3 to 6 V against a 3 V rail
-KEEPER_STEP  = 0.1       # V, rail and gate 0 to 6 V
-TABLE_TOP    = 6.0
-DRIVER_RAIL  = 3.0
-DRIVER_LOW   = -3.0
+SWEEP_STEP    = 0.1      # V, every table and curve
 
-# GATE capacitances are swept with the rail where the clamp holds it under
-# 1 A, near 2 V. DET is held at the rail by a source, so that no detector,
-# faulted or not, couples into them; its own share is in the detector fit.
-CAP_RAIL      = 2.0
-CAP_STEP      = 0.1
-CAP_TOP       = 6.0
+# The rail and GATE sweeps hold DET on the rail by a source, so that no
+# detector, faulted or not, couples into them. DET has a sweep of its own.
 CAP_FREQUENCY = 100e6
 
-# The detector step is loaded by the driver with GATE tied to the rail, as
-# during the hold, so the PMOS gate capacitance returns to the rail.
-DET_STEP     = 2.0
-DET_EDGE     = 0.1e-9
-DET_STOP     = 1.5e-6
+# The detector step and the DET capacitance sweep load DET with the driver,
+# GATE tied to the rail as during the hold, so the PMOS gate capacitance
+# returns to the rail. The DET sweep keeps the rail cap_rail above DET, so
+# that the PMOS stays on as in the hold and the table follows the detector's
+# capacitor. On a fixed rail the PMOS turning off cuts a dip of about 10 %
+# into a MIM's table, at a DET set by that rail.
+DET_EDGE      = 0.1e-9
+DET_STOP      = 1.5e-6
+DET_POINTS    = 4001
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def fail(message):
     raise ModelError(message)
+
+
+# ----------------------------------------------------------------------------
+# Clamps
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Domain:
+    """Leaves, benches and sweep levels of one clamp; its leaves are NAME_detector and so on."""
+    name:        str
+    benches:     Path
+    driver_rail: float       # V
+    driver_low:  float       # V, DET and GATE
+    cap_rail:    float       # V
+    det_step:    float       # V
+    powered:     bool
+    vftlp:       bool
+
+    @property
+    def top(self):
+        return DOMAIN_TOPS[self.name]
+
+    def cell(self, block):
+        return f"{self.name}_{block}"
+
+
+# The tables reach the drain rating of the clamp's devices. The driver's
+# source and bulk sit on the rail, so its sweep depends on the rail only
+# through the span of vsg and vsd, which runs from the rail minus the top to
+# the rail minus driver_low. The capacitance sweeps and the detector step
+# hold the rail where the clamp holds it under 1 A.
+DOMAINS = {
+    "gintrig":   Domain("gintrig",   ROOT / "benches",
+                        driver_rail=3.0, driver_low=-3.0, cap_rail=2.0, det_step=2.0,
+                        powered=True, vftlp=True),
+    "gintrig5v": Domain("gintrig5v", ROOT / "benches" / "gintrig5v",
+                        driver_rail=5.0, driver_low=-5.5, cap_rail=3.0, det_step=3.0,
+                        powered=True, vftlp=False),
+}
+
+
+def domain_named(name):
+    if name not in DOMAINS:
+        fail(f"unknown domain '{name}'; the model bench knows {', '.join(DOMAINS)}")
+    return DOMAINS[name]
 
 
 # ----------------------------------------------------------------------------
@@ -121,15 +163,16 @@ def printed_at(log, name, path):
 # Block runs
 # ----------------------------------------------------------------------------
 
-def bfet_table(work, header, netlist, vdd):
+def bfet_table(work, header, netlist, vdd, domain):
     """BFET drain current against drain (inner sweep) and gate, and its leakage at vdd."""
+    top = domain.top
     body = f"""vdrain drain 0 0
 vgate  gate  0 0
-xbfet  drain gate 0 gintrig_bfet
+xbfet  drain gate 0 {domain.cell("bfet")}
 
 .control
 set num_threads=1
-dc vdrain 0 {TABLE_TOP} {BFET_STEP} vgate 0 {TABLE_TOP} {BFET_STEP}
+dc vdrain 0 {top} {SWEEP_STEP} vgate 0 {top} {SWEEP_STEP}
 let i_drain = -i(vdrain)
 wrdata bfet_iv.dat i_drain
 alter vdrain dc = {vdd}
@@ -138,33 +181,34 @@ op
 let bfet_leakage = -i(vdrain)
 echo "bfet_leakage = $&bfet_leakage"
 .endc"""
-    log = run_ngspice(work, "bfet_iv", deck("Gintrig BFET I-V", body, header, netlist))
-    axis = grid(0, TABLE_TOP, BFET_STEP)
+    log = run_ngspice(work, "bfet_iv", deck(f"{domain.name} BFET I-V", body, header, netlist))
+    axis = grid(0, top, SWEEP_STEP)
     data = read_data(work / "bfet_iv.dat", 2, len(axis) ** 2)
     if not np.allclose(data[: len(axis), 0], axis, atol=1e-6):
         fail("bfet_iv.dat does not sweep the drain as its inner axis")
     current = data[:, 1].reshape(len(axis), len(axis))
     leakage = printed(log, "bfet_leakage", work / "bfet_iv.log")
-    return Table("bfet", 0.0, BFET_STEP, 0.0, BFET_STEP, current, "y"), leakage
+    return Table("bfet", 0.0, SWEEP_STEP, 0.0, SWEEP_STEP, current, "y"), leakage
 
 
-def driver_tables(work, header, netlist):
+def driver_tables(work, header, netlist, domain):
     """PMOS pull-up against vsg and vsd, driver NMOS against DET and GATE."""
-    body = f"""vrail rail 0 {DRIVER_RAIL}
+    rail, low, top = domain.driver_rail, domain.driver_low, domain.top
+    body = f"""vrail rail 0 {rail}
 vdet  det  0 0
 vgate gate 0 0
 vss   vss  0 0
-xdrv  rail det gate vss gintrig_driver
+xdrv  rail det gate vss {domain.cell("driver")}
 
 .control
 set num_threads=1
-dc vdet {DRIVER_LOW} {TABLE_TOP} {DRIVER_STEP} vgate {DRIVER_LOW} {TABLE_TOP} {DRIVER_STEP}
+dc vdet {low} {top} {SWEEP_STEP} vgate {low} {top} {SWEEP_STEP}
 let i_up   = -i(vrail)
 let i_down = i(vss)
 wrdata driver.dat i_up i_down
 .endc"""
-    run_ngspice(work, "driver", deck("Gintrig driver currents", body, header, netlist))
-    axis = grid(DRIVER_LOW, TABLE_TOP, DRIVER_STEP)
+    run_ngspice(work, "driver", deck(f"{domain.name} driver currents", body, header, netlist))
+    axis = grid(low, top, SWEEP_STEP)
     count = len(axis)
     data = read_data(work / "driver.dat", 4, count ** 2)
     if not np.allclose(data[:count, 0], axis, atol=1e-6):
@@ -174,47 +218,49 @@ wrdata driver.dat i_up i_down
 
     # vsg = rail - det and vsd = rail - gate, so both axes run backwards
     pullup = i_up[::-1, ::-1]
-    vsg_start = DRIVER_RAIL - axis[-1]
+    vsg_start = rail - axis[-1]
 
     # the NMOS table keeps DET and GATE at or above VSS
-    first = int(round(-DRIVER_LOW / DRIVER_STEP))
+    first = int(round(-low / SWEEP_STEP))
     nmos = i_down[first:, first:]
-    return (Table("pullup", vsg_start, DRIVER_STEP, vsg_start, DRIVER_STEP, pullup),
-            Table("nmos", 0.0, DRIVER_STEP, 0.0, DRIVER_STEP, nmos))
+    return (Table("pullup", vsg_start, SWEEP_STEP, vsg_start, SWEEP_STEP, pullup),
+            Table("nmos", 0.0, SWEEP_STEP, 0.0, SWEEP_STEP, nmos))
 
 
-def keeper_table(work, header, netlist):
+def keeper_table(work, header, netlist, domain):
     """Keeper current into GATE against the rail (inner sweep) and GATE."""
+    top = domain.top
     body = f"""vrail rail 0 0
 vgate gate 0 0
 vss   vss  0 0
-xkeep rail gate vss gintrig_keeper
+xkeep rail gate vss {domain.cell("keeper")}
 
 .control
 set num_threads=1
-dc vrail 0 {TABLE_TOP} {KEEPER_STEP} vgate 0 {TABLE_TOP} {KEEPER_STEP}
+dc vrail 0 {top} {SWEEP_STEP} vgate 0 {top} {SWEEP_STEP}
 let i_keep = i(vss)
 wrdata keeper.dat i_keep
 .endc"""
-    run_ngspice(work, "keeper", deck("Gintrig keeper current", body, header, netlist))
-    axis = grid(0, TABLE_TOP, KEEPER_STEP)
+    run_ngspice(work, "keeper", deck(f"{domain.name} keeper current", body, header, netlist))
+    axis = grid(0, top, SWEEP_STEP)
     data = read_data(work / "keeper.dat", 2, len(axis) ** 2)
     if not np.allclose(data[: len(axis), 0], axis, atol=1e-6):
         fail("keeper.dat does not sweep the rail as its inner axis")
     current = data[:, 1].reshape(len(axis), len(axis))
-    return Table("keeper", 0.0, KEEPER_STEP, 0.0, KEEPER_STEP, current)
+    return Table("keeper", 0.0, SWEEP_STEP, 0.0, SWEEP_STEP, current)
 
 
-def capacitances(work, header, netlist):
-    """Rail capacitance against the rail, GATE and gate-drain capacitance against GATE."""
-    count = int(round(CAP_TOP / CAP_STEP)) + 1
+def capacitances(work, header, netlist, domain):
+    """Capacitance curves of the rail, GATE, GATE to rail and DET, each against its own node."""
+    count = int(round(domain.top / SWEEP_STEP)) + 1
+    rail = domain.cap_rail
     body = f"""vrail rail 0 dc 0 ac 1
 vgate gate 0 dc 0 ac 0
 vdet  det  0 dc 0 ac 0
-xdet  rail det 0       gintrig_detector
-xdrv  rail det gate 0  gintrig_driver
-xkeep rail gate 0      gintrig_keeper
-xbfet rail gate 0      gintrig_bfet
+xdet  rail det 0       {domain.cell("detector")}
+xdrv  rail det gate 0  {domain.cell("driver")}
+xkeep rail gate 0      {domain.cell("keeper")}
+xbfet rail gate 0      {domain.cell("bfet")}
 
 .control
 set num_threads=1
@@ -223,7 +269,7 @@ let omega = 2 * pi * {CAP_FREQUENCY}
 * rail swept with GATE at VSS
 let index = 0
 while index < {count}
-  let volts = index * {CAP_STEP}
+  let volts = index * {SWEEP_STEP}
   alter vrail dc = $&volts
   alter vdet dc = $&volts
   ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}
@@ -234,11 +280,11 @@ while index < {count}
 end
 
 * GATE swept with the rail at its flat-top level
-alter vrail dc = {CAP_RAIL}
-alter vdet dc = {CAP_RAIL}
+alter vrail dc = {rail}
+alter vdet dc = {rail}
 let index = 0
 while index < {count}
-  let volts = index * {CAP_STEP}
+  let volts = index * {SWEEP_STEP}
   alter vgate dc = $&volts
   alter vrail acmag = 1
   alter vgate acmag = 0
@@ -254,14 +300,32 @@ while index < {count}
   destroy ac1
   let index = index + 1
 end
+
+* DET swept with the rail and GATE a flat-top level above it
+alter vrail acmag = 0
+alter vgate acmag = 0
+alter vdet acmag = 1
+let index = 0
+while index < {count}
+  let volts = index * {SWEEP_STEP}
+  let above = volts + {rail}
+  alter vdet dc = $&volts
+  alter vrail dc = $&above
+  alter vgate dc = $&above
+  ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}
+  let c_detector = -imag(i(vdet)) / omega
+  echo "c_detector_at $&volts $&c_detector"
+  destroy ac1
+  let index = index + 1
+end
 .endc"""
-    log = run_ngspice(work, "capacitance", deck("Gintrig capacitances", body, header, netlist))
-    rail = points(log, "c_rail_at", 2, count, work / "capacitance.log")
-    gate = points(log, "c_gate_at", 2, count, work / "capacitance.log")
-    coupling = points(log, "c_gate_drain_at", 2, count, work / "capacitance.log")
-    return {"c_rail":       Curve("c_rail", 0.0, CAP_STEP, rail[:, 1]),
-            "c_gate":       Curve("c_gate", 0.0, CAP_STEP, gate[:, 1]),
-            "c_gate_drain": Curve("c_gate_drain", 0.0, CAP_STEP, coupling[:, 1])}
+    log = run_ngspice(work, "capacitance", deck(f"{domain.name} capacitances", body, header, netlist))
+    path = work / "capacitance.log"
+    curves = {}
+    for name, label in (("c_rail", "c_rail_at"), ("c_gate", "c_gate_at"),
+                        ("c_gate_drain", "c_gate_drain_at"), ("c_detector", "c_detector_at")):
+        curves[name] = Curve(name, 0.0, SWEEP_STEP, points(log, label, 2, count, path)[:, 1])
+    return curves
 
 
 def points(log, label, columns, count, path):
@@ -277,34 +341,52 @@ def points(log, label, columns, count, path):
     data = np.array(rows)
     if data.shape != (count, columns) or not np.all(np.isfinite(data)):
         fail(f"{path} holds {len(rows)} '{label}' lines of {columns} numbers, expected {count}")
-    if not np.allclose(data[:, 0], CAP_STEP * np.arange(count), atol=1e-6):
-        fail(f"the '{label}' lines of {path} are not on the {CAP_STEP} V grid")
+    if not np.allclose(data[:, 0], SWEEP_STEP * np.arange(count), atol=1e-6):
+        fail(f"the '{label}' lines of {path} are not on the {SWEEP_STEP} V grid")
     return data
 
 
-def detector_constants(work, header, netlist):
-    """Feed-through and time constant of DET after a fast rail step."""
-    body = f"""vrail rail 0 pwl(0 0 {DET_EDGE} {DET_STEP})
-xdet  rail det 0          gintrig_detector
-xdrv  rail det rail 0     gintrig_driver
+def detector_constants(work, header, netlist, domain, c_detector):
+    """Feed-through, resistance and step time constant of DET after a fast rail step."""
+    body = f"""vrail rail 0 pwl(0 0 {DET_EDGE} {domain.det_step})
+xdet  rail det 0          {domain.cell("detector")}
+xdrv  rail det rail 0     {domain.cell("driver")}
 
 .control
 set num_threads=1
 tran 0.05n {DET_STOP} 0 1n
 wrdata detector.dat v(det)
 .endc"""
-    run_ngspice(work, "detector", deck("Gintrig detector step", body, header, netlist))
+    run_ngspice(work, "detector", deck(f"{domain.name} detector step", body, header, netlist))
     data = read_data(work / "detector.dat", 2, None)
-    return fit_detector(data[:, 0], data[:, 1], DET_STEP, DET_EDGE)
+    return fit_detector(data[:, 0], data[:, 1], domain.det_step, DET_EDGE, c_detector)
 
 
-def fit_detector(time, det, step, edge):
-    """k_feed from DET just after the edge, tau from its 1 - 1/e point after that."""
+def step_delay(c_detector, start, target, step):
+    """Time over R_det for DET to charge from start to target with the rail held at step.
+
+    With the rail still, dD/dt = (V - D) / (R_det C_det(D)), so the time is
+    R_det times the integral of C_det(D) / (V - D) dD.
+    """
+    det = np.linspace(start, target, DET_POINTS)
+    load = np.array([c_detector(value) for value in det]) / (step - det)
+    return float(np.sum(0.5 * (load[1:] + load[:-1]) * np.diff(det)))
+
+
+def fit_detector(time, det, step, edge, c_detector):
+    """k_feed from DET just after the edge, R_det from its 1 - 1/e point after that.
+
+    Returns k_feed, R_det and the time constant of the step, the time from
+    the end of the edge to that point. R_det puts the model's crossing there.
+    """
     after = time >= 2 * edge
     if not np.any(after):
         fail("the detector run stops before its edge ends")
     start = int(np.argmax(after))
     k_feed = det[start] / step
+    if not 0 <= k_feed < 1:
+        fail(f"DET jumps to {det[start]:.3f} V with the {step:g} V rail edge, "
+             f"a feed-through outside 0 to 1")
     target = step * (1 - (1 - k_feed) * np.exp(-1.0))
     crossed = np.nonzero(det[start:] >= target)[0]
     if len(crossed) == 0:
@@ -313,7 +395,8 @@ def fit_detector(time, det, step, edge):
     previous = index - 1
     fraction = (target - det[previous]) / (det[index] - det[previous])
     t_cross = time[previous] + fraction * (time[index] - time[previous])
-    return k_feed, t_cross - time[start]
+    tau = t_cross - time[start]
+    return k_feed, tau / step_delay(c_detector, det[start], target, step), tau
 
 
 # ----------------------------------------------------------------------------
@@ -432,21 +515,30 @@ def check_start_up():
         fail(f"no ngspice start-up file in {folder}")
 
 
-def fit(work, header, netlist, corner, vdd):
-    bfet, leakage = bfet_table(work, header, netlist, vdd)
-    pullup, nmos = driver_tables(work, header, netlist)
-    keeper = keeper_table(work, header, netlist)
-    capacitance = capacitances(work, header, netlist)
-    k_feed, tau = detector_constants(work, header, netlist)
-    parameters = Parameters(corner=corner, vdd=vdd, tau_detector=tau, k_feed=k_feed,
+def fit(work, header, netlist, corner, vdd, domain):
+    """Parameters of this corner, saved in the run folder, and the detector's step time constant."""
+    bfet, leakage = bfet_table(work, header, netlist, vdd, domain)
+    pullup, nmos = driver_tables(work, header, netlist, domain)
+    keeper = keeper_table(work, header, netlist, domain)
+    capacitance = capacitances(work, header, netlist, domain)
+    k_feed, r_detector, tau = detector_constants(work, header, netlist, domain, capacitance["c_detector"])
+    parameters = Parameters(corner=corner, vdd=vdd, r_detector=r_detector, k_feed=k_feed,
                             bfet_leakage=max(leakage, 0.0), bfet=bfet, pullup=pullup,
-                            nmos=nmos, keeper=keeper, source={"netlist": str(netlist)},
-                            **capacitance)
+                            nmos=nmos, keeper=keeper, domain=domain.name,
+                            source={"netlist": str(netlist)}, **capacitance)
     save_parameters(parameters, work / PARAMETERS)
-    return parameters
+    return parameters, tau
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="model fit and agreement at one corner")
+    parser.add_argument("--domain", default="gintrig",
+                        help=f"clamp whose leaves are fitted: {', '.join(DOMAINS)}")
+    return domain_named(parser.parse_args(argv).domain)
+
+
+def main(argv=None):
+    domain  = arguments(argv)
     work    = Path(environment("SIGNOFF_DIR"))
     header  = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
@@ -460,51 +552,64 @@ def main():
         if not path.is_file():
             fail(f"{path} is missing")
 
-    text, stress = stress_deck()
-    powered_text, powered = powered_deck()
-    vftlp_text, vftlp = vftlp_deck()
-    parameters = fit(work, header, netlist, corner, vdd)
-    transistors = transistor_stress(work, header, netlist, text)
-    powered_transistors = transistor_powered(work, header, netlist, powered_text)
-    vftlp_transistors = transistor_vftlp(work, header, netlist, vftlp_text)
+    # bench decks, read before any run
+    text, stress = stress_deck(domain.benches / "stress_1a.sp")
+    if domain.powered:
+        powered_text, powered = powered_deck(domain.benches / "powered.sp")
+    if domain.vftlp:
+        vftlp_text, vftlp = vftlp_deck(domain.benches / "vftlp_1a.sp")
 
+    parameters, tau = fit(work, header, netlist, corner, vdd, domain)
+    transistors = transistor_stress(work, header, netlist, text)
     waves, stress_peak = model_peak(parameters, stress, "1 A stress")
-    error = percent(stress_peak, transistors["vdd_peak"])
     hold = hold_time(parameters, stress)
 
-    # the powered and fast-edge stresses
-    powered_waves, powered_peak = model_peak(parameters, powered, "powered")
-    vftlp_waves, vftlp_peak = model_peak(parameters, vftlp, "VF-TLP")
-
     figures = {
-        "vdd_peak_error":       error,
+        "vdd_peak_error":       percent(stress_peak, transistors["vdd_peak"]),
         "model_vdd_peak":       stress_peak,
         "vdd_peak":             transistors["vdd_peak"],
         "model_gate_hold_min":  gate_hold_min(waves),
         "gate_hold_min":        transistors["gate_hold_min"],
-        "detector_tau_ns":      parameters.tau_detector * 1e9,
+        "detector_tau_ns":      tau * 1e9,
         "detector_feed":        parameters.k_feed,
+        "detector_r_kohm":      parameters.r_detector * 1e-3,
+        "c_detector_vss_pf":    parameters.c_detector(0.0) * 1e12,
+        "c_detector_pf":        parameters.c_detector(domain.cap_rail) * 1e12,
         "trip_point":           trip_point(parameters),
-        "c_rail_pf":            parameters.c_rail(CAP_RAIL) * 1e12,
-        "c_gate_pf":            parameters.c_gate(CAP_RAIL) * 1e12,
-        "c_gate_drain_pf":      parameters.c_gate_drain(CAP_RAIL) * 1e12,
+        "c_rail_pf":            parameters.c_rail(domain.cap_rail) * 1e12,
+        "c_gate_pf":            parameters.c_gate(domain.cap_rail) * 1e12,
+        "c_gate_drain_pf":      parameters.c_gate_drain(domain.cap_rail) * 1e12,
         "bfet_leakage":         parameters.bfet_leakage,
-
-        "model_powered_peak":   powered_peak,
-        "powered_peak":         powered_transistors["vdd_peak"],
-        "powered_peak_error":   percent(powered_peak, powered_transistors["vdd_peak"]),
-        "model_powered_t_peak": vdd_peak_time(powered_waves),
-        "powered_t_peak":       powered_transistors["t_peak"],
-        "model_vftlp_peak":     vftlp_peak,
-        "vftlp_peak":           vftlp_transistors["vdd_peak"],
-        "vftlp_peak_error":     percent(vftlp_peak, vftlp_transistors["vdd_peak"]),
-        "model_vftlp_t_peak":   vdd_peak_time(vftlp_waves),
-        "vftlp_t_peak":         vftlp_transistors["t_peak"],
-
-        "step_halving_stress":  halving_change(parameters, stress, "1 A stress", stress_peak),
-        "step_halving_powered": halving_change(parameters, powered, "powered", powered_peak),
-        "step_halving_vftlp":   halving_change(parameters, vftlp, "VF-TLP", vftlp_peak),
     }
+
+    # the powered and fast-edge stresses
+    if domain.powered:
+        powered_transistors = transistor_powered(work, header, netlist, powered_text)
+        powered_waves, powered_peak = model_peak(parameters, powered, "powered")
+        figures.update({
+            "model_powered_peak":   powered_peak,
+            "powered_peak":         powered_transistors["vdd_peak"],
+            "powered_peak_error":   percent(powered_peak, powered_transistors["vdd_peak"]),
+            "model_powered_t_peak": vdd_peak_time(powered_waves),
+            "powered_t_peak":       powered_transistors["t_peak"],
+        })
+    if domain.vftlp:
+        vftlp_transistors = transistor_vftlp(work, header, netlist, vftlp_text)
+        vftlp_waves, vftlp_peak = model_peak(parameters, vftlp, "VF-TLP")
+        figures.update({
+            "model_vftlp_peak":     vftlp_peak,
+            "vftlp_peak":           vftlp_transistors["vdd_peak"],
+            "vftlp_peak_error":     percent(vftlp_peak, vftlp_transistors["vdd_peak"]),
+            "model_vftlp_t_peak":   vdd_peak_time(vftlp_waves),
+            "vftlp_t_peak":         vftlp_transistors["t_peak"],
+        })
+
+    figures["step_halving_stress"] = halving_change(parameters, stress, "1 A stress", stress_peak)
+    if domain.powered:
+        figures["step_halving_powered"] = halving_change(parameters, powered, "powered", powered_peak)
+    if domain.vftlp:
+        figures["step_halving_vftlp"] = halving_change(parameters, vftlp, "VF-TLP", vftlp_peak)
+
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_time_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -35,7 +35,7 @@ def main():
     for corner, style in CORNERS.items():
         path = ROOT / args.parameters / corner / "gintrig_params.json"
         try:
-            bfet = load_parameters(path).bfet
+            bfet = load_parameters(path, "gintrig").bfet
         except ModelError as error:
             sys.exit(f"error: {error}; run 'make model-params' first")
 

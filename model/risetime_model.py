@@ -66,7 +66,7 @@ def main():
     points = {}
     for corner in CORNERS:
         try:
-            parameters = load_parameters(folder / corner / "gintrig_params.json")
+            parameters = load_parameters(folder / corner / "gintrig_params.json", "gintrig")
         except ModelError as failure:
             sys.exit(f"error: {failure}")
         for rise in RISES:

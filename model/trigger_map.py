@@ -42,7 +42,7 @@ def point(parameters, rise_time, current):
 
 
 def corner_map(path):
-    parameters = load_parameters(path)
+    parameters = load_parameters(path, "gintrig")
     return [[point(parameters, rise, current) for current in CURRENTS] for rise in RISE_TIMES]
 
 

@@ -93,25 +93,28 @@ def parse_figures(text):
     return figures
 
 
-def compose(deck, standin, params, text=None):
+def compose(deck, standin, params, text=None, include=INCLUDE):
     lines = (text or (BENCHES / f"{deck}.sp").read_text()).splitlines()
-    found = [index for index, line in enumerate(lines) if line.strip() == INCLUDE]
-    assert len(found) == 1, f"{deck}.sp must hold exactly one line {INCLUDE}"
+    found = [index for index, line in enumerate(lines) if line.strip() == include]
+    assert len(found) == 1, f"{deck}.sp must hold exactly one line {include}"
     lines[found[0]] = f'.include "{CASES / standin}"'
+
+    # the shared measure files, as signoff finds them
+    lines = [line.replace("$ROOT", str(ROOT)) for line in lines]
 
     # parameters go right after the title line
     definitions = [f".param {name}={value!r}" for name, value in params.items()]
     return "\n".join(lines[:1] + definitions + lines[1:]) + "\n"
 
 
-def run_deck(tmp_path, deck, standin, deck_text=None, **params):
+def run_deck(tmp_path, deck, standin, deck_text=None, include=INCLUDE, **params):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH; the bench tests need ngspice -b")
     if deck in ("step", "standby"):
         params.setdefault("vdd", CORNER_VDD)
 
     path = tmp_path / f"{deck}.sp"
-    path.write_text(compose(deck, standin, params, deck_text))
+    path.write_text(compose(deck, standin, params, deck_text, include))
     try:
         completed = subprocess.run(
             ["ngspice", "-b", path.name], cwd=tmp_path,

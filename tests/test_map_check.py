@@ -13,6 +13,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
 import map_check  # noqa: E402
+from gintrig_model import ModelError  # noqa: E402
 from map_check import CheckError, Point  # noqa: E402
 
 
@@ -89,3 +90,9 @@ def test_failed_row_in_table():
     assert rows[1].endswith("| failed | not held | failed | failed |")
     assert "- no log run.log" in text
     assert text.splitlines()[-1] == "1 of 2 points agree, 0 missed, 1 failed."
+
+
+def test_old_parameter_file_stops_the_model_points():
+    path = CASES / "model_params_format1.json"
+    with pytest.raises(ModelError, match=f"{path} is in format 'gintrig-model-parameters 1'"):
+        map_check.corner_points("tt", path)

@@ -26,6 +26,7 @@ import trigger_map
 STEP = 0.1
 AXIS = np.arange(0.0, 6.0 + STEP / 2, STEP)
 DRIVER_AXIS = np.arange(-3.0, 6.0 + STEP / 2, STEP)
+C_DETECTOR = 2e-12
 
 
 def table(name, x_axis, y_axis, function, control="x"):
@@ -33,8 +34,13 @@ def table(name, x_axis, y_axis, function, control="x"):
     return model.Table(name, float(x_axis[0]), STEP, float(y_axis[0]), STEP, current, control)
 
 
-def curve(name, value):
-    return model.Curve(name, 0.0, STEP, np.full(len(AXIS), value))
+def curve(name, value, axis=AXIS):
+    return model.Curve(name, 0.0, STEP, np.full(len(axis), value))
+
+
+def stepped_curve(name, low, high, edge=1.0, axis=AXIS):
+    """low up to the edge, high from one grid step above it."""
+    return model.Curve(name, 0.0, STEP, np.where(axis <= edge + STEP / 2, low, high))
 
 
 def square_law(drain, gate, k=2.0, threshold=0.5):
@@ -46,16 +52,32 @@ def square_law(drain, gate, k=2.0, threshold=0.5):
 
 
 def resistor_clamp(r_bfet=2.0, c_rail=500e-12, c_gate=5e-12, tau=100e-9, k_feed=0.0):
-    """A BFET that is a plain resistor and a driver that is off."""
+    """A BFET that is a plain resistor, a driver that is off and a flat detector table."""
     zero = lambda x, y: 0.0
     return model.Parameters(
-        corner="made_up", vdd=1.8, tau_detector=tau, k_feed=k_feed, bfet_leakage=1e-9,
+        corner="made_up", vdd=1.8, r_detector=tau / C_DETECTOR, k_feed=k_feed, bfet_leakage=1e-9,
         bfet=table("bfet", AXIS, AXIS, lambda drain, gate: drain / r_bfet, "y"),
         pullup=table("pullup", DRIVER_AXIS, DRIVER_AXIS, zero),
         nmos=table("nmos", AXIS, AXIS, zero),
         keeper=table("keeper", AXIS, AXIS, zero),
         c_rail=curve("c_rail", c_rail), c_gate=curve("c_gate", c_gate),
-        c_gate_drain=curve("c_gate_drain", 0.0))
+        c_gate_drain=curve("c_gate_drain", 0.0), c_detector=curve("c_detector", C_DETECTOR))
+
+
+def five_volt_clamp():
+    """resistor_clamp on tables up to the 10.5 V top of Gintrig5v, with a 5 V driver sweep."""
+    axis = np.arange(0.0, 10.5 + STEP / 2, STEP)
+    driver_axis = np.arange(-5.5, 10.5 + STEP / 2, STEP)
+    zero = lambda x, y: 0.0
+    parameters = resistor_clamp()
+    parameters.domain, parameters.vdd = "gintrig5v", 5.0
+    parameters.bfet = table("bfet", axis, axis, lambda drain, gate: drain / 2.0, "y")
+    parameters.pullup = table("pullup", driver_axis, driver_axis, zero)
+    parameters.nmos = table("nmos", axis, axis, zero)
+    parameters.keeper = table("keeper", axis, axis, zero)
+    for name in ("c_rail", "c_gate", "c_gate_drain", "c_detector"):
+        setattr(parameters, name, curve(name, getattr(parameters, name)(0.0), axis))
+    return parameters
 
 
 def off_clamp():
@@ -141,6 +163,66 @@ def test_detector_follows_its_time_constant():
     expected = level * (1 - tau / rise * (math.exp(rise / tau) - 1) * math.exp(-moment / tau))
     index = np.argmin(abs(waves.time - moment))
     assert waves.det[index] == pytest.approx(expected, rel=5e-3)
+
+
+def det_crossing(waves, level):
+    """First time DET reaches level, between samples."""
+    index = int(np.argmax(waves.det >= level))
+    assert index > 0, f"DET never reaches {level} V"
+    before = index - 1
+    fraction = (level - waves.det[before]) / (waves.det[index] - waves.det[before])
+    return waves.time[before] + fraction * (waves.time[index] - waves.time[before])
+
+
+def ramp_crossing(level, flat, tau, rise):
+    """Time at which the first-order response to a ramp then a flat top at flat reaches level."""
+    return tau * math.log(flat * tau / rise * (math.exp(rise / tau) - 1) / (flat - level))
+
+
+# The rail follows the 10 ns ramp within tens of picoseconds and settles at 2.03 V.
+@pytest.mark.parametrize("low, expected_tau", [(C_DETECTOR, 100e-9), (C_DETECTOR / 2, 50e-9)])
+def test_detector_first_volt_follows_the_table_below_it(low, expected_tau):
+    parameters = resistor_clamp(c_rail=10e-12, tau=100e-9)
+    parameters.c_detector = stepped_curve("c_detector", low, C_DETECTOR)
+    stress = model.Stress(t_stop=200e-9)
+    waves = model.simulate(parameters, stress)
+    flat = 2.0 / (2.0 + stress.r_source + stress.r_metal) * stress.v_open
+    assert det_crossing(waves, 1.0) == pytest.approx(ramp_crossing(1.0, flat, expected_tau, stress.t_rise),
+                                                     rel=5e-3)
+
+
+def test_stepped_table_nearly_halves_the_time_to_the_first_volt():
+    flat = resistor_clamp(c_rail=10e-12)
+    stepped = resistor_clamp(c_rail=10e-12)
+    stepped.c_detector = stepped_curve("c_detector", C_DETECTOR / 2, C_DETECTOR)
+    stress = model.Stress(t_stop=200e-9)
+    flat_waves, stepped_waves = model.simulate(flat, stress), model.simulate(stepped, stress)
+    slow, fast = det_crossing(flat_waves, 1.0), det_crossing(stepped_waves, 1.0)
+
+    # a little over half, as DET moves little during the 10 ns rise
+    assert 0.5 < fast / slow < 0.6
+
+    # above the step both charge at the same rate, so the lead is kept; it
+    # grows a little across the 1.0 to 1.1 V grid step that the table ramps over
+    lead = det_crossing(flat_waves, 1.2) - det_crossing(stepped_waves, 1.2)
+    assert slow - fast < lead < 1.1 * (slow - fast)
+
+
+def test_detector_charges_as_the_integral_of_its_table():
+    # a rail step of 3 V in 0.1 ns, and a table that rises by half over 0 to 3 V
+    parameters = resistor_clamp(c_rail=1e-12, r_bfet=1e3, tau=20e-9)
+    values = C_DETECTOR * (1 + np.minimum(AXIS, 3.0) / 6.0)
+    parameters.c_detector = model.Curve("c_detector", 0.0, STEP, values)
+    stress = model.Stress(v_open=3.0 * (1e3 + 50.5) / 1e3, t_rise=0.1e-9, t_flat=100e-9, t_stop=60e-9)
+    waves = model.simulate(parameters, stress)
+    level = waves.clamp[-1]
+    assert level == pytest.approx(3.0, rel=1e-3)
+
+    start = int(np.argmax(waves.time >= 3e-9))
+    for target in (1.0, 2.0):
+        delay = model_bench.step_delay(parameters.c_detector, waves.det[start], target, level)
+        expected = waves.time[start] + parameters.r_detector * delay
+        assert det_crossing(waves, target) == pytest.approx(expected, rel=5e-3)
 
 
 def test_detector_feed_through_lifts_det_with_the_rail_edge():
@@ -327,20 +409,54 @@ def test_trip_point_sits_where_pull_up_meets_pull_down():
 # Detector fit
 # ----------------------------------------------------------------------------
 
-def test_detector_fit_recovers_feed_and_time_constant():
+def test_detector_fit_with_a_flat_table_recovers_feed_and_time_constant():
     time = np.linspace(0, 1.5e-6, 15001)
     step, edge, tau, feed = 2.0, 0.1e-9, 180e-9, 0.13
     det = np.where(time < edge, feed * step * time / edge,
                    step * (1 - (1 - feed) * np.exp(-(time - edge) / tau)))
-    k_feed, fitted = model_bench.fit_detector(time, det, step, edge)
+    flat = curve("c_detector", C_DETECTOR)
+    k_feed, resistance, fitted = model_bench.fit_detector(time, det, step, edge, flat)
     assert k_feed == pytest.approx(feed, abs=2e-3)
     assert fitted == pytest.approx(tau, rel=1e-2)
+    assert resistance * C_DETECTOR == pytest.approx(tau, rel=1e-2)
+
+
+def test_detector_fit_with_a_stepped_table_recovers_the_resistance():
+    # DET charged through 100 kohm onto half of 2 pF below 1 V and all of it above
+    table = stepped_curve("c_detector", C_DETECTOR / 2, C_DETECTOR)
+    step, edge, resistance, feed = 3.0, 0.1e-9, 100e3, 0.1
+    time = np.linspace(0, 1.5e-6, 150001)
+    det = np.empty(len(time))
+    det[0] = feed * step
+    for n in range(1, len(time)):
+        h = time[n] - time[n - 1]
+        det[n] = det[n - 1] + h * (step - det[n - 1]) / (resistance * table(det[n - 1]))
+    time = time + edge
+    k_feed, fitted, tau = model_bench.fit_detector(time, det, step, edge, table)
+    assert k_feed == pytest.approx(feed, abs=2e-3)
+    assert fitted == pytest.approx(resistance, rel=5e-3)
+
+    # the step's own time constant falls 16 % short of R_det times the settled capacitance
+    assert tau == pytest.approx(0.84 * resistance * C_DETECTOR, rel=0.02)
+
+
+def test_step_delay_of_a_flat_table_is_one_time_constant_over_r():
+    flat = curve("c_detector", C_DETECTOR)
+    step, start = 2.0, 0.3
+    target = step - (step - start) / math.e
+    assert model_bench.step_delay(flat, start, target, step) == pytest.approx(C_DETECTOR, rel=1e-6)
 
 
 def test_detector_fit_fails_when_det_never_charges():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(model.ModelError, match="never reached"):
-        model_bench.fit_detector(time, np.full(101, 0.1), 2.0, 0.1e-9)
+        model_bench.fit_detector(time, np.full(101, 0.1), 2.0, 0.1e-9, curve("c_detector", C_DETECTOR))
+
+
+def test_detector_fit_fails_when_det_jumps_with_the_rail():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(model.ModelError, match="feed-through outside 0 to 1"):
+        model_bench.fit_detector(time, np.full(101, 2.0), 2.0, 0.1e-9, curve("c_detector", C_DETECTOR))
 
 
 # ----------------------------------------------------------------------------
@@ -349,10 +465,43 @@ def test_detector_fit_fails_when_det_never_charges():
 
 def test_parameter_file_round_trip(tmp_path):
     path = tmp_path / "params.json"
-    model.save_parameters(resistor_clamp(), path)
-    loaded = model.load_parameters(path)
-    assert loaded.tau_detector == pytest.approx(100e-9)
+    parameters = resistor_clamp()
+    parameters.c_detector = stepped_curve("c_detector", C_DETECTOR / 2, C_DETECTOR)
+    model.save_parameters(parameters, path)
+    loaded = model.load_parameters(path, "gintrig")
+    assert loaded.domain == "gintrig"
+    assert loaded.tau_detector(0.5) == pytest.approx(50e-9)
+    assert loaded.tau_detector(2.0) == pytest.approx(100e-9)
     assert loaded.bfet(1.0, 0.0)[0] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_five_volt_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.json"
+    model.save_parameters(five_volt_clamp(), path)
+    loaded = model.load_parameters(path, "gintrig5v")
+    assert model.table_top(loaded) == pytest.approx(10.5)
+    assert loaded.bfet(10.0, 0.0)[0] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_five_volt_parameters_on_six_volt_tables_fail(tmp_path):
+    parameters = resistor_clamp()
+    parameters.domain = "gintrig5v"
+    with pytest.raises(model.ModelError, match=r"table 'bfet' does not span \(0.0, 10.5\)"):
+        model.save_parameters(parameters, tmp_path / "params.json")
+
+
+def test_parameter_file_of_the_other_clamp_fails(tmp_path):
+    path = tmp_path / "params.json"
+    model.save_parameters(five_volt_clamp(), path)
+    with pytest.raises(model.ModelError, match="holds the gintrig5v model, not the gintrig model"):
+        model.load_parameters(path, "gintrig")
+
+
+def test_old_parameter_file_fails_naming_its_format():
+    path = CASES / "model_params_format1.json"
+    with pytest.raises(model.ModelError,
+                       match=re.escape(str(path)) + " is in format 'gintrig-model-parameters 1'"):
+        model.load_parameters(path)
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -366,8 +515,13 @@ def test_garbled_parameter_file_fails():
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda data: data.update(tau_detector=1.0), "tau_detector"),
+    (lambda data: data.update(r_detector=1.0), "r_detector"),
     (lambda data: data.pop("k_feed"), "k_feed"),
+    (lambda data: data.update(domain="nokit"), "domain 'nokit'"),
+    (lambda data: data.pop("c_detector"), "curve 'c_detector' is missing"),
+    (lambda data: data["c_detector"].update(values="2e-12"), "c_detector"),
+    (lambda data: data["c_detector"].update(values=[2e-12] * 31), r"c_detector' does not span \(0.0, 6.0\)"),
+    (lambda data: data["c_detector"].update(values=[1e-6] * 61), "c_detector' leaves"),
     (lambda data: data.update(vdd="1.8"), "vdd"),
     (lambda data: data["bfet"].update(current=[[1.0, 2.0], [3.0]]), "bfet"),
     (lambda data: data["keeper"].update(x_step=0.05), "keeper"),
@@ -393,6 +547,34 @@ def test_stress_deck_sets_the_stress_conditions():
     assert stress.v_open == pytest.approx(53.3)
     assert stress.r_rail == pytest.approx(0.3)
     assert stress.r_array >= 0.2
+
+
+def test_five_volt_decks_set_their_levels():
+    benches = model_bench.domain_named("gintrig5v").benches
+    _, stress = model_bench.stress_deck(benches / "stress_1a.sp")
+    assert (stress.v_open, stress.r_rail, stress.r_array) == pytest.approx((58.0, 0.3, 0.2))
+    _, powered = model_bench.powered_deck(benches / "powered.sp")
+    assert (powered.supply.v_supply, powered.supply.i_supply) == pytest.approx((5.5, 0.55))
+    assert powered.generator(0.0) == pytest.approx(5.5)
+
+
+@pytest.mark.parametrize("name, top", [("gintrig", 6.0), ("gintrig5v", 10.5)])
+def test_domain_sweeps_cover_the_spans_that_the_model_checks(name, top):
+    domain = model_bench.domain_named(name)
+    assert domain.top == top
+    assert domain.cell("detector") == f"{name}_detector"
+
+    # vsg and vsd run from the rail minus the top to the rail minus driver_low
+    assert domain.driver_rail - top <= -top / 2 + 1e-9
+    assert domain.driver_rail - domain.driver_low >= top - 1e-9
+    assert (-domain.driver_low / model_bench.SWEEP_STEP) == pytest.approx(
+        round(-domain.driver_low / model_bench.SWEEP_STEP))
+    assert (domain.benches / "stress_1a.sp").is_file()
+
+
+def test_unknown_domain_fails_naming_it():
+    with pytest.raises(model.ModelError, match="unknown domain 'nokit'"):
+        model_bench.main(["--domain", "nokit"])
 
 
 def test_powered_deck_sets_the_supply():
@@ -453,7 +635,7 @@ def test_sweep_data_of_the_wrong_shape_fails(tmp_path):
 def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(model.ModelError, match="SIGNOFF_DIR is not set"):
-        model_bench.main()
+        model_bench.main([])
 
 
 def test_bench_with_a_garbled_supply_fails(monkeypatch, tmp_path):
@@ -462,4 +644,4 @@ def test_bench_with_a_garbled_supply_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
     with pytest.raises(model.ModelError, match="SIGNOFF_VDD is not a number"):
-        model_bench.main()
+        model_bench.main(["--domain", "gintrig5v"])

@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import risetime_model  # noqa: E402
 from risetime_table import CORNERS, RISES, RunError  # noqa: E402
-from test_model import resistor_clamp  # noqa: E402
+from gintrig_model import save_parameters  # noqa: E402
+from test_model import five_volt_clamp, resistor_clamp  # noqa: E402
 
 
 def test_error_is_signed_against_the_transistors():
@@ -57,4 +58,12 @@ def test_failed_point_is_listed_and_marks_the_table_incomplete():
 def test_missing_parameter_file_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["risetime_model.py", "--parameters", str(tmp_path)])
     with pytest.raises(SystemExit, match="gintrig_params.json"):
+        risetime_model.main()
+
+
+def test_five_volt_parameter_file_fails_naming_its_clamp(tmp_path, monkeypatch):
+    (tmp_path / "tt").mkdir()
+    save_parameters(five_volt_clamp(), tmp_path / "tt" / "gintrig_params.json")
+    monkeypatch.setattr(sys, "argv", ["risetime_model.py", "--parameters", str(tmp_path)])
+    with pytest.raises(SystemExit, match="holds the gintrig5v model, not the gintrig model"):
         risetime_model.main()

@@ -25,21 +25,22 @@ def cpu_seconds(folder):
 def main():
     parser = argparse.ArgumentParser(description="CPU time of each bench at one corner")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--config", default=CONFIG, help=f"signoff configuration, default {CONFIG}")
     args = parser.parse_args()
 
     print(f"| Bench | CPU time at {args.corner} (s) |")
     print("|---|---|")
-    benches = tomllib.loads((ROOT / CONFIG).read_text()).get("bench", [])
+    benches = tomllib.loads((ROOT / args.config).read_text()).get("bench", [])
     if not benches:
-        fail(f"{CONFIG} names no bench")
+        fail(f"{args.config} names no bench")
     for bench in benches:
         name = bench["name"]
         if "command" in bench:
             print(f"| {name} | timed by its own command, no composed deck |")
             continue
         if "deck" not in bench:
-            fail(f"bench {name} in {CONFIG} has neither a deck nor a command")
-        folder = composed_deck(name, args.corner)
+            fail(f"bench {name} in {args.config} has neither a deck nor a command")
+        folder = composed_deck(name, args.corner, config=args.config)
         print(f"| {name} | {cpu_seconds(folder):.2f} |")
     return 0
 

@@ -9,7 +9,7 @@ import shutil
 import subprocess
 import sys
 
-from signoff_deck import ROOT, composed_deck, fail, read_wrdata, spice_environment
+from signoff_deck import CONFIG, ROOT, composed_deck, config_name, fail, read_wrdata, spice_environment
 
 VOLTAGES    = "v(pad) v(clamp) v(xdut.gate) v(xdut.det)"
 HOLD_WINDOW = (10.0, 110.0)
@@ -19,7 +19,7 @@ MEASURE     = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 STRESSES = {
     "stress_1a": ("1 A for 100 ns",             "i(vgen)",   -1, "pad current (A)",    "linear"),
     "stress_2a": ("2 A for 100 ns",             "i(vgen)",   -1, "pad current (A)",    "linear"),
-    "powered":   ("1 A on a rail held at 1.98 V", "i(vclamp)", 1, "clamp current (A)", "log"),
+    "powered":   ("1 A on a powered rail",      "i(vclamp)", 1, "clamp current (A)", "log"),
     "hbm_2kv":   ("2 kV HBM",                   "i(lhbm)",    1, "pad current (A)",    "log"),
     "vftlp_1a":  ("1 A, 200 ps rise",           "i(vgen)",   -1, "pad current (A)",    "log"),
 }
@@ -107,9 +107,11 @@ def main():
     parser = argparse.ArgumentParser(description="waveform plots of the stress benches")
     parser.add_argument("--bench", choices=sorted(STRESSES), default="stress_1a")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--config", default=CONFIG, help=f"signoff configuration, default {CONFIG}")
     parser.add_argument("--out", help="PNG path, default doc/BENCH_CORNER.png")
     args = parser.parse_args()
-    name = f"{args.bench}_{args.corner}"
+    design = config_name(args.config)
+    name = f"{args.bench}_{args.corner}" if args.config == CONFIG else f"{design}_{args.bench}_{args.corner}"
     title, _, sign, current_label, scale = STRESSES[args.bench]
 
     try:
@@ -121,7 +123,8 @@ def main():
 
     # each plot keeps its own signoff folder, so two can run at once
     build = ROOT / "build" / "plots" / name
-    folder = composed_deck(args.bench, args.corner, out=build / "signoff")
+    folder = composed_deck(args.bench, args.corner, out=build / "signoff", config=args.config)
+    view = "extracted macro" if "extracted by Magic" in (folder / "cells.spice").read_text() else "schematic"
     wanted = signals(args.bench)
     data = simulate(folder, build / "wave", wanted)
     time, (pad, clamp, gate, det, source) = read_columns(data, len(wanted.split()))
@@ -150,7 +153,7 @@ def main():
     volts.annotate(f"{vdd_peak:.3f} V", (t_peak, vdd_peak), xytext=(6, -2),
                    textcoords="offset points", fontsize=8, va="top")
     volts.set_ylabel("voltage (V)")
-    volts.set_title(f"{args.bench}, {title}, {args.corner}, extracted macro")
+    volts.set_title(f"{design} {args.bench}, {title}, {args.corner}, {view}", fontsize=10)
     volts.grid(True, linewidth=0.3)
     volts.legend(loc="upper right", fontsize=8)
 

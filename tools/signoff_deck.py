@@ -3,36 +3,63 @@
 # ============================================================================
 
 import os
+import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gintrig.toml"
 BUILD  = ROOT / "build"
 
+# lines of a signoff sim that ran every deck, whatever its rows made of it
+FIGURES_LINE = re.compile(r"^\S+ \S+: \w+=\S+(?:, \w+=\S+)*$")
+ROW_LINE     = re.compile(r"^row \S+, (?:met|missed) ")
+CLOSING_LINE = re.compile(r"^Not a sign-off\. ")
+
 
 def fail(message):
     sys.exit(f"error: {message}")
 
 
-def composed_deck(bench, corner, out=None):
+def composed_deck(bench, corner, out=None, config=CONFIG, schematic=False):
     """Run one bench at one corner through signoff and return its run folder."""
-    return composed_decks(bench, [corner], out)[corner]
+    return composed_decks(bench, [corner], out, config=config, schematic=schematic)[corner]
 
 
-def composed_decks(bench, corners, out=None, jobs=1):
+def config_name(config):
+    """The name that signoff gives a configuration's runs."""
+    path = ROOT / config
+    if not path.is_file():
+        fail(f"no signoff configuration {path}")
+    with path.open("rb") as handle:
+        return tomllib.load(handle).get("name", path.stem)
+
+
+def only_missed_rows(output):
+    """True when signoff ran every deck and its non-zero exit comes from missed rows alone."""
+    lines = [line for line in output.splitlines() if line.strip()]
+    if not any(ROW_LINE.match(line) and ", missed " in line for line in lines):
+        return False
+    return all(FIGURES_LINE.match(line) or ROW_LINE.match(line) or CLOSING_LINE.match(line)
+               for line in lines)
+
+
+def composed_decks(bench, corners, out=None, jobs=1, config=CONFIG, schematic=False, missed_rows_ok=False):
     """Run one bench at several corners through signoff and return their run folders."""
     if shutil.which("signoff") is None:
         fail("signoff is not on PATH")
     if shutil.which("ngspice") is None:
         fail("ngspice is not on PATH")
 
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
+    command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "--samples", "0",
                "-j", str(jobs)]
+    if schematic:
+        command.append("--schematic")
     if out is None:
-        spec = BUILD / "signoff" / f"gintrig.sim.{bench}" / "spec"
+        spec = BUILD / "signoff" / f"{config_name(config)}.sim.{bench}" / "spec"
     else:
         # signoff empties its --out folder first, so only a folder inside
         # build/ is accepted, to avoid wiping sources on a mistyped path.
@@ -42,9 +69,13 @@ def composed_decks(bench, corners, out=None, jobs=1):
         command += ["--out", str(out)]
         spec = out / "spec"
 
+    # --corner judges every row at every corner given, so a row bound to
+    # another corner can miss there; a caller that only wants the decks may
+    # let such a miss pass, never a failed run
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    if result.returncode != 0:
-        fail(f"{' '.join(command)} exited with {result.returncode}\n{result.stdout}{result.stderr}")
+    output = result.stdout + result.stderr
+    if result.returncode != 0 and not (missed_rows_ok and result.returncode == 1 and only_missed_rows(output)):
+        fail(f"{' '.join(command)} exited with {result.returncode}\n{output}")
 
     folders = {}
     for corner in corners:

@@ -18,6 +18,10 @@ class RunError(Exception):
     pass
 
 
+class RunTimeout(RunError):
+    """A run stopped at its time-out, which a table shows as such, never as a figure."""
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------

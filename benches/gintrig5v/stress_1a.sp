@@ -1,0 +1,19 @@
+stress_1a: 1 A, 100 ns stress on an unpowered Gintrig5v
+* ============================================================================
+* stress_1a.sp   Gintrig5v, 1 A TLP-like stress, pad VDD, GATE hold, oxide
+* ============================================================================
+
+.include "$ROOT/cells/gintrig5v.spice"
+
+* stress source (50 ohm x 1 A + 8.0 V), rail and array metal; r_array is
+* the budget until the array is drawn
+.param v_open  = 58.0
+.param r_rail  = 0.3
+.param r_array = 0.2
+
+xdut clamp 0 gintrig5v
+
+.include "$ROOT/benches/common/stress.inc"
+.include "$ROOT/benches/common/oxide.inc"
+
+.end

@@ -1,0 +1,445 @@
+#!/usr/bin/env python3
+# ============================================================================
+# driver_window.py   driver, BFET and detector studies of Gintrig5v
+# ============================================================================
+
+import argparse
+import json
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from powered_study import edited
+from signoff_deck import BUILD, ROOT, composed_decks, fail, spice_environment
+from sweep_runs import RunError, RunTimeout, read_figures, write_table
+
+CONFIG  = "signoff/gintrig5v.toml"
+JOBS    = 3
+TIMEOUT = 600
+FINGER  = 20
+HOLD    = 0.9
+RELEASE = 1e-3
+STOPPED = "time-out:"
+
+# ----------------------------------------------------------------------------
+# Variants of the leaf netlists
+# ----------------------------------------------------------------------------
+# Each edit rewrites one device line of the schematic netlist that signoff
+# composes, and must match that line alone. Sizes that stay at the first cut
+# are written back unchanged, so every variant also checks its baseline.
+
+DRIVER_PMOS = r"^(XM1 GATE DET VDD VDD sky130_fd_pr__pfet_g5v0d10v5) l=0\.5 w=200 nf=10 "
+DRIVER_NMOS = r"^(XM2 GATE DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5) l=0\.5 w=1 nf=1 "
+BFET_DEVICE = r"^(XM{index} VDD GATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5) l=0\.5 w=500 nf=25 "
+BFET_COUNT  = 8
+RESISTOR    = r"^(XR{index} \S+ \S+ VSS sky130_fd_pr__res_high_po_1p41) l=53\.07 "
+SEGMENTS    = 8
+SEGMENT     = 53.07
+
+# NMOS sizes as width and length in um
+FIRST_NMOS = (1, 0.5)
+WEAK_NMOS  = (0.42, 8)
+WIDE_NMOS  = (2, 0.5)
+
+PMOS_WIDTHS      = [20, 30, 50, 100, 200, 500, 1000, 1500, 2000, 3000]
+WEAK_NMOS_WIDTHS = [35, 100, 350]
+BFET_WIDTHS      = [2000, 2200, 2600, 3000, 3500, 4000, 5000]
+RESISTOR_SCALES  = [0.65, 0.72, 0.8, 1, 1.3, 1.5, 1.7]
+
+
+def fingers(width):
+    """Finger count that keeps each finger near 20 um."""
+    return max(1, round(width / FINGER))
+
+
+def pmos_edit(width):
+    return (DRIVER_PMOS, rf"\1 l=0.5 w={width:g} nf={fingers(width)} ")
+
+
+def nmos_edit(size):
+    width, length = size
+    return (DRIVER_NMOS, rf"\1 l={length:g} w={width:g} nf=1 ")
+
+
+def bfet_edits(total):
+    width = total / BFET_COUNT
+    return [(BFET_DEVICE.format(index=index), rf"\1 l=0.5 w={width:g} nf={fingers(width)} ")
+            for index in range(1, BFET_COUNT + 1)]
+
+
+def resistor_edits(scale):
+    return [(RESISTOR.format(index=index), rf"\1 l={SEGMENT * scale:.4g} ")
+            for index in range(1, SEGMENTS + 1)]
+
+
+def driver_variant(pmos, nmos):
+    return {"pmos": pmos, "nmos": nmos, "edits": [pmos_edit(pmos), nmos_edit(nmos)]}
+
+
+DRIVER_VARIANTS = (
+    {f"pmos_w{width}": driver_variant(width, FIRST_NMOS) for width in PMOS_WIDTHS}
+    | {f"pmos_w{width}_nmos_weak": driver_variant(width, WEAK_NMOS) for width in WEAK_NMOS_WIDTHS}
+    | {"pmos_w200_nmos_w2": driver_variant(200, WIDE_NMOS)}
+)
+
+BFET_VARIANTS = {f"bfet_w{total}": {"bfet": total, "edits": bfet_edits(total)} for total in BFET_WIDTHS}
+
+DETECTOR_VARIANTS = {f"resistor_x{scale:g}": {"scale": scale, "edits": resistor_edits(scale)}
+                     for scale in RESISTOR_SCALES}
+
+# ----------------------------------------------------------------------------
+# Columns
+# ----------------------------------------------------------------------------
+
+
+def places(value):
+    return f"{value:.3f}"
+
+
+def amount(value):
+    """Three significant digits, without an exponent above 1000."""
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.3g}"
+
+
+# header, bench, corner, figure, scale to the printed unit, format
+DRIVER_COLUMNS = [
+    ("hold ss_cold",              "stress_1a", "ss_cold", "gate_hold_min", 1,   places),
+    ("hold ss_hot",               "stress_1a", "ss_hot",  "gate_hold_min", 1,   places),
+    ("1 A pad peak ss_hot (V)",   "stress_1a", "ss_hot",  "vdd_peak",      1,   places),
+    ("i_2us ff_hot (uA)",         "ramp_fast", "ff_hot",  "i_2us",         1e6, amount),
+    ("i_3us ff_hot (uA)",         "ramp_fast", "ff_hot",  "i_3us",         1e6, amount),
+    ("step i_peak ff_hot (uA)",   "step",      "ff_hot",  "i_peak",        1e6, amount),
+    ("step i_peak ss_cold (uA)",  "step",      "ss_cold", "i_peak",        1e6, amount),
+    ("standby tt (nA)",           "standby",   "tt",      "i_standby",     1e9, amount),
+    ("standby ff_hot (nA)",       "standby",   "ff_hot",  "i_standby",     1e9, amount),
+]
+
+BFET_COLUMNS = [
+    ("1 A clamp_peak ss_hot (V)", "stress_1a", "ss_hot",  "clamp_peak",    1,   places),
+    ("1 A vdd_peak ss_hot (V)",   "stress_1a", "ss_hot",  "vdd_peak",      1,   places),
+    ("1 A hold ss_hot",           "stress_1a", "ss_hot",  "gate_hold_min", 1,   places),
+    ("2 A vdd_peak ss_hot (V)",   "stress_2a", "ss_hot",  "vdd_peak",      1,   places),
+    ("standby ff_hot (nA)",       "standby",   "ff_hot",  "i_standby",     1e9, amount),
+]
+
+
+DETECTOR_COLUMNS = [
+    ("t_det_63 ss_cold (ns)",     "block_detector", "ss_cold", "t_det_63",  1,   places),
+    ("t_det_63 tt (ns)",          "block_detector", "tt",      "t_det_63",  1,   places),
+    ("t_det_63 ff_hot (ns)",      "block_detector", "ff_hot",  "t_det_63",  1,   places),
+    ("hold ss_cold",              "stress_1a",      "ss_cold", "gate_hold_min", 1, places),
+    ("i_2us ff_hot (uA)",         "ramp_fast",      "ff_hot",  "i_2us",     1e6, amount),
+]
+
+
+def driver_sizes(variant):
+    width, length = variant["nmos"]
+    return [f"{variant['pmos']:g}", str(fingers(variant["pmos"])), f"{width:g} / {length:g}"]
+
+
+def bfet_sizes(variant):
+    width = variant["bfet"] / BFET_COUNT
+    return [f"{variant['bfet']:g}", f"{BFET_COUNT} x {width:g} / {fingers(width)}"]
+
+
+def detector_sizes(variant):
+    return [f"{variant['scale']:g}", f"{SEGMENT * variant['scale']:.4g}"]
+
+
+STUDIES = {
+    "driver": {
+        "out":      "driver_window",
+        "variants": DRIVER_VARIANTS,
+        "columns":  DRIVER_COLUMNS,
+        "sizes":    (["PMOS W (um)", "PMOS nf", "NMOS W / L (um)"], driver_sizes),
+        "about":    "Driver variants of Gintrig5v on the schematic, the other leaves at the first cut.",
+    },
+    "bfet": {
+        "out":      "bfet_width",
+        "variants": BFET_VARIANTS,
+        "columns":  BFET_COLUMNS,
+        "sizes":    (["BFET W (um)", "devices x W (um) / nf"], bfet_sizes),
+        "about":    "BFET widths of Gintrig5v on the schematic, the other leaves at the first cut.",
+    },
+    "detector": {
+        "out":      "detector_window",
+        "variants": DETECTOR_VARIANTS,
+        "columns":  DETECTOR_COLUMNS,
+        "sizes":    (["resistor scale", "segment L (um)"], detector_sizes),
+        "about":    "Detector resistor lengths of Gintrig5v on the schematic, the other leaves at the first cut.",
+    },
+}
+
+
+def bench_runs(columns):
+    """Corners and figures of each bench that the columns read."""
+    runs = {}
+    for _, bench, corner, figure, _, _ in columns:
+        corners, figures = runs.setdefault(bench, ([], []))
+        if corner not in corners:
+            corners.append(corner)
+        if figure not in figures:
+            figures.append(figure)
+    return runs
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+
+def prepare(folder, work, variant, edits):
+    """A run folder holding signoff's deck and the variant's edited cells."""
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    shutil.copy(folder / "run.sp", work / "run.sp")
+    (work / "cells.spice").write_text(edited((folder / "cells.spice").read_text(), edits, variant))
+
+
+def run(folder, work, timeout=TIMEOUT):
+    """Run one prepared deck and leave its log, marked where ngspice failed or was stopped."""
+    log = work / "run.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=spice_environment(folder),
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as stopped:
+        partial = stopped.stdout or ""
+        if isinstance(partial, bytes):
+            partial = partial.decode(errors="replace")
+        log.write_text(f"{STOPPED} ngspice stopped after {timeout} s\n{partial}")
+        return
+
+    text = result.stdout + result.stderr
+    if result.returncode != 0:
+        text += f"\nfailed: ngspice exited with {result.returncode}\n"
+    log.write_text(text)
+
+
+def read_run(log, names):
+    """Figures of one run, or the RunError that its log holds."""
+    if log.is_file():
+        first = log.read_text(errors="replace").partition("\n")[0]
+        if first.startswith(STOPPED):
+            shown = log.relative_to(ROOT) if ROOT in log.parents else log
+            return RunTimeout(f"{shown}: {first}")
+    try:
+        return read_figures(log, names)
+    except RunError as error:
+        return error
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+
+def cell(results, variant, column):
+    _, bench, corner, figure, scale, form = column
+    result = results.get((variant, bench, corner))
+    if result is None:
+        fail(f"no run of {variant} {bench} at {corner}")
+    if isinstance(result, RunTimeout):
+        return "time-out"
+    if isinstance(result, RunError):
+        return "failed"
+    if figure not in result:
+        fail(f"{variant} {bench} at {corner} printed no {figure}")
+    return form(result[figure] * scale)
+
+
+def window(results):
+    """PMOS widths at the first-cut NMOS that hold at both corners and release by 2 us."""
+    inside, unjudged = [], []
+    for name, variant in DRIVER_VARIANTS.items():
+        if variant["nmos"] != FIRST_NMOS:
+            continue
+        needed = [results.get((name, "stress_1a", "ss_cold")), results.get((name, "stress_1a", "ss_hot")),
+                  results.get((name, "ramp_fast", "ff_hot"))]
+        if any(result is None for result in needed):
+            continue
+        if any(isinstance(result, RunError) for result in needed):
+            unjudged.append(variant["pmos"])
+            continue
+        cold, hot, ramp = needed
+        if min(cold["gate_hold_min"], hot["gate_hold_min"]) >= HOLD and ramp["i_2us"] < RELEASE:
+            inside.append(variant["pmos"])
+    return inside, unjudged
+
+
+def table(study, results, variants):
+    settings = STUDIES[study]
+    size_header, sizes = settings["sizes"]
+    columns = settings["columns"]
+    lines = [f"{settings['about']} Decks from `signoff sim {CONFIG} --schematic`, with a "
+             f"{TIMEOUT // 60} min time-out on each run. A run stopped there gives no figure.", ""]
+
+    header = ["Variant"] + size_header + [column[0] for column in columns]
+    lines.append("| " + " | ".join(header) + " |")
+    lines.append("|" + "---|" * len(header))
+    for name in variants:
+        row = [name] + sizes(settings["variants"][name]) + [cell(results, name, column) for column in columns]
+        lines.append("| " + " | ".join(row) + " |")
+
+    if study == "driver":
+        inside, unjudged = window(results)
+        listed = ", ".join(f"{width:g}" for width in inside) or "none"
+        lines += ["", f"Window at the first-cut NMOS, every hold at least {HOLD} and i_2us at ff_hot "
+                      f"under {RELEASE * 1e3:g} mA: PMOS W {listed} um."]
+        if unjudged:
+            lines.append(f"Not judged, a run failed: PMOS W {', '.join(f'{width:g}' for width in unjudged)} um.")
+
+    timeouts = [result for result in results.values() if isinstance(result, RunTimeout)]
+    failures = [result for result in results.values()
+                if isinstance(result, RunError) and not isinstance(result, RunTimeout)]
+    if timeouts:
+        lines += ["", "Runs stopped at the time-out:", ""] + [f"- {result}" for result in timeouts]
+    if failures:
+        lines += ["", "Failed runs:", ""] + [f"- {result}" for result in failures]
+    return "\n".join(lines) + "\n"
+
+
+def stored(results):
+    """Figures of every run for the plot, with a failed or stopped run named as such."""
+    runs = {}
+    for (variant, bench, corner), result in results.items():
+        if isinstance(result, RunTimeout):
+            entry = {"time-out": str(result)}
+        elif isinstance(result, RunError):
+            entry = {"failed": str(result)}
+        else:
+            entry = result
+        runs.setdefault(variant, {})[f"{bench} {corner}"] = entry
+    return runs
+
+
+# ----------------------------------------------------------------------------
+# Plot
+# ----------------------------------------------------------------------------
+
+
+def release_points(runs, variants):
+    """PMOS width and release currents at 2 and 3 us at ff_hot, for each variant given."""
+    points = []
+    for name in variants:
+        entry = runs.get(name, {}).get("ramp_fast ff_hot")
+        if entry is None:
+            fail(f"the driver study holds no ramp_fast run of {name} at ff_hot")
+        for figure in ("i_2us", "i_3us"):
+            if figure not in entry:
+                reason = entry.get("time-out") or entry.get("failed") or "not printed"
+                fail(f"no {figure} for {name} at ff_hot: {reason}")
+            if entry[figure] <= 0:
+                fail(f"{figure} of {name} at ff_hot is {entry[figure]:.3g} A, which a log axis can't show")
+        points.append((DRIVER_VARIANTS[name]["pmos"], entry["i_2us"], entry["i_3us"]))
+    return points
+
+
+def plot(figures_path, path):
+    if not figures_path.is_file():
+        fail(f"no driver study figures {figures_path}; run make driver-window first")
+    runs = json.loads(figures_path.read_text())
+    first = release_points(runs, [name for name, variant in DRIVER_VARIANTS.items()
+                                  if variant["nmos"] == FIRST_NMOS])
+    weak = release_points(runs, [name for name, variant in DRIVER_VARIANTS.items()
+                                 if variant["nmos"] == WEAK_NMOS])
+
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        fail("matplotlib is not installed (python3 -m pip install matplotlib)")
+
+    figure, axes = plt.subplots(figsize=(5.6, 4.2), dpi=100)
+    # colour by time after the ramp, line and marker fill by NMOS
+    for points, style, fill, nmos in ((first, "-", "full", "NMOS 1 / 0.5 um"),
+                                      (weak, "--", "none", "NMOS 0.42 / 8 um")):
+        widths, at_2us, at_3us = zip(*points)
+        axes.loglog(widths, [value * 1e3 for value in at_2us], "o" + style, color="tab:blue", markersize=4,
+                    fillstyle=fill, label=f"i_2us, {nmos}")
+        axes.loglog(widths, [value * 1e3 for value in at_3us], "s" + style, color="tab:orange", markersize=4,
+                    fillstyle=fill, label=f"i_3us, {nmos}")
+    axes.axhline(RELEASE * 1e3, color="black", linewidth=0.8, linestyle=":")
+    axes.annotate("1 mA", (300, RELEASE * 1e3), xytext=(0, 3), textcoords="offset points", fontsize=8)
+    axes.set_xlabel("driver PMOS width (um)")
+    axes.set_ylabel("clamp current (mA)")
+    axes.set_title("Gintrig5v release after 0 to 5.5 V in 100 ns, ff_hot")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="center left", fontsize=7)
+    figure.tight_layout()
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+    if not path.is_file() or path.stat().st_size == 0:
+        fail(f"matplotlib wrote no figure {path}")
+
+
+# ----------------------------------------------------------------------------
+# Study
+# ----------------------------------------------------------------------------
+
+
+def compose_and_run(out, settings, variants):
+    # schematic decks from signoff, then every variant's edit up front, so a
+    # stale pattern stops the study before any run
+    jobs = []
+    for bench, (corners, _) in bench_runs(settings["columns"]).items():
+        folders = composed_decks(bench, corners, out / "composed" / bench, jobs=JOBS, config=CONFIG,
+                                 schematic=True, missed_rows_ok=True)
+        for variant in variants:
+            for corner in corners:
+                work = out / "runs" / variant / bench / corner
+                prepare(folders[corner], work, variant, settings["variants"][variant]["edits"])
+                jobs.append((folders[corner], work))
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        list(pool.map(lambda job: run(*job), jobs))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="driver, BFET and detector studies of Gintrig5v, on the schematic")
+    parser.add_argument("--study", choices=sorted(STUDIES), default="driver")
+    parser.add_argument("--variants", help="variants of the study, with commas between them")
+    parser.add_argument("--no-run", action="store_true", help="read the run folders of an earlier study")
+    parser.add_argument("--plot", metavar="PNG",
+                        help="draw the release currents of the last driver study, and run nothing")
+    args = parser.parse_args()
+
+    if args.plot:
+        plot(BUILD / STUDIES["driver"]["out"] / "figures.json", ROOT / args.plot)
+        print(f"wrote {args.plot}")
+        return 0
+
+    settings = STUDIES[args.study]
+    variants = args.variants.split(",") if args.variants else list(settings["variants"])
+    unknown = [name for name in variants if name not in settings["variants"]]
+    if unknown:
+        fail(f"no {args.study} variant {', '.join(unknown)}; the variants are {', '.join(settings['variants'])}")
+
+    start = time.monotonic()
+    out = BUILD / settings["out"]
+    runs = [(variant, bench, corner, names) for bench, (corners, names) in bench_runs(settings["columns"]).items()
+            for variant in variants for corner in corners]
+    if not args.no_run:
+        compose_and_run(out, settings, variants)
+    elif not out.is_dir():
+        fail(f"no study folder {out}")
+    results = {(variant, bench, corner): read_run(out / "runs" / variant / bench / corner / "run.log", names)
+               for variant, bench, corner, names in runs}
+
+    (out / "figures.json").write_text(json.dumps(stored(results), indent=1) + "\n")
+    status = write_table(out, table(args.study, results, variants), results)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{args.study} study: {len(runs)} runs, CPU {(usage.ru_utime + usage.ru_stime) / 60:.1f} min, "
+          f"wall {(time.monotonic() - start) / 60:.1f} min")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
