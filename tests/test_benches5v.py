@@ -3,11 +3,12 @@
 # ============================================================================
 
 import re
+import subprocess
 
 import pytest
 
-from test_benches import (BENCHES, CORNER_VDD, R_GEN, R_LOAD, R_METAL, R_SUPPLY, TOLERANCE,
-                          WORST_FIRST, WORST_SECOND, run_deck)
+from test_benches import (BENCHES, CASES, CORNER_VDD, R_GEN, R_LOAD, R_METAL, R_SUPPLY, ROOT, TIMEOUT,
+                          TOLERANCE, WORST_FIRST, WORST_SECOND, Run, run_deck)
 
 DECKS5V   = BENCHES / "gintrig5v"
 INCLUDE5V = '.include "$ROOT/cells/gintrig5v.spice"'
@@ -142,4 +143,39 @@ def test_garbled_standin(tmp_path, deck):
 def test_missing_gate_net(tmp_path):
     run = run5v(tmp_path, "stress_1a", "stress_no_gate.spice")
     assert "gate_hold_min" not in run.figures and "v_oxide_max" not in run.figures, run.log()
+    assert run.reported_error(), run.log()
+
+
+# ----------------------------------------------------------------------------
+# Detector block bench, both clamps
+# ----------------------------------------------------------------------------
+# The decks place the leaves by name with no include of their own, so the
+# stand-in goes in right after the title line.
+
+DETECTOR_DECKS = {"gintrig": BENCHES / "block_detector.sp",
+                  "gintrig5v": DECKS5V / "block_detector.sp"}
+RC_TIME        = 100e3 * 2e-12
+EDGE_HALF      = 0.05e-9
+
+
+def run_detector(tmp_path, clamp, standin):
+    lines = [line.replace("$ROOT", str(ROOT)) for line in DETECTOR_DECKS[clamp].read_text().splitlines()]
+    path = tmp_path / "block_detector.sp"
+    path.write_text("\n".join(lines[:1] + [f'.include "{CASES / standin}"'] + lines[1:]) + "\n")
+    completed = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True,
+                               text=True, timeout=TIMEOUT)
+    return Run("block_detector", completed)
+
+
+@pytest.mark.parametrize("clamp", sorted(DETECTOR_DECKS))
+def test_detector_time(tmp_path, clamp):
+    run = run_detector(tmp_path, clamp, "detector_rc.spice")
+    expected = (RC_TIME + EDGE_HALF) * 1e9
+    assert run.figure("t_det_63") == pytest.approx(expected, rel=TOLERANCE), run.log()
+
+
+@pytest.mark.parametrize("clamp", sorted(DETECTOR_DECKS))
+def test_detector_garbled_standin(tmp_path, clamp):
+    run = run_detector(tmp_path, clamp, "garbled.spice")
+    assert "t_det_63" not in run.figures, run.log()
     assert run.reported_error(), run.log()
