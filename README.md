@@ -284,7 +284,7 @@ Gintrig5v's benches run on the schematic and take under 0.5 s each at tt (`make 
 | powered | 0.46 |
 | block_detector | 0.15 |
 
-The whole of `.ci/run` on a clean clone with an empty HOME, the seven sign-off configurations with their nine faults and the 465 tests included, took 268 s and 400 s of wall time on 8 cores in two runs, the second on a machine just started.
+The whole of `.ci/run` on a clean clone with an empty HOME, the seven sign-off configurations with their nine faults and the 465 tests included, took from 268 s to 411 s of wall time on 8 cores in three runs.
 
 ## 8 Documents
 
