@@ -4,7 +4,6 @@
 # ============================================================================
 
 import argparse
-import re
 import shutil
 import subprocess
 import sys
@@ -14,8 +13,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "tools"))
 import trigger_map
 from gintrig_model import ModelError, load_parameters
+from sweep_runs import RunError, read_figures
 
 ROOT       = Path(__file__).resolve().parent.parent
 CONFIG     = "sweeps/gintrig_map_check.toml"
@@ -28,11 +29,7 @@ JOBS       = 3
 TIMEOUT    = 600                 # s, one signoff call
 EXTRACTED  = ["gintrig"]
 
-FIGURES     = ["vdd_peak", "v_gate_end"]
-NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE_LINE = re.compile(rf"^\s*({'|'.join(FIGURES)})\s*=\s*({NUMBER})(?:\s+at\s*=\s*{NUMBER})?\s*$")
-NAMED_LINE  = re.compile(rf"^\s*({'|'.join(FIGURES)})\s*=")
-TROUBLE     = re.compile(r"error|fatal|abort|failed|timestep too small", re.IGNORECASE)
+FIGURES    = ["vdd_peak", "v_gate_end"]
 
 
 class CheckError(Exception):
@@ -108,23 +105,10 @@ def sim_command(point, out):
 
 def read_log(path):
     """Figures printed by one run of the deck."""
-    if not path.is_file():
-        raise CheckError(f"no log {path}")
-
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-        elif NAMED_LINE.match(line):
-            raise CheckError(f"unparsed figure line in {path}: {line.strip()!r}")
-        elif TROUBLE.search(line):
-            raise CheckError(f"simulation failed in {path}: {line.strip()!r}")
-
-    for name in FIGURES:
-        if name not in figures:
-            raise CheckError(f"no {name} figure in {path}")
-    return figures
+    try:
+        return read_figures(path, FIGURES)
+    except RunError as error:
+        raise CheckError(str(error)) from None
 
 
 def check_extracted(path):

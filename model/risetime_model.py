@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from gintrig_model import ModelError, Stress, load_parameters, simulate, vdd_peak, vdd_peak_time  # noqa: E402
 from risetime_table import CORNERS, OUT, RISES, T_FLAT, T_TAIL, RunError, read_run, rise_label, seconds  # noqa: E402
+from sweep_runs import corner_header, corner_rows, markdown  # noqa: E402
 
 
 def model_point(parameters, rise):
@@ -26,33 +27,23 @@ def error(model, transistors):
     return (model - transistors) / transistors * 100
 
 
+def point_cells(point):
+    model, model_time, transistors, transistor_time = point
+    return [f"{model:.3f} at {model_time * 1e9:.3g}",
+            f"{transistors:.3f} at {transistor_time * 1e9:.3g}",
+            f"{error(model, transistors):+.1f}"]
+
+
 def table(points, parameters_folder):
     """points maps (rise, corner) to (model peak, model time, transistor peak, transistor time) or an error."""
-    lines = [f"Model fitted by the model bench ({parameters_folder}) against the extracted macro "
+    intro = [f"Model fitted by the model bench ({parameters_folder}) against the extracted macro "
              f"of the rise-time sweep ({OUT}). Peaks in V, times in ns, and the model's error in "
              f"percent of the transistors' peak.", ""]
-    header = ["t_rise"]
-    for corner in CORNERS:
-        header += [f"{corner} model", f"{corner} transistors", f"{corner} error (%)"]
-    lines.append("| " + " | ".join(header) + " |")
-    lines.append("|" + "---|" * len(header))
-    failures = []
-    for rise in RISES:
-        row = [rise_label(rise)]
-        for corner in CORNERS:
-            point = points[(rise, corner)]
-            if isinstance(point, Exception):
-                failures.append(f"{corner} t_rise={rise}: {point}")
-                row += ["failed"] * 3
-                continue
-            model, model_time, transistors, transistor_time = point
-            row += [f"{model:.3f} at {model_time * 1e9:.3g}",
-                    f"{transistors:.3f} at {transistor_time * 1e9:.3g}",
-                    f"{error(model, transistors):+.1f}"]
-        lines.append("| " + " | ".join(row) + " |")
-    if failures:
-        lines += ["", "Failed points:", ""] + [f"- {failure}" for failure in failures]
-    return "\n".join(lines) + "\n", not failures
+    header = corner_header("t_rise", CORNERS, ["model", "transistors", "error (%)"])
+    rows = corner_rows(RISES, CORNERS, points, rise_label, 3, point_cells)
+    failures = [f"{corner} t_rise={rise}: {points[(rise, corner)]}" for rise in RISES for corner in CORNERS
+                if isinstance(points[(rise, corner)], Exception)]
+    return markdown(intro, header, rows, [("Failed points", failures)]), not failures
 
 
 def main():

@@ -17,8 +17,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import driver_window  # noqa: E402
 import signoff_deck  # noqa: E402
-from driver_window import (BFET_VARIANTS, DRIVER_VARIANTS, bench_runs, edited, read_run, release_points,  # noqa: E402
-                           run, stored, table, window)
+from driver_window import (BFET_VARIANTS, DRIVER_VARIANTS, bench_runs, read_run, release_points, run,  # noqa: E402
+                           stored, table, window)
+from signoff_deck import edited  # noqa: E402
 from sweep_runs import RunError, RunTimeout, write_table  # noqa: E402
 from test_powered_study import row  # noqa: E402
 

@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import powered_study  # noqa: E402
-from powered_study import CORNERS, COSTS, LIMITED, VARIANTS, edited, table  # noqa: E402
+from powered_study import CORNERS, COSTS, LIMITED, VARIANTS, table  # noqa: E402
+from signoff_deck import edited  # noqa: E402
 
 # the leaf lines of the schematic netlist that signoff composes, as the
 # variants expect them

@@ -6,15 +6,14 @@
 import argparse
 import json
 import resource
-import shutil
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from powered_study import edited
-from signoff_deck import BUILD, ROOT, composed_decks, fail, spice_environment
-from sweep_runs import RunError, RunTimeout, read_figures, write_table
+from plotting import pyplot, save
+from signoff_deck import BUILD, ROOT, composed_decks, fail, prepare, spice_environment
+from sweep_runs import RunError, RunTimeout, markdown, read_figures, write_table
 
 CONFIG  = "signoff/gintrig5v.toml"
 JOBS    = 3
@@ -191,15 +190,6 @@ def bench_runs(columns):
 # ----------------------------------------------------------------------------
 
 
-def prepare(folder, work, variant, edits):
-    """A run folder holding signoff's deck and the variant's edited cells."""
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    shutil.copy(folder / "run.sp", work / "run.sp")
-    (work / "cells.spice").write_text(edited((folder / "cells.spice").read_text(), edits, variant))
-
-
 def run(folder, work, timeout=TIMEOUT):
     """Run one prepared deck and leave its log, marked where ngspice failed or was stopped."""
     log = work / "run.log"
@@ -274,32 +264,26 @@ def table(study, results, variants):
     settings = STUDIES[study]
     size_header, sizes = settings["sizes"]
     columns = settings["columns"]
-    lines = [f"{settings['about']} Decks from `signoff sim {CONFIG} --schematic`, with a "
+    intro = [f"{settings['about']} Decks from `signoff sim {CONFIG} --schematic`, with a "
              f"{TIMEOUT // 60} min time-out on each run. A run stopped there gives no figure.", ""]
-
     header = ["Variant"] + size_header + [column[0] for column in columns]
-    lines.append("| " + " | ".join(header) + " |")
-    lines.append("|" + "---|" * len(header))
-    for name in variants:
-        row = [name] + sizes(settings["variants"][name]) + [cell(results, name, column) for column in columns]
-        lines.append("| " + " | ".join(row) + " |")
+    rows = [[name] + sizes(settings["variants"][name]) + [cell(results, name, column) for column in columns]
+            for name in variants]
 
+    closing = []
     if study == "driver":
         inside, unjudged = window(results)
         listed = ", ".join(f"{width:g}" for width in inside) or "none"
-        lines += ["", f"Window at the first-cut NMOS, every hold at least {HOLD} and i_2us at ff_hot "
-                      f"under {RELEASE * 1e3:g} mA: PMOS W {listed} um."]
+        closing = ["", f"Window at the first-cut NMOS, every hold at least {HOLD} and i_2us at ff_hot "
+                       f"under {RELEASE * 1e3:g} mA: PMOS W {listed} um."]
         if unjudged:
-            lines.append(f"Not judged, a run failed: PMOS W {', '.join(f'{width:g}' for width in unjudged)} um.")
+            closing.append(f"Not judged, a run failed: PMOS W {', '.join(f'{width:g}' for width in unjudged)} um.")
 
     timeouts = [result for result in results.values() if isinstance(result, RunTimeout)]
     failures = [result for result in results.values()
                 if isinstance(result, RunError) and not isinstance(result, RunTimeout)]
-    if timeouts:
-        lines += ["", "Runs stopped at the time-out:", ""] + [f"- {result}" for result in timeouts]
-    if failures:
-        lines += ["", "Failed runs:", ""] + [f"- {result}" for result in failures]
-    return "\n".join(lines) + "\n"
+    return markdown(intro, header, rows, [("Runs stopped at the time-out", timeouts), ("Failed runs", failures)],
+                    after=closing)
 
 
 def stored(results):
@@ -347,12 +331,7 @@ def plot(figures_path, path):
     weak = release_points(runs, [name for name, variant in DRIVER_VARIANTS.items()
                                  if variant["nmos"] == WEAK_NMOS])
 
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        fail("matplotlib is not installed (python3 -m pip install matplotlib)")
+    plt = pyplot()
 
     figure, axes = plt.subplots(figsize=(5.6, 4.2), dpi=100)
     # colour by time after the ramp, line and marker fill by NMOS
@@ -372,11 +351,7 @@ def plot(figures_path, path):
     axes.legend(loc="center left", fontsize=7)
     figure.tight_layout()
 
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    plt.close(figure)
-    if not path.is_file() or path.stat().st_size == 0:
-        fail(f"matplotlib wrote no figure {path}")
+    save(figure, path)
 
 
 # ----------------------------------------------------------------------------

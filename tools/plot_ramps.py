@@ -10,6 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from plotting import pyplot, save
 from signoff_deck import ROOT, composed_decks, fail, read_wrdata, spice_environment
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -83,9 +84,7 @@ def plot(plt, bench, curves, out):
     axis.legend(loc=settings["legend"], fontsize=8)
     figure.tight_layout()
 
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out)
-    plt.close(figure)
+    save(figure, out)
     print(f"wrote {out.relative_to(ROOT)}")
 
 
@@ -96,12 +95,7 @@ def main():
     parser.add_argument("--doc", default="doc")
     args = parser.parse_args()
 
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        fail("matplotlib is not installed (python3 -m pip install matplotlib)")
+    plt = pyplot()
 
     work = ROOT / args.out
     for bench in PLOTS:

@@ -9,6 +9,7 @@ import shutil
 import subprocess
 import sys
 
+from plotting import pyplot, save
 from signoff_deck import CONFIG, ROOT, composed_deck, config_name, fail, read_wrdata, spice_environment
 
 VOLTAGES    = "v(pad) v(clamp) v(xdut.gate) v(xdut.det)"
@@ -114,12 +115,7 @@ def main():
     name = f"{args.bench}_{args.corner}" if args.config == CONFIG else f"{design}_{args.bench}_{args.corner}"
     title, _, sign, current_label, scale = STRESSES[args.bench]
 
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        fail("matplotlib is not installed (python3 -m pip install matplotlib)")
+    plt = pyplot()
 
     # each plot keeps its own signoff folder, so two can run at once
     build = ROOT / "build" / "plots" / name
@@ -171,8 +167,7 @@ def main():
 
     target = args.out or f"doc/{name}.png"
     out = ROOT / target
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out)
+    save(figure, out)
     print(f"wrote {target}")
     return 0
 

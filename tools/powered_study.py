@@ -10,7 +10,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from signoff_deck import BUILD, CONFIG, ROOT, fail, spice_environment
+from signoff_deck import BUILD, CONFIG, ROOT, fail, prepare, spice_environment
+from sweep_runs import NUMBER
 
 OUT     = BUILD / "powered_study"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -18,7 +19,6 @@ COSTS   = ["ss_cold", "ff_hot"]
 LIMITED = "i_supply_0.05"
 JOBS    = 2
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})")
 
 # ----------------------------------------------------------------------------
@@ -58,14 +58,6 @@ BENCHES = {
 }
 
 
-def edited(netlist, edits, name):
-    for pattern, replacement in edits:
-        netlist, count = re.subn(pattern, replacement, netlist, flags=re.MULTILINE)
-        if count != 1:
-            fail(f"variant {name}: '{pattern}' matches {count} lines of the schematic netlist, not one")
-    return netlist
-
-
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -86,11 +78,7 @@ def composed(bench, corners):
 
 def run(folder, variant, edits):
     work = OUT / "runs" / variant / folder.parent.name / folder.name
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    shutil.copy(folder / "run.sp", work / "run.sp")
-    (work / "cells.spice").write_text(edited((folder / "cells.spice").read_text(), edits, variant))
+    prepare(folder, work, variant, edits)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=spice_environment(folder),
                             capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr

@@ -3,12 +3,12 @@
 # ramp_firing.py   clamp firing table over ramp time and corner
 # ============================================================================
 
-import argparse
 import re
 import sys
 
-from signoff_deck import ROOT, fail
-from sweep_runs import RunError, run_sweep, sweep_command, write_table
+from signoff_deck import ROOT
+from sweep_runs import (NUMBER, TROUBLE, RunError, collect_runs, corner_header, corner_rows, failed, markdown,
+                        sweep_command, sweep_or_reuse, sweep_parser, write_table)
 
 CONFIG  = "sweeps/gintrig_ramp_firing.toml"
 BENCH   = "ramp_firing"
@@ -22,13 +22,11 @@ WINDOW  = "20 us"
 FIGURES = ["i_peak", "i_end", "t_release"]
 UNITS   = {"n": "ns", "u": "us"}
 
-NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(
     rf"^\s*({'|'.join(FIGURES)})\s*=\s*({NUMBER})"
     rf"(?:\s+(?:at|targ|trig|from|to)\s*=\s*{NUMBER})*\s*$"
 )
 NAMED_LINE  = re.compile(rf"^\s*({'|'.join(FIGURES)})\s*=")
-TROUBLE     = re.compile(r"error|fatal|abort|failed|timestep too small", re.IGNORECASE)
 
 
 # ----------------------------------------------------------------------------
@@ -102,40 +100,21 @@ def cells(figures, where):
                    f"(peak {figures['i_peak']:.3g} A) and was off at the end")
 
 
+def ramp_label(ramp):
+    return f"{ramp[:-1]} {UNITS[ramp[-1]]}"
+
+
 def table(results, command):
     """results maps (ramp, corner) to a pair of cells or a RunError."""
-    lines = [f"From the whole macro extracted by Magic, made by "
-             f"`{' '.join(command)}`.", ""]
-
-    header = ["t_ramp"]
-    for corner in CORNERS:
-        header += [f"{corner} peak (mA)", f"{corner} release (us)"]
-    lines.append("| " + " | ".join(header) + " |")
-    lines.append("|" + "---|" * len(header))
-
-    for ramp in RAMPS:
-        row = [f"{ramp[:-1]} {UNITS[ramp[-1]]}"]
-        for corner in CORNERS:
-            result = results[(ramp, corner)]
-            row += ["failed", "failed"] if isinstance(result, RunError) else list(result)
-        lines.append("| " + " | ".join(row) + " |")
-
-    failures = [result for result in results.values() if isinstance(result, RunError)]
-    if failures:
-        lines += ["", "Failed runs:", ""] + [f"- {failure}" for failure in failures]
-    return "\n".join(lines) + "\n"
+    intro = [f"From the whole macro extracted by Magic, made by `{' '.join(command)}`.", ""]
+    header = corner_header("t_ramp", CORNERS, ["peak (mA)", "release (us)"])
+    rows = corner_rows(RAMPS, CORNERS, results, ramp_label, 2)
+    return markdown(intro, header, rows, [("Failed runs", failed(results))])
 
 
 def collect(out):
-    results = {}
-    for ramp in RAMPS:
-        for corner in CORNERS:
-            try:
-                figures = read_run(out, corner, ramp)
-                results[(ramp, corner)] = cells(figures, f"{corner} t_ramp={ramp}")
-            except RunError as error:
-                results[(ramp, corner)] = error
-    return results
+    return collect_runs(RAMPS, CORNERS, lambda ramp, corner: cells(read_run(out, corner, ramp),
+                                                                  f"{corner} t_ramp={ramp}"))
 
 
 # ----------------------------------------------------------------------------
@@ -144,18 +123,12 @@ def collect(out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="clamp firing table over ramp time and corner")
-    parser.add_argument("--out", default=OUT)
-    parser.add_argument("--no-run", action="store_true",
-                        help="read the run folders of an earlier sweep")
+    parser = sweep_parser("clamp firing table over ramp time and corner", OUT)
     args = parser.parse_args()
 
     out = ROOT / args.out
     command = sweep_command(CONFIG, BENCH, CORNERS, "t_ramp", RAMPS, args.out, JOBS)
-    if not args.no_run:
-        run_sweep(out, command, timeout=7200)
-    elif not out.is_dir():
-        fail(f"no sweep folder {out}")
+    sweep_or_reuse(out, command, args.no_run, timeout=7200)
 
     results = collect(out)
     return write_table(out, table(results, command), results)

@@ -3,11 +3,11 @@
 # risetime_table.py   1 A VF-TLP peak over rise time and corner
 # ============================================================================
 
-import argparse
 import sys
 
-from signoff_deck import ROOT, fail
-from sweep_runs import RunError, check_extracted, read_figures, run_sweep, sweep_command, write_table
+from signoff_deck import ROOT
+from sweep_runs import (RunError, check_extracted, collect_runs, corner_header, corner_rows, failed, markdown,
+                        read_figures, sweep_command, sweep_or_reuse, sweep_parser, write_table)
 
 CONFIG  = "sweeps/gintrig_risetime.toml"
 BENCH   = "vftlp_1a"
@@ -79,39 +79,17 @@ def cells(figures, rise, where):
 
 def table(results, command):
     """results maps (rise, corner) to a pair of cells or a RunError."""
-    lines = [f"From the whole macro extracted by Magic, made by "
+    intro = [f"From the whole macro extracted by Magic, made by "
              f"`{' '.join(command)}`. The flat top is 5 ns at every rise time, "
              f"and the time of the peak is counted from the start of the pulse.", ""]
-
-    header = ["t_rise"]
-    for corner in CORNERS:
-        header += [f"{corner} peak (V)", f"{corner} at (ns)"]
-    lines.append("| " + " | ".join(header) + " |")
-    lines.append("|" + "---|" * len(header))
-
-    for rise in RISES:
-        row = [rise_label(rise)]
-        for corner in CORNERS:
-            result = results[(rise, corner)]
-            row += ["failed", "failed"] if isinstance(result, RunError) else list(result)
-        lines.append("| " + " | ".join(row) + " |")
-
-    failures = [result for result in results.values() if isinstance(result, RunError)]
-    if failures:
-        lines += ["", "Failed runs:", ""] + [f"- {failure}" for failure in failures]
-    return "\n".join(lines) + "\n"
+    header = corner_header("t_rise", CORNERS, ["peak (V)", "at (ns)"])
+    rows = corner_rows(RISES, CORNERS, results, rise_label, 2)
+    return markdown(intro, header, rows, [("Failed runs", failed(results))])
 
 
 def collect(out):
-    results = {}
-    for rise in RISES:
-        for corner in CORNERS:
-            try:
-                figures = read_run(out, corner, rise)
-                results[(rise, corner)] = cells(figures, rise, f"{corner} t_rise={rise}")
-            except RunError as error:
-                results[(rise, corner)] = error
-    return results
+    return collect_runs(RISES, CORNERS, lambda rise, corner: cells(read_run(out, corner, rise), rise,
+                                                                  f"{corner} t_rise={rise}"))
 
 
 # ----------------------------------------------------------------------------
@@ -120,18 +98,12 @@ def collect(out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="1 A VF-TLP peak over rise time and corner")
-    parser.add_argument("--out", default=OUT)
-    parser.add_argument("--no-run", action="store_true",
-                        help="read the run folders of an earlier sweep")
+    parser = sweep_parser("1 A VF-TLP peak over rise time and corner", OUT)
     args = parser.parse_args()
 
     out = ROOT / args.out
     command = sweep_command(CONFIG, BENCH, CORNERS, "t_rise", RISES, args.out, JOBS)
-    if not args.no_run:
-        run_sweep(out, command, timeout=3600)
-    elif not out.is_dir():
-        fail(f"no sweep folder {out}")
+    sweep_or_reuse(out, command, args.no_run, timeout=3600)
 
     results = collect(out)
     return write_table(out, table(results, command), results)

@@ -86,6 +86,24 @@ def composed_decks(bench, corners, out=None, jobs=1, config=CONFIG, schematic=Fa
     return folders
 
 
+def edited(netlist, edits, name):
+    """The netlist with each (pattern, replacement) edit applied to exactly one line."""
+    for pattern, replacement in edits:
+        netlist, count = re.subn(pattern, replacement, netlist, flags=re.MULTILINE)
+        if count != 1:
+            fail(f"variant {name}: '{pattern}' matches {count} lines of the schematic netlist, not one")
+    return netlist
+
+
+def prepare(folder, work, variant, edits):
+    """A run folder holding signoff's deck from folder and the variant's edited cells."""
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    shutil.copy(folder / "run.sp", work / "run.sp")
+    (work / "cells.spice").write_text(edited((folder / "cells.spice").read_text(), edits, variant))
+
+
 def spice_environment(folder):
     """Environment of signoff's own ngspice runs for the deck in folder."""
     # Without signoff's start-up file ngspice leaves out ngbehavior=hsa and

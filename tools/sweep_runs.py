@@ -2,6 +2,7 @@
 # sweep_runs.py   signoff sweeps over one deck parameter
 # ============================================================================
 
+import argparse
 import re
 import shutil
 import subprocess
@@ -31,6 +32,23 @@ def sweep_command(config, bench, corners, parameter, values, out, jobs):
             "--corner", ",".join(corners),
             "--at", f"{parameter}=" + ",".join(values),
             "--samples", "0", "--out", str(out), "-j", str(jobs)]
+
+
+def sweep_parser(description, out):
+    """Arguments of every sweep: its output folder, and a read of an earlier sweep."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=out)
+    parser.add_argument("--no-run", action="store_true",
+                        help="read the run folders of an earlier sweep")
+    return parser
+
+
+def sweep_or_reuse(out, command, no_run, timeout):
+    """Run the sweep, or with no_run read the folders of an earlier one."""
+    if not no_run:
+        run_sweep(out, command, timeout)
+    elif not out.is_dir():
+        fail(f"no sweep folder {out}")
 
 
 def run_sweep(out, command, timeout):
@@ -89,11 +107,56 @@ def check_extracted(path):
 # Table
 # ----------------------------------------------------------------------------
 
+def collect_runs(values, corners, read):
+    """read(value, corner) of every run, keyed (value, corner), or the RunError that stopped it."""
+    results = {}
+    for value in values:
+        for corner in corners:
+            try:
+                results[(value, corner)] = read(value, corner)
+            except RunError as error:
+                results[(value, corner)] = error
+    return results
+
+
+def failed(results):
+    return [result for result in results.values() if isinstance(result, RunError)]
+
+
+def corner_header(first, corners, columns):
+    """First column, then each column of the run at every corner."""
+    return [first] + [f"{corner} {column}" for corner in corners for column in columns]
+
+
+def corner_rows(values, corners, results, label, width, cells=tuple):
+    """A row a value: its label, then width cells at every corner, 'failed' where the run failed.
+    cells turns a run's result into its cells; by default the results are the cells."""
+    rows = []
+    for value in values:
+        row = [label(value)]
+        for corner in corners:
+            result = results[(value, corner)]
+            row += ["failed"] * width if isinstance(result, Exception) else list(cells(result))
+        rows.append(row)
+    return rows
+
+
+def markdown(intro, header, rows, lists=(), after=()):
+    """A Markdown table between its intro lines and the lines after it, then each
+    (title, items) list that has items."""
+    lines = list(intro) + ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows] + list(after)
+    for title, items in lists:
+        if items:
+            lines += ["", f"{title}:", ""] + [f"- {item}" for item in items]
+    return "\n".join(lines) + "\n"
+
+
 def write_table(out, text, results):
     """Write and print the table, and return 1 when any run failed."""
     (out / "table.md").write_text(text)
     print(text, end="")
-    failures = [result for result in results.values() if isinstance(result, RunError)]
+    failures = failed(results)
     for failure in failures:
         print(f"error: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -3,11 +3,12 @@
 # tlp_curve.py   TLP curve and release current over level and corner
 # ============================================================================
 
-import argparse
 import sys
 
-from signoff_deck import ROOT, fail
-from sweep_runs import RunError, check_extracted, read_figures, run_sweep, sweep_command, write_table
+from plotting import pyplot, save
+from signoff_deck import ROOT
+from sweep_runs import (RunError, check_extracted, collect_runs, corner_header, corner_rows, failed, markdown,
+                        read_figures, sweep_command, sweep_or_reuse, sweep_parser, write_table)
 
 CONFIG  = "sweeps/gintrig_tlp.toml"
 BENCH   = "tlp"
@@ -49,14 +50,7 @@ def read_run(out, corner, level):
 
 def collect(out):
     """Figures of every run, or the RunError that stopped its reading."""
-    results = {}
-    for level in LEVELS:
-        for corner in CORNERS:
-            try:
-                results[(level, corner)] = read_run(out, corner, level)
-            except RunError as error:
-                results[(level, corner)] = error
-    return results
+    return collect_runs(LEVELS, CORNERS, lambda level, corner: read_run(out, corner, level))
 
 
 # ----------------------------------------------------------------------------
@@ -71,30 +65,14 @@ def cells(figures):
 
 
 def table(results, command):
-    lines = [f"From the whole macro extracted by Magic, made by `{' '.join(command)}`. "
+    intro = [f"From the whole macro extracted by Magic, made by `{' '.join(command)}`. "
              f"The open-circuit level is 50 ohm x i_level + 3.3 V. v_qs and i_qs are "
              f"the means from 70 to 90 ns, and i_after is the clamp current 30 us "
              f"after the pulse with 1.98 V through 10 ohm. v_oxide_max is the largest "
              f"voltage across a gate oxide of the clamp over the whole run.", ""]
-
-    header = ["i_level (A)"]
-    for corner in CORNERS:
-        header += [f"{corner} v_qs (V)", f"{corner} i_qs (A)", f"{corner} i_after (uA)",
-                   f"{corner} v_oxide_max (V)"]
-    lines.append("| " + " | ".join(header) + " |")
-    lines.append("|" + "---|" * len(header))
-
-    for level in LEVELS:
-        row = [level]
-        for corner in CORNERS:
-            result = results[(level, corner)]
-            row += ["failed"] * len(FIGURES) if isinstance(result, RunError) else list(cells(result))
-        lines.append("| " + " | ".join(row) + " |")
-
-    failures = [result for result in results.values() if isinstance(result, RunError)]
-    if failures:
-        lines += ["", "Failed runs:", ""] + [f"- {failure}" for failure in failures]
-    return "\n".join(lines) + "\n"
+    header = corner_header("i_level (A)", CORNERS, ["v_qs (V)", "i_qs (A)", "i_after (uA)", "v_oxide_max (V)"])
+    rows = corner_rows(LEVELS, CORNERS, results, str, len(FIGURES), cells)
+    return markdown(intro, header, rows, [("Failed runs", failed(results))])
 
 
 def curves(results):
@@ -111,12 +89,7 @@ def curves(results):
 
 
 def plot(points, path):
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        fail("matplotlib is not installed (python3 -m pip install matplotlib)")
+    plt = pyplot()
 
     figure, axes = plt.subplots(figsize=(5.6, 4.2), dpi=100)
     for corner, pairs in points.items():
@@ -131,11 +104,7 @@ def plot(points, path):
     axes.legend(loc="upper left", fontsize=8)
     figure.tight_layout()
 
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    plt.close(figure)
-    if not path.is_file() or path.stat().st_size == 0:
-        fail(f"matplotlib wrote no figure {path}")
+    save(figure, path)
 
 
 # ----------------------------------------------------------------------------
@@ -144,19 +113,13 @@ def plot(points, path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="TLP curve and release current over level and corner")
-    parser.add_argument("--out", default=OUT)
+    parser = sweep_parser("TLP curve and release current over level and corner", OUT)
     parser.add_argument("--plot", default=PLOT, help="PNG path of the curve")
-    parser.add_argument("--no-run", action="store_true",
-                        help="read the run folders of an earlier sweep")
     args = parser.parse_args()
 
     out = ROOT / args.out
     command = sweep_command(CONFIG, BENCH, CORNERS, "i_level", LEVELS, args.out, JOBS)
-    if not args.no_run:
-        run_sweep(out, command, timeout=7200)
-    elif not out.is_dir():
-        fail(f"no sweep folder {out}")
+    sweep_or_reuse(out, command, args.no_run, timeout=7200)
 
     results = collect(out)
 
