@@ -728,15 +728,9 @@ def simulate(parameters, stress, step_max=100e-12, stop_outside=True, scale=1.0)
     clamp, gate, det = states[:, 0], states[:, 1], states[:, 2]
     bfet_current = np.array([p.bfet(v, g)[0] for v, g in zip(clamp, gate)])
     generator = np.array([stress.generator(t) for t in time])
-    if stress.supply is None:
-        r_total = stress.r_source + stress.r_metal
-        current = (generator - clamp) / r_total
-        pad = clamp + stress.r_metal * current
-        return Waveforms(time, clamp, gate, det, pad, current, bfet_current)
-
     solved = np.array([stress.inflow(v_gen, v)[:2] for v_gen, v in zip(generator, clamp)])
     pad, current = solved[:, 0], solved[:, 1]
-    supply = np.array([stress.supply.current(v) for v in pad])
+    supply = None if stress.supply is None else np.array([stress.supply.current(v) for v in pad])
     return Waveforms(time, clamp, gate, det, pad, current, bfet_current, supply)
 
 
