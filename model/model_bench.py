@@ -69,8 +69,7 @@ class Domain:
     driver_low:  float       # V, DET and GATE
     cap_rail:    float       # V
     det_step:    float       # V
-    powered:     bool
-    vftlp:       bool
+    vftlp:       bool        # the clamp has a VF-TLP bench
 
     @property
     def top(self):
@@ -88,10 +87,10 @@ class Domain:
 DOMAINS = {
     "gintrig":   Domain("gintrig",   ROOT / "benches",
                         driver_rail=3.0, driver_low=-3.0, cap_rail=2.0, det_step=2.0,
-                        powered=True, vftlp=True),
+                        vftlp=True),
     "gintrig5v": Domain("gintrig5v", ROOT / "benches" / "gintrig5v",
                         driver_rail=5.0, driver_low=-5.5, cap_rail=3.0, det_step=3.0,
-                        powered=True, vftlp=False),
+                        vftlp=False),
 }
 
 
@@ -554,8 +553,7 @@ def main(argv=None):
 
     # bench decks, read before any run
     text, stress = stress_deck(domain.benches / "stress_1a.sp")
-    if domain.powered:
-        powered_text, powered = powered_deck(domain.benches / "powered.sp")
+    powered_text, powered = powered_deck(domain.benches / "powered.sp")
     if domain.vftlp:
         vftlp_text, vftlp = vftlp_deck(domain.benches / "vftlp_1a.sp")
 
@@ -583,16 +581,15 @@ def main(argv=None):
     }
 
     # the powered and fast-edge stresses
-    if domain.powered:
-        powered_transistors = transistor_powered(work, header, netlist, powered_text)
-        powered_waves, powered_peak = model_peak(parameters, powered, "powered")
-        figures.update({
-            "model_powered_peak":   powered_peak,
-            "powered_peak":         powered_transistors["vdd_peak"],
-            "powered_peak_error":   percent(powered_peak, powered_transistors["vdd_peak"]),
-            "model_powered_t_peak": vdd_peak_time(powered_waves),
-            "powered_t_peak":       powered_transistors["t_peak"],
-        })
+    powered_transistors = transistor_powered(work, header, netlist, powered_text)
+    powered_waves, powered_peak = model_peak(parameters, powered, "powered")
+    figures.update({
+        "model_powered_peak":   powered_peak,
+        "powered_peak":         powered_transistors["vdd_peak"],
+        "powered_peak_error":   percent(powered_peak, powered_transistors["vdd_peak"]),
+        "model_powered_t_peak": vdd_peak_time(powered_waves),
+        "powered_t_peak":       powered_transistors["t_peak"],
+    })
     if domain.vftlp:
         vftlp_transistors = transistor_vftlp(work, header, netlist, vftlp_text)
         vftlp_waves, vftlp_peak = model_peak(parameters, vftlp, "VF-TLP")
@@ -605,8 +602,7 @@ def main(argv=None):
         })
 
     figures["step_halving_stress"] = halving_change(parameters, stress, "1 A stress", stress_peak)
-    if domain.powered:
-        figures["step_halving_powered"] = halving_change(parameters, powered, "powered", powered_peak)
+    figures["step_halving_powered"] = halving_change(parameters, powered, "powered", powered_peak)
     if domain.vftlp:
         figures["step_halving_vftlp"] = halving_change(parameters, vftlp, "VF-TLP", vftlp_peak)
 
