@@ -6,7 +6,7 @@
 import sys
 
 from signoff_deck import ROOT
-from sweep_runs import (RunError, check_extracted, collect_runs, corner_header, corner_rows, failed, markdown,
+from sweep_runs import (RunError, collect_runs, corner_header, corner_rows, extracted_log, failed, markdown,
                         read_figures, sweep_command, sweep_or_reuse, sweep_parser, write_table)
 
 CONFIG  = "sweeps/gintrig_risetime.toml"
@@ -52,11 +52,7 @@ def read_log(path):
 
 
 def read_run(out, corner, rise):
-    folder = run_folder(out, corner, rise)
-    if not folder.is_dir():
-        raise RunError(f"no run folder {folder} for {corner} at t_rise={rise}")
-    check_extracted(folder / "cells.spice")
-    return read_log(folder / "run.log")
+    return read_log(extracted_log(run_folder(out, corner, rise), f"{corner} at t_rise={rise}"))
 
 
 # ----------------------------------------------------------------------------

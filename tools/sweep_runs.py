@@ -95,6 +95,14 @@ def read_figures(path, names):
     return figures
 
 
+def extracted_log(folder, where):
+    """The log of one run of the extracted macro, or the RunError that stops its reading."""
+    if not folder.is_dir():
+        raise RunError(f"no run folder {folder} for {where}")
+    check_extracted(folder / "cells.spice")
+    return folder / "run.log"
+
+
 def check_extracted(path):
     """The tables claim the extracted macro, so every run is held to it."""
     if not path.is_file():
