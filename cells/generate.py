@@ -17,7 +17,11 @@ SYMBOLS = {
     "gintrig5v_driver":   ("5 V driver symbol", [("VDD", "inout"), ("DET", "in"), ("GATE", "out"), ("VSS", "inout")]),
     "gintrig5v_keeper":   ("5 V keeper symbol", [("VDD", "inout"), ("GATE", "inout"), ("VSS", "inout")]),
     "gintrig5v_bfet":     ("5 V BFET array symbol", [("VDD", "inout"), ("GATE", "in"), ("VSS", "inout")]),
+    "gintrig":            ("Gintrig macro symbol", [("VDD", "inout"), ("VSS", "inout")]),
+    "gintrig5v":          ("Gintrig5v macro symbol", [("VDD", "inout"), ("VSS", "inout")]),
 }
+
+MACROS = ("gintrig", "gintrig5v")
 
 # BFET array
 BFET_DEVICES = 6
@@ -34,24 +38,23 @@ L = 0.18 um, a little over the minimum, because the drain sees
 up to 2.4 V during a stress, above the 1.8 V rating.
 {BFET_WIDTH} um per device because the kit bins stop at 1010 um."""
 
-# 5 V BFET array, on g5v0d10v5 devices
-BFET5V_DEVICES = 8
-BFET5V_WIDTH   = 500
-BFET5V_FINGERS = 25
+# 5 V BFET array, on g5v0d10v5 devices, one instance a finger
+BFET5V_DEVICES = 200
+BFET5V_WIDTH   = 20
+BFET5V_FINGERS = 1
 BFET5V_LENGTH  = 0.5
-BFET5V_LOADS   = (("C1", "100f", "GATE"), ("C2", "400f", "VDD"))
+BFET5V_ROW     = 20
 
-BFET5V_NOTE = f"""M1-M{BFET5V_DEVICES}: {BFET5V_DEVICES} x nfet_g5v0d10v5 {BFET5V_WIDTH} / {BFET5V_LENGTH} um, \
-{BFET5V_FINGERS} fingers of {BFET5V_WIDTH // BFET5V_FINGERS} um each,
-{BFET5V_DEVICES * BFET5V_FINGERS} fingers and {BFET5V_DEVICES * BFET5V_WIDTH} um in all. About 2,200 um holds the clamp
-node under the 5.0 V budget at 1 A, ss_hot; {BFET5V_DEVICES * BFET5V_WIDTH} um holds pad VDD
-under 4.5 V at 1 A and 7.0 V at 2 A at ss_hot, where the kit's clamp does not.
+BFET5V_NOTE = f"""M1-M{BFET5V_DEVICES}: {BFET5V_DEVICES} x nfet_g5v0d10v5 {BFET5V_WIDTH} / {BFET5V_LENGTH} um, one instance a finger,
+{BFET5V_DEVICES * BFET5V_WIDTH} um in all. About 2,200 um holds the clamp node under the
+5.0 V budget at 1 A, ss_hot; {BFET5V_DEVICES * BFET5V_WIDTH} um holds pad VDD under 4.5 V at 1 A
+and 7.0 V at 2 A at ss_hot, where the kit's clamp does not.
 L = 0.5 um, the g5v0d10v5 minimum, rated for a 10.5 V drain.
-{BFET5V_WIDTH} um per device because the kit bins stop at 1010 um.
-C1, C2: estimated wire loads of the gate comb and drain straps,
-twice the 1.8 V array's for its longer buses."""
+One instance a finger, as Magic extracts the array: every kit MOSFET
+carries fixed 50 ohm body resistances per instance, so a few wide
+instances would put ohms in the drain-junction path of a negative stress."""
 
-MOSFET = """C {{sky130_fd_pr/{model}.sym}} {x} -250 0 0 {{name=M{index}
+MOSFET = """C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name=M{index}
 L={length}
 W={width}
 nf={fingers}
@@ -76,8 +79,14 @@ def banner(name, description):
 def symbol(name, description, pins):
     half = (20 * len(pins) + 20) // 2
     lines = banner(f"{name}.sym", f"{description}, written by generate.py")
+
+    # A macro has no schematic of its own, so its symbol includes the SPICE
+    # assembly; without that xschem would write an empty subcircuit.
+    definition = ""
+    if name in MACROS:
+        definition = f'\nspice_sym_def="tcleval(.include [abs_sym_path {name}.spice])"'
     lines += ["G {}",
-              'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+              f'K {{type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"{definition}\n}}',
               "V {}", "S {}", "E {}",
               f"B 4 -60 -{half} 60 {half} {{}}"]
     for index, (pin, direction) in enumerate(pins):
@@ -96,7 +105,7 @@ def label(x, y, flip, index, net):
 
 def bfet_schematic(name="gintrig_bfet", model="nfet_01v8", devices=BFET_DEVICES,
                    width=BFET_WIDTH, fingers=BFET_FINGERS, length=BFET_LENGTH, note=BFET_NOTE,
-                   loads=()):
+                   row=BFET_DEVICES):
     text = "\n".join(banner(f"{name}.sch",
                             f"BFET array, {devices * width} um, written by generate.py")) + "\n"
     text += "G {}\nK {}\nV {}\nS {}\nE {}\n"
@@ -113,22 +122,15 @@ def bfet_schematic(name="gintrig_bfet", model="nfet_01v8", devices=BFET_DEVICES,
     # devices, each pin met by a label
     index = 4
     for device in range(1, devices + 1):
-        x = 40 + BFET_PITCH * (device - 1)
-        text += MOSFET.format(x=x, index=device, length=length, width=width, fingers=fingers,
+        x = 40 + BFET_PITCH * ((device - 1) % row)
+        y = -250 + 150 * ((device - 1) // row)
+        text += MOSFET.format(x=x, y=y, index=device, length=length, width=width, fingers=fingers,
                               model=model)
-        text += label(x + 20, -280, 1, index, "VDD")
-        text += label(x - 20, -250, 0, index + 1, "GATE")
-        text += label(x + 20, -250, 1, index + 2, "VSS")
-        text += label(x + 20, -220, 1, index + 3, "VSS")
+        text += label(x + 20, y - 30, 1, index, "VDD")
+        text += label(x - 20, y, 0, index + 1, "GATE")
+        text += label(x + 20, y, 1, index + 2, "VSS")
+        text += label(x + 20, y + 30, 1, index + 3, "VSS")
         index += 4
-
-    # estimated wire loads, each to VSS
-    for number, (device, value, net) in enumerate(loads):
-        x = 40 + 200 * number
-        text += (f'C {{devices/capa.sym}} {x} -120 0 0 {{name={device} m=1 value={value} '
-                 f'footprint=1206 device="wire load"}}\n')
-        text += label(x, -150, 1, index, net) + label(x, -90, 1, index + 1, "VSS")
-        index += 2
     return text
 
 
@@ -144,7 +146,7 @@ def main():
     (out / "gintrig_bfet.sch").write_text(bfet_schematic())
     (out / "gintrig5v_bfet.sch").write_text(
         bfet_schematic("gintrig5v_bfet", "nfet_g5v0d10v5", BFET5V_DEVICES, BFET5V_WIDTH,
-                       BFET5V_FINGERS, BFET5V_LENGTH, BFET5V_NOTE, BFET5V_LOADS))
+                       BFET5V_FINGERS, BFET5V_LENGTH, BFET5V_NOTE, BFET5V_ROW))
 
 
 if __name__ == "__main__":

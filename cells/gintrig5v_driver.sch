@@ -13,10 +13,15 @@ The hold at ss_cold bounds it from below (30 um keeps 0.9 at ss_hot
 only just) and the release 2 us after the 5.5 V ramp at ff_hot from
 above (about 1.5 mm). 200 um sits near the middle of that window in
 ratio, and charges the 4000 um BFET gate within the 10 ns edge.} 100 -330 0 0 0.3 0.3 {}
-T {Driver NMOS: nfet_g5v0d10v5 1 / 0.5 um, the release's lever. While
-the clamp regulates after a fast ramp it sets how far the rail sits
-above DET, and so how fast DET charges: at 0.42 / 8 um even a 35 um
-PMOS draws 35 mA at 2 us. The hold keeps its margin at 1 / 0.5 um.} 100 -70 0 0 0.3 0.3 {}
+T {Driver NMOS: nfet_g5v0d10v5 0.42 / 1.5 um, bounded from both sides.
+Release at ff_hot bounds it from above in L: weak, the rail sits high
+above DET while the clamp regulates after a fast ramp, and DET charges
+slowly (0.42 / 2.7 draws 1.0 mA at 2 us, 0.42 / 3 draws 3.7 mA). The
+HBM tail at 4 kV bounds it from below: strong, GATE falls while the
+pad is still above 5.5 V (0.55 / 1 leaves 4.5 to 9.4 V after 4 kV,
+0.7 / 1 leaves 5.3 to 10.0 V). 0.42 / 1 to 0.42 / 2 meet both, and
+W/L = 0.28 sits near the middle of 0.16 to 0.55 in ratio. 0.42 / 2
+drew 0.29 mA at 2 us on the extraction, too near the release edge.} 100 -70 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
 C {devices/ipin.sym} -200 -250 0 0 {name=p2 lab=DET}
 C {devices/opin.sym} -200 -200 0 0 {name=p3 lab=GATE}
@@ -36,8 +41,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 -110 0 0 {name=M2
-L=0.5
-W=1
+L=1.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

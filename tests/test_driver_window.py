@@ -17,8 +17,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import driver_window  # noqa: E402
 import signoff_deck  # noqa: E402
-from driver_window import (BFET_VARIANTS, DRIVER_VARIANTS, bench_runs, read_run, release_points, run,  # noqa: E402
-                           stored, table, window)
+from driver_window import (BFET_VARIANTS, DETECTOR_VARIANTS, DRIVER_VARIANTS, bench_runs,  # noqa: E402
+                           longest_release, nmos_window, read_run, release_points, run, stored, table,
+                           window)
 from signoff_deck import edited  # noqa: E402
 from sweep_runs import RunError, RunTimeout, write_table  # noqa: E402
 from test_powered_study import row  # noqa: E402
@@ -27,8 +28,11 @@ from test_powered_study import row  # noqa: E402
 CELLS = (CASES / "driver_window_cells.spice").read_text()
 
 STRESS_FIGURES = ["vdd_peak", "clamp_peak", "gate_hold_min"]
+HBM_FIGURES    = ["vdd_residual", "vdd_peak"]
 
-ALL_VARIANTS = DRIVER_VARIANTS | BFET_VARIANTS
+ALL_VARIANTS = DRIVER_VARIANTS | BFET_VARIANTS | DETECTOR_VARIANTS
+
+BFET_LINE = re.compile(r"^XM\d+ VDD GATE VSS VSS ", re.MULTILINE)
 
 
 def changed_lines(before, after):
@@ -50,22 +54,38 @@ def device(line):
 @pytest.mark.parametrize("name", sorted(ALL_VARIANTS))
 def test_every_variant_applies(name):
     changed = edited(CELLS, ALL_VARIANTS[name]["edits"], name)
-    assert len(changed.splitlines()) == len(CELLS.splitlines())
+    instances = len(BFET_LINE.findall(changed)) - len(BFET_LINE.findall(CELLS))
+    assert len(changed.splitlines()) == len(CELLS.splitlines()) + instances
 
 
-def test_first_cut_variants_leave_the_netlist():
-    assert edited(CELLS, DRIVER_VARIANTS["pmos_w200"]["edits"], "pmos_w200") == CELLS
+def test_schematic_sizes_leave_the_netlist():
+    assert edited(CELLS, DRIVER_VARIANTS["nmos_w0.42_l1.5"]["edits"], "nmos_w0.42_l1.5") == CELLS
     assert edited(CELLS, BFET_VARIANTS["bfet_w4000"]["edits"], "bfet_w4000") == CELLS
+    assert edited(CELLS, DETECTOR_VARIANTS["resistor_x1"]["edits"], "resistor_x1") == CELLS
 
 
-def test_pmos_width_edit_hits_the_driver_pmos_alone():
+def test_pmos_width_edit_hits_the_driver_alone():
     changed = changed_lines(CELLS, edited(CELLS, DRIVER_VARIANTS["pmos_w1000"]["edits"], "pmos_w1000"))
-    assert len(changed) == 1
-    old, new = changed[0]
+    assert len(changed) == 2
+    (old, new), (old_nmos, new_nmos) = changed
     assert device(old) == ("XM1", "GATE DET VDD VDD", {"l": "0.5", "w": "200", "nf": "10"})
     assert device(new) == ("XM1", "GATE DET VDD VDD", {"l": "0.5", "w": "1000", "nf": "50"})
     assert "sky130_fd_pr__pfet_g5v0d10v5" in new
     assert new.split(" nf=50 ")[1] == old.split(" nf=10 ")[1]
+
+    # the PMOS sweep runs at the first-cut NMOS
+    assert device(old_nmos) == ("XM2", "GATE DET VSS VSS", {"l": "1.5", "w": "0.42", "nf": "1"})
+    assert device(new_nmos) == ("XM2", "GATE DET VSS VSS", {"l": "0.5", "w": "1", "nf": "1"})
+
+
+@pytest.mark.parametrize("name, sizes", [
+    ("nmos_w0.42_l2",   {"l": "2", "w": "0.42", "nf": "1"}),
+    ("nmos_w0.7_l1",    {"l": "1", "w": "0.7", "nf": "1"}),
+    ("nmos_w1_l0.5",    {"l": "0.5", "w": "1", "nf": "1"}),
+])
+def test_nmos_edit_hits_the_driver_nmos_alone(name, sizes):
+    changed = changed_lines(CELLS, edited(CELLS, DRIVER_VARIANTS[name]["edits"], name))
+    assert [device(new) for _, new in changed] == [("XM2", "GATE DET VSS VSS", sizes)]
 
 
 def test_weak_nmos_edit_leaves_the_keeper():
@@ -79,22 +99,39 @@ def test_weak_nmos_edit_leaves_the_keeper():
     assert len(keeper) == 1 and "l=20 w=0.42" in keeper[0]
 
 
-def test_bfet_edit_hits_the_eight_devices():
+def bfet_lines(netlist):
+    body = netlist.split(".subckt gintrig5v_bfet ")[1].split(".ends gintrig5v_bfet")[0]
+    return [line for line in body.splitlines() if line.strip()][1:]
+
+
+def test_bfet_edit_rewrites_the_array():
     after = edited(CELLS, BFET_VARIANTS["bfet_w3000"]["edits"], "bfet_w3000")
-    changed = changed_lines(CELLS, after)
-    assert [device(new)[0] for _, new in changed] == [f"XM{index}" for index in range(1, 9)]
-    for _, new in changed:
-        assert device(new)[1:] == ("VDD GATE VSS VSS", {"l": "0.5", "w": "375", "nf": "19"})
-    assert "C1 GATE VSS 100f m=1" in after and "C2 VDD VSS 400f m=1" in after
+    before_lines, after_lines = bfet_lines(CELLS), bfet_lines(after)
+    assert len(before_lines) == 200 and len(after_lines) == 150
+    assert [device(line)[0] for line in after_lines] == [f"XM{index}" for index in range(1, 151)]
+    for line in after_lines:
+        assert device(line)[1:] == ("VDD GATE VSS VSS", {"l": "0.5", "w": "20", "nf": "1"})
+        assert line.split(" nf=1 ")[1] == before_lines[0].split(" nf=1 ")[1]
+        assert "sky130_fd_pr__nfet_g5v0d10v5" in line
+
+    # the other leaves are untouched
+    outside = [line for line in after.splitlines() if line not in after_lines]
+    assert outside == [line for line in CELLS.splitlines() if line not in before_lines]
+
+
+def test_bfet_width_that_is_no_whole_count_of_fingers():
+    variant = driver_window.bfet_edits(2210)
+    after = bfet_lines(edited(CELLS, variant, "bfet_w2210"))
+    assert len(after) == 110
+    assert {device(line)[2]["w"] for line in after} == {"20.0909"}
 
 
 @pytest.mark.parametrize("name", sorted(ALL_VARIANTS))
 def test_fingers_stay_near_20_um(name):
-    for _, new in changed_lines(CELLS, edited(CELLS, ALL_VARIANTS[name]["edits"], name)):
-        _, nodes, sizes = device(new)
-        if nodes == "GATE DET VSS VSS":
-            continue
-        assert 15 <= float(sizes["w"]) / int(sizes["nf"]) <= 25
+    for line in edited(CELLS, ALL_VARIANTS[name]["edits"], name).splitlines():
+        _, nodes, sizes = device(line) if line.startswith("XM") else (None, None, None)
+        if nodes in ("GATE DET VDD VDD", "VDD GATE VSS VSS"):
+            assert 15 <= float(sizes["w"]) / int(sizes["nf"]) <= 25, line
 
 
 def test_edit_that_matches_nothing_fails():
@@ -112,8 +149,22 @@ def test_edit_that_matches_two_lines_fails():
 
 def test_bfet_edit_with_a_device_missing_fails():
     missing = "\n".join(line for line in CELLS.splitlines() if not line.startswith("XM8 VDD GATE VSS VSS"))
-    with pytest.raises(SystemExit, match=r"bfet_w5000: '\^\(XM8 .* matches 0 lines"):
+    with pytest.raises(SystemExit, match=r"bfet_w5000: '\^XM1 VDD GATE .* matches 0 lines"):
         edited(missing, BFET_VARIANTS["bfet_w5000"]["edits"], "bfet_w5000")
+
+
+def test_bfet_edit_with_a_device_too_many_fails():
+    line = next(line for line in CELLS.splitlines() if line.startswith("XM200 VDD GATE VSS VSS"))
+    extra = CELLS.replace(line, line + "\n" + line.replace("XM200", "XM201"))
+    with pytest.raises(SystemExit, match=r"bfet_w2000: .* matches 0 lines"):
+        edited(extra, BFET_VARIANTS["bfet_w2000"]["edits"], "bfet_w2000")
+
+
+def test_bfet_edit_with_a_wider_finger_fails():
+    line = next(line for line in CELLS.splitlines() if line.startswith("XM57 VDD GATE VSS VSS"))
+    wider = CELLS.replace(line, line.replace(" w=20 ", " w=40 "))
+    with pytest.raises(SystemExit, match=r"bfet_w3000: .* matches 0 lines"):
+        edited(wider, BFET_VARIANTS["bfet_w3000"]["edits"], "bfet_w3000")
 
 
 # ----------------------------------------------------------------------------
@@ -179,7 +230,9 @@ DRIVER_FIGURES = {
     "stress_1a": {"vdd_peak": 3.93, "clamp_peak": 3.39, "gate_hold_min": 0.98},
     "ramp_fast": {"i_2us": 2.75e-6, "i_3us": 2.09e-6},
     "step":      {"i_peak": 43.6e-6},
-    "standby":   {"i_standby": 2.07e-6},
+    "standby":   {"i_standby": 1.07e-6},
+    "hbm_4kv":   {"vdd_peak": 6.83, "vdd_residual": 0.0526},
+    "hbm_2kv":   {"vdd_peak": 3.64, "vdd_residual": 0.0517},
 }
 
 
@@ -191,7 +244,8 @@ def driver_results(variants, **changes):
             for corner in corners:
                 found[(variant, bench, corner)] = dict(DRIVER_FIGURES[bench])
     for key, value in changes.items():
-        variant, bench, corner = key.split(".")
+        # a variant's name may hold a decimal point, so split from the right
+        variant, bench, corner = key.rsplit(".", 2)
         found[(variant, bench, corner)] = value
     return found
 
@@ -200,7 +254,19 @@ def test_driver_row_holds_sizes_and_figures():
     cells = row(table("driver", driver_results(["pmos_w35_nmos_weak"]), ["pmos_w35_nmos_weak"]),
                 "pmos_w35_nmos_weak")
     assert cells == ["pmos_w35_nmos_weak", "35", "2", "0.42 / 8", "0.980", "0.980", "3.930",
-                     "2.75", "2.09", "43.6", "43.6", "2070", "2070"]
+                     "2.75", "2.09", "43.6", "43.6", "1070", "1070",
+                     "0.053", "0.053", "0.053", "0.053", "0.052", "6.830"]
+
+
+def test_tail_columns_read_their_corner():
+    found = driver_results(["nmos_w0.7_l1"], **{
+        "nmos_w0.7_l1.hbm_4kv.ss_cold": {"vdd_peak": 6.03, "vdd_residual": 9.94},
+        "nmos_w0.7_l1.hbm_4kv.ss_hot":  {"vdd_peak": 7.63, "vdd_residual": 7.41},
+        "nmos_w0.7_l1.hbm_2kv.ss_cold": {"vdd_peak": 3.64, "vdd_residual": 0.002},
+    })
+    cells = row(table("driver", found, ["nmos_w0.7_l1"]), "nmos_w0.7_l1")
+    assert cells[:4] == ["nmos_w0.7_l1", "200", "10", "0.7 / 1"]
+    assert cells[13:] == ["0.053", "9.940", "7.410", "0.053", "0.002", "7.630"]
 
 
 def test_timeout_is_recorded_as_a_timeout(tmp_path):
@@ -243,6 +309,141 @@ def test_window_takes_hold_and_release():
     text = table("driver", found, variants)
     assert "PMOS W 50 um." in text
     assert "Not judged, a run failed: PMOS W 200 um." in text
+
+
+# ----------------------------------------------------------------------------
+# NMOS window
+# ----------------------------------------------------------------------------
+
+TAIL_VARIANTS = [driver_window.nmos_name(size) for size in driver_window.TAIL_NMOS]
+
+
+def tail_results(**changes):
+    return driver_results(TAIL_VARIANTS, **changes)
+
+
+def test_nmos_window_with_every_bound_met():
+    assert nmos_window(tail_results()) == (driver_window.TAIL_NMOS, [])
+
+
+# each change puts one variant out by one figure, above or below its bound
+OUT_OF_WINDOW = {
+    "nmos_w1_l0.5.hbm_4kv.ss_cold":    {"vdd_peak": 6.03, "vdd_residual": 9.94},
+    "nmos_w0.55_l1.hbm_4kv.ss_cold":   {"vdd_peak": 5.98, "vdd_residual": 9.43},
+    "nmos_w0.42_l1.hbm_4kv.tt":        {"vdd_peak": 6.30, "vdd_residual": 6.95},
+    "nmos_w0.7_l1.hbm_4kv.ff_hot":     {"vdd_peak": 6.85, "vdd_residual": 5.51},
+    "nmos_w0.42_l3.ramp_fast.ff_hot":  {"i_2us": 1.2e-3, "i_3us": 2e-6},
+    "nmos_w0.42_l2.7.hbm_2kv.ss_cold": {"vdd_peak": 3.64, "vdd_residual": 5.6},
+}
+
+
+def test_nmos_window_drops_each_bound_missed():
+    inside, unjudged = nmos_window(tail_results(**OUT_OF_WINDOW))
+    assert inside == [(0.42, 1.5), (0.42, 2)] and unjudged == []
+
+
+@pytest.mark.parametrize("change, value", [
+    ("stress_1a.ss_cold", {"vdd_peak": 3.9, "clamp_peak": 3.4, "gate_hold_min": 0.89}),
+    ("stress_1a.ss_hot",  {"vdd_peak": 3.9, "clamp_peak": 3.4, "gate_hold_min": 0.89}),
+    ("hbm_4kv.tt",        {"vdd_peak": 6.3, "vdd_residual": 5.5}),
+    ("hbm_4kv.ss_hot",    {"vdd_peak": 8.0, "vdd_residual": 0.01}),
+    ("step.ss_cold",      {"i_peak": 1.5e-3}),
+    ("standby.tt",        {"i_standby": 2.5e-6}),
+    ("standby.ff_hot",    {"i_standby": 150e-6}),
+])
+def test_nmos_window_bound(change, value):
+    found = tail_results(**{f"nmos_w0.42_l2.{change}": value})
+    inside, _ = nmos_window(found)
+    assert (0.42, 2) not in inside and (0.42, 1.5) in inside
+
+
+def test_nmos_window_leaves_a_failed_run_unjudged():
+    found = tail_results(**{"nmos_w0.42_l1.5.hbm_4kv.ss_hot": RunTimeout("stopped"),
+                            "nmos_w0.42_l3.hbm_2kv.ss_cold": RunError("ngspice exited with 1")})
+    inside, unjudged = nmos_window(found)
+    assert unjudged == [(0.42, 1.5), (0.42, 3)]
+    assert (0.42, 1.5) not in inside and (0.42, 2) in inside
+    text = table("driver", found, TAIL_VARIANTS)
+    assert "Not judged, a run failed: NMOS W / L 0.42 / 1.5, 0.42 / 3 um." in text
+
+
+def test_nmos_window_refuses_a_missing_residual():
+    found = tail_results()
+    del found[("nmos_w0.7_l1", "hbm_4kv", "ff_hot")]["vdd_residual"]
+    with pytest.raises(SystemExit, match="nmos_w0.7_l1 printed no vdd_residual"):
+        nmos_window(found)
+
+
+def test_nmos_window_in_the_table():
+    text = table("driver", tail_results(**OUT_OF_WINDOW), TAIL_VARIANTS)
+    assert text.rstrip().endswith("NMOS W / L 0.42 / 1.5, 0.42 / 2 um.")
+    # nmos_w1_l0.5 is the first-cut NMOS at the 200 um PMOS, which the
+    # PMOS window judges too
+    assert "PMOS W 200 um." in text
+
+
+def test_pmos_sweep_alone_has_no_nmos_window():
+    text = table("driver", driver_results(["pmos_w50"]), ["pmos_w50"])
+    assert "Window at the 200 um PMOS" not in text and "PMOS W 50 um." in text
+
+
+# ----------------------------------------------------------------------------
+# Detector edge
+# ----------------------------------------------------------------------------
+
+DETECTOR_FIGURES = {"block_detector": {"t_det_63": 200.0}, "stress_1a": {"gate_hold_min": 0.97},
+                    "ramp_fast": {"i_2us": 24e-6}}
+
+
+def detector_results(releases):
+    """Figures of every detector run; releases give i_2us and t_det_63 at ff_hot by scale."""
+    found = {}
+    for scale, (i_2us, t_det) in releases.items():
+        name = f"resistor_x{scale:g}"
+        for bench, (corners, _) in bench_runs(driver_window.DETECTOR_COLUMNS).items():
+            for corner in corners:
+                found[(name, bench, corner)] = dict(DETECTOR_FIGURES[bench])
+        found[(name, "ramp_fast", "ff_hot")] = {"i_2us": i_2us}
+        found[(name, "block_detector", "ff_hot")] = {"t_det_63": t_det}
+    return found
+
+
+RELEASES = {1: (24e-6, 218.0), 1.02: (0.4e-3, 222.4), 1.04: (1.6e-3, 226.7), 1.06: (0.9e-3, 231.1)}
+
+
+def test_longest_release_stops_at_the_first_miss():
+    assert longest_release(detector_results(RELEASES)) == (1.02, 222.4)
+
+
+def test_longest_release_reads_every_order():
+    shuffled = dict(reversed(list(detector_results(RELEASES).items())))
+    assert longest_release(shuffled) == (1.02, 222.4)
+
+
+def test_longest_release_stops_at_a_failed_run():
+    found = detector_results(RELEASES)
+    found[("resistor_x1.02", "ramp_fast", "ff_hot")] = RunError("ngspice exited with 1")
+    assert longest_release(found) == (1, 218.0)
+
+
+def test_longest_release_with_none_released():
+    assert longest_release(detector_results({1: (5.8e-3, 218.0)})) is None
+    text = table("detector", detector_results({1: (5.8e-3, 218.0)}), ["resistor_x1"])
+    assert text.rstrip().endswith("with every shorter one: none.")
+
+
+def test_longest_release_refuses_a_missing_time():
+    found = detector_results(RELEASES)
+    found[("resistor_x1.02", "block_detector", "ff_hot")] = {}
+    with pytest.raises(SystemExit, match="resistor_x1.02 printed no"):
+        longest_release(found)
+
+
+def test_detector_edge_in_the_table():
+    found = detector_results(RELEASES)
+    text = table("detector", found, [f"resistor_x{scale:g}" for scale in RELEASES])
+    assert text.rstrip().endswith("scale 1.02, t_det_63 222.4 ns at ff_hot.")
+    assert row(text, "resistor_x1.04")[1:3] == ["1.04", "55.19"]
 
 
 def test_unknown_variant_fails(monkeypatch):

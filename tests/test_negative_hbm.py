@@ -20,10 +20,13 @@ C_HBM       = 100e-12
 R_HBM       = 1500.0
 L_HBM       = 7.5e-6
 T_HBM_END   = 2e-6
+T_HBM_5V    = 4e-6
+T_RESIDUAL  = 3.9e-6
 R_ARRAY_MIN = 0.2
 
 HBM_DECKS = sorted(HBM_VOLTAGE)
 ALL_DECKS = ["negative_1a"] + HBM_DECKS
+HBM_SHARED = BENCHES / "common" / "hbm.inc"
 
 # ----------------------------------------------------------------------------
 # Stand-in values
@@ -56,6 +59,20 @@ HBM_CORNERS = [
 
 HBM_QUIET = {"v_early": 0.5, "v_first": 1.0, "v_second": 0.8, "v_kick": 0.0, "v_late": 0.6}
 
+# corners of the clamp node in hbm_tail_load.spice
+TAIL_CORNERS = [
+    (0,        0),
+    (10e-9,    "v_first"),
+    (1e-6,     "v_first"),
+    (1.1e-6,   "v_drop"),
+    (3e-6,     "v_drop"),
+    (4e-6,     "v_end"),
+]
+
+# a climb through 3.9 us, or a fall, so that a read at the run's end differs
+TAIL_RISING  = {"v_first": 4.0, "v_drop": 1.0, "v_end": 3.0}
+TAIL_FALLING = {"v_first": 4.0, "v_drop": 3.0, "v_end": 1.0}
+
 # ----------------------------------------------------------------------------
 # Answers by hand
 # ----------------------------------------------------------------------------
@@ -66,16 +83,16 @@ def negative_depth(v_clamp):
     return v_clamp + (V_NEGATIVE - v_clamp) * R_METAL / (R_GEN + R_METAL)
 
 
-def clamp_corners(params):
+def clamp_corners(params, listed=HBM_CORNERS):
     corners = []
-    for time, level in HBM_CORNERS:
+    for time, level in listed:
         if isinstance(level, str):
             level = -params[level[1:]] if level.startswith("-") else params[level]
         corners.append((time, float(level)))
     return corners
 
 
-def hbm_waveforms(v_hbm, params, step=1e-12):
+def hbm_waveforms(v_hbm, params, step=1e-12, listed=HBM_CORNERS, end=T_HBM_END):
     """Branch current and pad VDD of the HBM network into the forced clamp node.
 
     Between two corners the clamp node is v0 + slope * t, which the current
@@ -87,7 +104,8 @@ def hbm_waveforms(v_hbm, params, step=1e-12):
     s1 = (-resistance + root) / (2 * L_HBM)
     s2 = (-resistance - root) / (2 * L_HBM)
 
-    corners = clamp_corners(params) + [(T_HBM_END, 0.0)]
+    corners = clamp_corners(params, listed)
+    corners += [(end, corners[-1][1])] if corners[-1][0] < end else []
     v_cap, current = v_hbm, 0.0
     times, currents, pads = [], [], []
     for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
@@ -119,8 +137,21 @@ def hbm_figures(v_hbm, params):
             "vdd_after_peak": pad[peak:].max()}
 
 
+def tail_figures(v_hbm, params):
+    """Peak and residual of a 4 us run into the tail stand-in."""
+    times, _, pad = hbm_waveforms(v_hbm, params, step=1e-11, listed=TAIL_CORNERS, end=T_HBM_5V)
+    return {"vdd_peak": pad.max(), "vdd_residual": float(np.interp(T_RESIDUAL, times, pad))}
+
+
 # The closed form against the free discharge into a short, whose peak is
 # V (e^(s1 t) - e^(s2 t)) / (L (s1 - s2)) at t = ln(s2 / s1) / (s1 - s2)
+def test_tail_closed_form_residual():
+    expected = TAIL_RISING["v_drop"] + 0.9 * (TAIL_RISING["v_end"] - TAIL_RISING["v_drop"])
+    residual = tail_figures(2000, TAIL_RISING)["vdd_residual"]
+    assert residual == pytest.approx(expected, rel=1e-3)
+    assert residual != pytest.approx(TAIL_RISING["v_end"], rel=0.01)
+
+
 def test_hbm_closed_form_short():
     resistance = R_HBM + R_METAL
     root = np.sqrt(resistance ** 2 - 4 * L_HBM / C_HBM)
@@ -183,6 +214,17 @@ def test_hbm_figure(tmp_path, deck, params, name):
     assert run.figure(name) == pytest.approx(expected, rel=TOLERANCE), run.log()
 
 
+# A 2 us run reaches no 3.9 us, so it prints no residual, and still prints
+# every other figure without an error.
+@pytest.mark.parametrize("deck", HBM_DECKS)
+def test_short_run_prints_no_residual(tmp_path, deck):
+    run = run_deck(tmp_path, deck, "hbm_load.spice", **HBM_QUIET)
+    assert "vdd_residual" not in run.figures, run.log()
+    assert not run.reported_error(), run.log()
+    assert run.figure("vdd_peak") == pytest.approx(hbm_figures(HBM_VOLTAGE[deck], HBM_QUIET)["vdd_peak"],
+                                                   rel=TOLERANCE)
+
+
 # ----------------------------------------------------------------------------
 # Gate-oxide voltage
 # ----------------------------------------------------------------------------
@@ -218,18 +260,32 @@ def test_oxide_negative(tmp_path, params, expected):
 # ----------------------------------------------------------------------------
 
 
+def code_lines(path):
+    lines = [line.strip().lower() for line in path.read_text().splitlines()]
+    return [line for line in lines if line and not line.startswith("*")]
+
+
+HBM_RUNS = [pytest.param(BENCHES / f"{deck}.sp", deck, "2u", id=deck) for deck in HBM_DECKS] + \
+           [pytest.param(BENCHES / "gintrig5v" / f"{deck}.sp", deck, "4u", id=f"gintrig5v-{deck}")
+            for deck in HBM_DECKS]
+
+
 # An .ic or a second ic= would start another node charged, and a missing uic
-# would drop the capacitor's ic=.
-@pytest.mark.parametrize("deck", HBM_DECKS)
-def test_hbm_starts_from_charged_capacitor(deck):
-    lines = [line.strip().lower() for line in (BENCHES / f"{deck}.sp").read_text().splitlines()]
-    code = [line for line in lines if line and not line.startswith("*")]
+# would drop the capacitor's ic=. The network and run are in the shared file,
+# the level and run length in each deck.
+@pytest.mark.parametrize("path, deck, stop", HBM_RUNS)
+def test_hbm_starts_from_charged_capacitor(path, deck, stop):
+    own, shared = code_lines(path), code_lines(HBM_SHARED)
+    assert own.count('.include "$root/benches/common/hbm.inc"') == 1
+    code = own + shared
     assert [line for line in code if "ic=" in line.replace(" ", "")] == \
         ["chbm  charge 0     100p ic={v_hbm}"]
     assert not [line for line in code if line.startswith((".ic", ".nodeset"))]
     tran = [line for line in code if line.startswith("tran ")]
-    assert len(tran) == 1 and tran[0].split()[-1] == "uic", tran
-    assert f".param v_hbm   = {HBM_VOLTAGE[deck]:.0f}" in code
+    assert tran == ["tran 5p $&t_end 0 1n uic"], tran
+    assert ".csparam t_end = {t_stop}" in shared
+    assert f".param v_hbm   = {HBM_VOLTAGE[deck]:.0f}" in own
+    assert f".param t_stop  = {stop}" in own
 
 
 # tests/test_r_array.py holds r_array at or above the drawn figure and the

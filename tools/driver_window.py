@@ -16,27 +16,40 @@ from signoff_deck import BUILD, ROOT, composed_decks, fail, prepare, spice_envir
 from sweep_runs import RunError, RunTimeout, markdown, read_figures, write_table
 
 CONFIG  = "signoff/gintrig5v.toml"
-JOBS    = 3
+JOBS    = 2
 TIMEOUT = 600
 FINGER  = 20
 HOLD    = 0.9
 RELEASE = 1e-3
 STOPPED = "time-out:"
 
+# limits of the rows that bound the driver NMOS (architecture, section 13.1)
+TAIL      = 5.5
+HBM_PEAK  = 8.0
+STEP      = 1e-3
+STANDBY   = {"tt": 2e-6, "ff_hot": 100e-6}
+
 # ----------------------------------------------------------------------------
 # Variants of the leaf netlists
 # ----------------------------------------------------------------------------
-# Each edit rewrites one device line of the schematic netlist that signoff
-# composes, and must match that line alone. Sizes that stay at the first cut
+# Each edit rewrites the device lines of the schematic netlist that signoff
+# composes, and must match exactly once. Sizes that stay at the schematic's
 # are written back unchanged, so every variant also checks its baseline.
 
 DRIVER_PMOS = r"^(XM1 GATE DET VDD VDD sky130_fd_pr__pfet_g5v0d10v5) l=0\.5 w=200 nf=10 "
-DRIVER_NMOS = r"^(XM2 GATE DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5) l=0\.5 w=1 nf=1 "
-BFET_DEVICE = r"^(XM{index} VDD GATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5) l=0\.5 w=500 nf=25 "
-BFET_COUNT  = 8
+DRIVER_NMOS = r"^(XM2 GATE DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5) l=1\.5 w=0\.42 nf=1 "
 RESISTOR    = r"^(XR{index} \S+ \S+ VSS sky130_fd_pr__res_high_po_1p41) l=53\.07 "
 SEGMENTS    = 8
 SEGMENT     = 53.07
+
+# The BFET is one instance a finger, so a width is a count of 20 um
+# instances. The edit matches the whole array as one block, exactly
+# BFET_COUNT alike instances with no further one after them, and writes each
+# instance back with the first one's model and parameters.
+BFET_COUNT  = 200
+BFET_ARRAY  = (r"^XM1 VDD GATE VSS VSS (sky130_fd_pr__nfet_g5v0d10v5) l=0\.5 w=20 nf=1 (.*)\n"
+               rf"(?:XM\d+ VDD GATE VSS VSS \1 l=0\.5 w=20 nf=1 \2\n){{{BFET_COUNT - 1}}}"
+               r"(?!XM\d+ VDD GATE VSS VSS )")
 
 # NMOS sizes as width and length in um
 FIRST_NMOS = (1, 0.5)
@@ -46,7 +59,12 @@ WIDE_NMOS  = (2, 0.5)
 PMOS_WIDTHS      = [20, 30, 50, 100, 200, 500, 1000, 1500, 2000, 3000]
 WEAK_NMOS_WIDTHS = [35, 100, 350]
 BFET_WIDTHS      = [2000, 2200, 2600, 3000, 3500, 4000, 5000]
-RESISTOR_SCALES  = [0.65, 0.72, 0.8, 1, 1.3, 1.5, 1.7]
+RESISTOR_SCALES  = [0.65, 0.72, 0.8, 1, 1.02, 1.04, 1.06, 1.08, 1.1, 1.12, 1.15, 1.2]
+
+# The HBM tail bounds the NMOS from above and the release from below; 4 kV
+# sets the upper bound (design review, R35).
+TAIL_NMOS = [(0.42, 1), (0.42, 1.5), (0.42, 2), (0.42, 2.7), (0.42, 3), (0.55, 1), (0.7, 1), FIRST_NMOS]
+TAIL_PMOS = 200
 
 
 def fingers(width):
@@ -64,14 +82,20 @@ def nmos_edit(size):
 
 
 def bfet_edits(total):
-    width = total / BFET_COUNT
-    return [(BFET_DEVICE.format(index=index), rf"\1 l=0.5 w={width:g} nf={fingers(width)} ")
-            for index in range(1, BFET_COUNT + 1)]
+    count = fingers(total)
+    lines = "".join(rf"XM{index} VDD GATE VSS VSS \1 l=0.5 w={total / count:g} nf=1 \2\n"
+                    for index in range(1, count + 1))
+    return [(BFET_ARRAY, lines)]
 
 
 def resistor_edits(scale):
     return [(RESISTOR.format(index=index), rf"\1 l={SEGMENT * scale:.4g} ")
             for index in range(1, SEGMENTS + 1)]
+
+
+def nmos_name(size):
+    width, length = size
+    return f"nmos_w{width:g}_l{length:g}"
 
 
 def driver_variant(pmos, nmos):
@@ -82,6 +106,7 @@ DRIVER_VARIANTS = (
     {f"pmos_w{width}": driver_variant(width, FIRST_NMOS) for width in PMOS_WIDTHS}
     | {f"pmos_w{width}_nmos_weak": driver_variant(width, WEAK_NMOS) for width in WEAK_NMOS_WIDTHS}
     | {"pmos_w200_nmos_w2": driver_variant(200, WIDE_NMOS)}
+    | {nmos_name(size): driver_variant(TAIL_PMOS, size) for size in TAIL_NMOS}
 )
 
 BFET_VARIANTS = {f"bfet_w{total}": {"bfet": total, "edits": bfet_edits(total)} for total in BFET_WIDTHS}
@@ -114,6 +139,29 @@ DRIVER_COLUMNS = [
     ("step i_peak ss_cold (uA)",  "step",      "ss_cold", "i_peak",        1e6, amount),
     ("standby tt (nA)",           "standby",   "tt",      "i_standby",     1e9, amount),
     ("standby ff_hot (nA)",       "standby",   "ff_hot",  "i_standby",     1e9, amount),
+    ("4 kV residual tt (V)",      "hbm_4kv",   "tt",      "vdd_residual",  1,   places),
+    ("4 kV residual ss_cold (V)", "hbm_4kv",   "ss_cold", "vdd_residual",  1,   places),
+    ("4 kV residual ss_hot (V)",  "hbm_4kv",   "ss_hot",  "vdd_residual",  1,   places),
+    ("4 kV residual ff_hot (V)",  "hbm_4kv",   "ff_hot",  "vdd_residual",  1,   places),
+    ("2 kV residual ss_cold (V)", "hbm_2kv",   "ss_cold", "vdd_residual",  1,   places),
+    ("4 kV pad peak ss_hot (V)",  "hbm_4kv",   "ss_hot",  "vdd_peak",      1,   places),
+]
+
+# (bench, corner, figure, least, most) that an NMOS inside the window meets
+NMOS_BOUNDS = [
+    ("stress_1a", "ss_cold", "gate_hold_min", HOLD, None),
+    ("stress_1a", "ss_hot",  "gate_hold_min", HOLD, None),
+    ("ramp_fast", "ff_hot",  "i_2us",         None, RELEASE),
+    ("step",      "ff_hot",  "i_peak",        None, STEP),
+    ("step",      "ss_cold", "i_peak",        None, STEP),
+    ("standby",   "tt",      "i_standby",     None, STANDBY["tt"]),
+    ("standby",   "ff_hot",  "i_standby",     None, STANDBY["ff_hot"]),
+    ("hbm_4kv",   "tt",      "vdd_residual",  None, TAIL),
+    ("hbm_4kv",   "ss_cold", "vdd_residual",  None, TAIL),
+    ("hbm_4kv",   "ss_hot",  "vdd_residual",  None, TAIL),
+    ("hbm_4kv",   "ff_hot",  "vdd_residual",  None, TAIL),
+    ("hbm_2kv",   "ss_cold", "vdd_residual",  None, TAIL),
+    ("hbm_4kv",   "ss_hot",  "vdd_peak",      None, HBM_PEAK),
 ]
 
 BFET_COLUMNS = [
@@ -140,8 +188,8 @@ def driver_sizes(variant):
 
 
 def bfet_sizes(variant):
-    width = variant["bfet"] / BFET_COUNT
-    return [f"{variant['bfet']:g}", f"{BFET_COUNT} x {width:g} / {fingers(width)}"]
+    count = fingers(variant["bfet"])
+    return [f"{variant['bfet']:g}", f"{count} x {variant['bfet'] / count:g}"]
 
 
 def detector_sizes(variant):
@@ -154,21 +202,21 @@ STUDIES = {
         "variants": DRIVER_VARIANTS,
         "columns":  DRIVER_COLUMNS,
         "sizes":    (["PMOS W (um)", "PMOS nf", "NMOS W / L (um)"], driver_sizes),
-        "about":    "Driver variants of Gintrig5v on the schematic, the other leaves at the first cut.",
+        "about":    "Driver variants of Gintrig5v on the schematic, the other leaves as drawn there.",
     },
     "bfet": {
         "out":      "bfet_width",
         "variants": BFET_VARIANTS,
         "columns":  BFET_COLUMNS,
-        "sizes":    (["BFET W (um)", "devices x W (um) / nf"], bfet_sizes),
-        "about":    "BFET widths of Gintrig5v on the schematic, the other leaves at the first cut.",
+        "sizes":    (["BFET W (um)", "instances x W (um)"], bfet_sizes),
+        "about":    "BFET widths of Gintrig5v on the schematic, the other leaves as drawn there.",
     },
     "detector": {
         "out":      "detector_window",
         "variants": DETECTOR_VARIANTS,
         "columns":  DETECTOR_COLUMNS,
         "sizes":    (["resistor scale", "segment L (um)"], detector_sizes),
-        "about":    "Detector resistor lengths of Gintrig5v on the schematic, the other leaves at the first cut.",
+        "about":    "Detector resistor lengths of Gintrig5v on the schematic, the other leaves as drawn there.",
     },
 }
 
@@ -260,6 +308,54 @@ def window(results):
     return inside, unjudged
 
 
+def meets(result, figure, least, most):
+    value = result[figure]
+    return (least is None or value >= least) and (most is None or value < most)
+
+
+def nmos_window(results):
+    """NMOS sizes at the 200 um PMOS that meet every bound, and those that a failed run left unjudged."""
+    inside, unjudged = [], []
+    for size in TAIL_NMOS:
+        name = nmos_name(size)
+        needed = [(results.get((name, bench, corner)), figure, least, most)
+                  for bench, corner, figure, least, most in NMOS_BOUNDS]
+        if any(result is None for result, _, _, _ in needed):
+            continue
+        if any(isinstance(result, RunError) for result, _, _, _ in needed):
+            unjudged.append(size)
+            continue
+        missing = [figure for result, figure, _, _ in needed if figure not in result]
+        if missing:
+            fail(f"{name} printed no {', '.join(missing)}")
+        if all(meets(result, figure, least, most) for result, figure, least, most in needed):
+            inside.append(size)
+    return inside, unjudged
+
+
+def longest_release(results):
+    """Longest resistor scale that releases by 2 us at ff_hot with every shorter one, and its t_det_63 there."""
+    longest = None
+    for scale in sorted(RESISTOR_SCALES):
+        name = f"resistor_x{scale:g}"
+        ramp = results.get((name, "ramp_fast", "ff_hot"))
+        block = results.get((name, "block_detector", "ff_hot"))
+        if ramp is None or block is None:
+            continue
+        if isinstance(ramp, RunError) or isinstance(block, RunError):
+            break
+        if "i_2us" not in ramp or "t_det_63" not in block:
+            fail(f"{name} printed no i_2us or t_det_63 at ff_hot")
+        if ramp["i_2us"] >= RELEASE:
+            break
+        longest = (scale, block["t_det_63"])
+    return longest
+
+
+def sizes_text(sizes):
+    return ", ".join(f"{width:g} / {length:g}" for width, length in sizes)
+
+
 def table(study, results, variants):
     settings = STUDIES[study]
     size_header, sizes = settings["sizes"]
@@ -278,6 +374,20 @@ def table(study, results, variants):
                        f"under {RELEASE * 1e3:g} mA: PMOS W {listed} um."]
         if unjudged:
             closing.append(f"Not judged, a run failed: PMOS W {', '.join(f'{width:g}' for width in unjudged)} um.")
+        if any(nmos_name(size) in variants for size in TAIL_NMOS):
+            inside, unjudged = nmos_window(results)
+            closing.append(f"Window at the {TAIL_PMOS} um PMOS, every hold at least {HOLD}, i_2us at ff_hot "
+                           f"under {RELEASE * 1e3:g} mA, every residual under {TAIL:g} V, the 4 kV peak "
+                           f"under {HBM_PEAK:g} V, and step and standby within their rows: NMOS W / L "
+                           f"{sizes_text(inside) or 'none'} um.")
+            if unjudged:
+                closing.append(f"Not judged, a run failed: NMOS W / L {sizes_text(unjudged)} um.")
+    if study == "detector":
+        longest = longest_release(results)
+        closing = ["", "Longest resistor releasing under "
+                       f"{RELEASE * 1e3:g} mA at 2 us at ff_hot, with every shorter one: "
+                       + ("none." if longest is None else
+                          f"scale {longest[0]:g}, t_det_63 {longest[1]:.1f} ns at ff_hot.")]
 
     timeouts = [result for result in results.values() if isinstance(result, RunTimeout)]
     failures = [result for result in results.values()

@@ -51,8 +51,12 @@ def with_waveforms(deck, path, wanted):
     return deck[:start] + block + deck[start + len(tran):]
 
 
-def simulate(folder, work, wanted):
-    """Rerun the composed stress deck with its waveforms written out."""
+def simulate(folder, work, wanted, environment=None):
+    """Rerun the composed stress deck with its waveforms written out.
+
+    environment is the composed signoff folder whose ngspice start-up file
+    the run takes, when folder is a study's run folder outside signoff's own.
+    """
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
@@ -60,7 +64,7 @@ def simulate(folder, work, wanted):
 
     (work / "run.sp").write_text(deck)
     shutil.copy(folder / "cells.spice", work / "cells.spice")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=spice_environment(folder),
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=spice_environment(environment or folder),
                             capture_output=True, text=True, timeout=600)
     data = work / "stress.dat"
     if result.returncode != 0 or not data.is_file():

@@ -13,7 +13,7 @@ Gintrig5v powered: 1 A, 100 ns stress on a rail held at 5.5 V
 .param i_supply = 0.55
 
 * stress source (50 ohm x 1 A + 9.0 V), rail and array metal; r_array is
-* the budget until the array is drawn
+* the larger of its budget and the drawn macro's (tools/r_array.py)
 .param v_open   = 59.0
 .param r_rail   = 0.3
 .param r_array  = 0.2

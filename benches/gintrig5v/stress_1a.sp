@@ -6,7 +6,7 @@ stress_1a: 1 A, 100 ns stress on an unpowered Gintrig5v
 .include "$ROOT/cells/gintrig5v.spice"
 
 * stress source (50 ohm x 1 A + 8.0 V), rail and array metal; r_array is
-* the budget until the array is drawn
+* the larger of its budget and the drawn macro's (tools/r_array.py)
 .param v_open  = 58.0
 .param r_rail  = 0.3
 .param r_array = 0.2
