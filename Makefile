@@ -8,6 +8,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUT_CELLS := gintrig_driver gintrig_keeper gintrig_bfet gintrig_detector gintrig
 LAYOUT_SCRIPTS := layout/gintrig_core.tcl layout/gintrig_detector.tcl layout/gintrig_macro.tcl
 LAYOUTS  := $(LAYOUT_CELLS:%=build/layout/%.mag)
+CORE5V   := build/layout5v/gintrig5v_bfet.mag build/layout5v/gintrig5v_driver.mag build/layout5v/gintrig5v_keeper.mag
+DET5V    := build/layout5v/gintrig5v_detector.mag
+MACRO5V  := build/layout5v/gintrig5v.mag
 CONFIG   := signoff/gintrig.toml
 CONFIG5V := signoff/gintrig5v.toml
 CROSSINGS := crossings/gintrig_crossings.toml
@@ -16,15 +19,22 @@ CROSSING_CORNERS := ss_cold_high ff_cold_low ff_hot_low ss_hot_high
 CROSSING_BENCHES := $(BENCHES) block_detector block_macro powered negative_1a hbm_2kv
 XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON   ?= python3
 SHELL    := /bin/bash
+
+# Python packages go into a virtual environment under build/, because a
+# system Python marked as externally managed refuses pip. Its bin folder
+# leads PATH, so the model bench that signoff starts as python3 finds them.
+VENV     := build/venv
+PACKAGES := pytest numpy klayout pyslang matplotlib
+PYTHON   := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 MODEL_RUN := build/model/run
 STRESS_PLOTS := doc/stress_1a_tt.png doc/stress_1a_ss_hot.png doc/stress_1a_ss_cold.png doc/stress_2a_ss_hot.png
 MODE_PLOTS   := doc/powered_ss_cold.png doc/hbm_2kv_ss_cold.png doc/vftlp_1a_ss_cold.png
-PLOTS5V      := doc/gintrig5v_stress_1a_ss_hot.png doc/ramp5v_release.png
+PLOTS5V      := doc/gintrig5v_stress_1a_ss_hot.png doc/ramp5v_release.png doc/gintrig5v_hbm_tail.png
 
-.PHONY: all netlists layout layout-png tools signoff-tool stress signoff signoff5v crossings test plots cputime clean \
+.PHONY: all venv netlists layout layout5v layout-png tools signoff-tool stress signoff signoff5v crossings test plots cputime clean \
         model-params map map-check hold ramp-firing ramp-plots model-plots datasheet-plots \
         risetime risetime-model tlp powered-study driver-window bfet-width detector-window crossings5v
 
@@ -41,8 +51,17 @@ tools:
 	@command -v xschem >/dev/null || { echo "error: xschem is not on PATH" >&2; exit 1; }
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 1; }
 
-signoff-tool:
+signoff-tool: venv
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH" >&2; exit 1; }
+
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	@command -v python3 >/dev/null || { echo "error: python3 is not on PATH" >&2; exit 1; }
+	@test -x $(VENV)/bin/python3 || python3 -m venv $(VENV) \
+	  || { rm -rf $(VENV); echo "error: python3 -m venv failed; on Debian install python3-venv" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
@@ -50,7 +69,7 @@ signoff-tool:
 
 # xschem exits 10 on an unconnected pin, which stops make. It also needs a
 # $HOME/.xschem folder, or some runs end with no netlist.
-netlists: $(NETLISTS) layout
+netlists: $(NETLISTS) layout layout5v
 
 build/xschem/%.spice: cells/%.sch cells/%.sym | tools
 	@mkdir -p build/xschem "$(HOME)/.xschem"
@@ -79,8 +98,35 @@ $(LAYOUTS) &: $(LAYOUT_SCRIPTS) layout/gintrig_procs.tcl | tools
 	  test -s build/layout/$$cell.gds || { cat build/layout/*.log >&2; echo "error: Magic wrote no layout for $$cell" >&2; exit 1; }; \
 	done
 
-layout-png: layout
+# Gintrig5v is drawn in a folder of its own. Each script writes only its
+# own cells there, so the leaves can be redrawn one script at a time, and
+# the macro script loads what the two leaf scripts saved.
+define magic_script
+	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "error: the sky130A magicrc is missing ($(MAGICRC))" >&2; exit 1; }
+	@mkdir -p build/layout5v
+	@log=build/layout5v/$$(basename $(1) .tcl).log; echo "magic $(1)"; \
+	  (cd build/layout5v && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$(1) </dev/null) >$$log 2>&1 \
+	    || { cat $$log >&2; echo "error: Magic failed on $(1)" >&2; exit 1; }
+	@for mag in $(2); do \
+	  test -s $${mag%.mag}.gds || { cat build/layout5v/$$(basename $(1) .tcl).log >&2; echo "error: Magic wrote no layout for $$mag" >&2; exit 1; }; \
+	done
+endef
+
+layout5v: $(CORE5V) $(DET5V) $(MACRO5V)
+
+$(CORE5V) &: layout/gintrig5v_core.tcl layout/gintrig_procs.tcl | tools
+	$(call magic_script,layout/gintrig5v_core.tcl,$(CORE5V))
+
+$(DET5V) &: layout/gintrig5v_detector.tcl layout/gintrig_procs.tcl | tools
+	$(call magic_script,layout/gintrig5v_detector.tcl,$(DET5V))
+
+$(MACRO5V) &: layout/gintrig5v_macro.tcl layout/gintrig_procs.tcl $(CORE5V) $(DET5V) | tools
+	$(call magic_script,layout/gintrig5v_macro.tcl,$(MACRO5V))
+
+layout-png: venv layout layout5v
 	$(PYTHON) tools/plot_layout.py --out doc/gintrig_macro.png
+	$(PYTHON) tools/plot_layout.py --cell gintrig5v --layout build/layout5v --out doc/gintrig5v_macro.png
 
 # ----------------------------------------------------------------------------
 # Simulation and sign-off
@@ -95,13 +141,8 @@ signoff: netlists signoff-tool
 signoff5v: netlists signoff-tool
 	signoff run $(CONFIG5V)
 
-# pytest, pyslang and matplotlib are installed on first use, so a fresh
-# machine needs no other step. The r_array tests read the drawn macro, so it
-# is drawn first.
-test: layout
-	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
-	@$(PYTHON) -c 'import pyslang' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pyslang
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+# The r_array tests read the drawn macros, so they are drawn first.
+test: venv layout layout5v
 	$(PYTHON) -m pytest -q tests
 
 # Crossings run outside CI: the extracted macro by default, the schematic with
@@ -113,16 +154,18 @@ crossings: netlists signoff-tool
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 $(if $(filter schematic,$(VIEW)),--schematic) || status=1; \
 	  done; done; exit $$status; } 2>&1 | tee build/crossings/$(or $(VIEW),extracted).log
 
-# The 5 V crossings run every bench but the model on the schematic, as
-# Gintrig5v is not drawn yet, each run alone in a folder of its own.
+# The 5 V crossings run every bench but the model on the extracted macro, the
+# schematic with VIEW=schematic, each run alone in a folder of its own.
+CROSSING_BENCHES5V := $(BENCHES) powered negative_1a hbm_2kv hbm_4kv block_detector
+
 crossings5v: netlists signoff-tool
 	@mkdir -p build/crossings5v
 	@set -o pipefail; status=0; { \
-	  for bench in stress_1a stress_2a ramp_fast ramp_slow step standby powered block_detector; do \
+	  for bench in $(CROSSING_BENCHES5V); do \
 	    for corner in $(CROSSING_CORNERS); do \
-	      signoff sim crossings/gintrig5v_crossings.toml $$bench --corner $$corner --samples 0 --schematic \
-	        --out build/crossings5v/$$bench.$$corner || status=1; \
-	  done; done; exit $$status; } 2>&1 | tee build/crossings5v/schematic.log
+	      signoff sim crossings/gintrig5v_crossings.toml $$bench --corner $$corner --samples 0 \
+	        $(if $(filter schematic,$(VIEW)),--schematic) --out build/crossings5v/$$bench.$$corner || status=1; \
+	  done; done; exit $$status; } 2>&1 | tee build/crossings5v/$(or $(VIEW),extracted).log
 
 # ----------------------------------------------------------------------------
 # Datasheet plots and sweeps, outside CI
@@ -168,10 +211,12 @@ bfet-width: netlists signoff-tool
 detector-window: netlists signoff-tool
 	$(PYTHON) tools/driver_window.py --study detector
 
-# matplotlib is installed on first use, for the release plot alone
 doc/ramp5v_release.png: driver-window
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/driver_window.py --plot $@
+
+# the 2 kV tail at ss_cold with the first-cut and the drawn driver NMOS
+doc/gintrig5v_hbm_tail.png: driver-window
+	$(PYTHON) tools/plot_hbm_tail.py --out $@
 
 risetime: netlists signoff-tool
 	$(PYTHON) tools/risetime_table.py
@@ -180,9 +225,7 @@ risetime: netlists signoff-tool
 risetime-model: model-params risetime
 	$(PYTHON) model/risetime_model.py --parameters $(MODEL_RUN)/spec/model
 
-# matplotlib is installed on first use, for the curve alone
 tlp: netlists signoff-tool
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/tlp_curve.py
 
 # The model bench at every corner, kept in a folder of its own for the map.
@@ -204,7 +247,7 @@ model-plots: model-params
 
 datasheet-plots: plots ramp-plots map model-plots layout-png tlp
 
-cputime: netlists
+cputime: venv netlists
 	$(PYTHON) tools/bench_cputime.py --corner tt
 	$(PYTHON) tools/bench_cputime.py --corner tt --config $(CONFIG5V)
 

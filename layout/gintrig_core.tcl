@@ -28,25 +28,8 @@ set x_first [expr {-$pitch * $fingers / 2.0}]
 set x_last  [expr {-$x_first}]
 set nets    {VSS VDD}
 
-# metal2 bands across the fingers, VSS and VDD in turn from the bottom
-set bands {}
-for {set j 0} {$j < 8} {incr j} {
-    set y0 [expr {-9.75 + 2.5 * $j}]
-    lappend bands [list $y0 [expr {$y0 + 2.0}] [lindex $nets [expr {$j % 2}]]]
-    rect metal2 -43.45 $y0 43.45 [expr {$y0 + 2.0}]
-}
-
-# via1 from each strip to every band of its own net
-for {set k 0} {$k <= $fingers} {incr k} {
-    set x [expr {$x_first + $pitch * $k}]
-    set net [lindex $nets [expr {$k % 2}]]
-    foreach band $bands {
-        lassign $band y0 y1 band_net
-        if {$band_net ne $net} continue
-        rect metal1 [expr {$x - 0.13}] [expr {$y0 + 0.15}] [expr {$x + 0.13}] [expr {$y1 - 0.15}]
-        rect via1   [expr {$x - 0.13}] [expr {$y0 + 0.20}] [expr {$x + 0.13}] [expr {$y1 - 0.20}]
-    }
-}
+# metal2 bands across the fingers, with via1 from each strip to its net's
+set bands [bfet_bands $x_first $pitch $fingers 43.45]
 
 # metal3 straps, VDD up to the top rail and VSS down to the bottom one
 for {set i 0} {$i < 29} {incr i} {
@@ -60,11 +43,7 @@ for {set i 0} {$i < 29} {incr i} {
         rect via3   [expr {$x - 1.0}] -13.45 [expr {$x + 1.0}] -10.95
         rect via2   [expr {$x - 1.0}] -11.45 [expr {$x + 1.0}] -10.82
     }
-    foreach band $bands {
-        lassign $band y0 y1 band_net
-        if {$band_net ne $net} continue
-        rect via2 [expr {$x - 1.0}] [expr {$y0 + 0.15}] [expr {$x + 1.0}] [expr {$y1 - 0.15}]
-    }
+    strap_to_bands $x $net $bands
 }
 
 # guard ring tied to the VSS straps
@@ -116,17 +95,7 @@ getcell gintrig_driver_pmos child 0 0 parent 0 0
 getcell gintrig_driver_nmos child 0 0 parent 0um ${nmos_y}um
 
 # PMOS sources on even strips to VDD, drains on odd strips to GATE
-set x_first [expr {-$pmos_pitch * $pmos_fingers / 2.0}]
-for {set k 0} {$k <= $pmos_fingers} {incr k} {
-    set x [expr {$x_first + $pmos_pitch * $k}]
-    if {$k % 2 == 0} {
-        set y0 0.8
-    } else {
-        set y0 -4.2
-    }
-    rect metal1 [expr {$x - 0.13}] [expr {$y0 - 0.05}] [expr {$x + 0.13}] [expr {$y0 + 3.45}]
-    rect via1   [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$y0 + 3.4}]
-}
+driver_strips $pmos_pitch $pmos_fingers -4.2 3.4
 
 # well ring to VDD
 rect metal1 -5.945 5.715 5.945 6.45

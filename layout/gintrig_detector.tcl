@@ -23,13 +23,8 @@ set cap_gap        3.0
 set cap_half_span  12.03
 set cap_via_offset 11.07
 
-# The generator draws each body 0.16 um shorter than l, and the pads, the
-# ring and the cell's edge follow the body's end.
-set body_end  [expr {($segment_length - 0.16) / 2.0}]
-set pad_inner [expr {$body_end + 0.025}]
-set pad_outer [expr {$body_end + 2.13}]
-set via_low   [expr {$body_end + 0.745}]
-set via_high  [expr {$body_end + 1.345}]
+# The pads, the ring and the cell's edge follow the body's end.
+resistor_ends $segment_length
 set ring_top  [expr {$body_end + 2.58}]
 set edge_y    [expr {$body_end + 2.99}]
 

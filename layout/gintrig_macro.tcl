@@ -8,11 +8,6 @@
 
 source [file join [file dirname [info script]] gintrig_procs.tcl]
 
-proc place {cell orientation x y} {
-    box values 0 0 0 0
-    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
-}
-
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
@@ -139,16 +134,7 @@ label DET c metal2
 box values ${trunk_left}um -20um ${trunk_right}um -19um
 label GATE c metal2
 
-box values -${plate_x}um ${top_gap}um ${plate_x}um ${plate_top}um
-label VDD c metal5
-port make 1
-port class inout
-port use power
-box values -${plate_x}um -${plate_top}um ${plate_x}um -${top_gap}um
-label VSS c metal5
-port make 2
-port class inout
-port use ground
+plate_pins $plate_x $top_gap $plate_top -$plate_top
 
 select top cell
 save gintrig

@@ -18,3 +18,92 @@ proc finish {cell} {
     save $cell
     gds write $cell.gds
 }
+
+# Place a saved cell with its origin at (x, y) um.
+proc place {cell orientation x y} {
+    box values 0 0 0 0
+    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
+}
+
+# Magic's load reads a saved cell back and the generators paint over it, so
+# a script removes the cells of an earlier run before it draws them again.
+proc fresh {cells} {
+    foreach cell $cells {
+        file delete $cell.mag $cell.gds
+    }
+}
+
+# Metal1 and via1 on the driver PMOS's strips, centred on the cell: sources
+# on even strips from 0.8 um up to VDD, drains on odd strips from low up to
+# GATE, each run length um long.
+proc driver_strips {pitch fingers low length} {
+    set x_first [expr {-$pitch * $fingers / 2.0}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$x_first + $pitch * $k}]
+        set y0 [expr {$k % 2 == 0 ? 0.8 : $low}]
+        rect metal1 [expr {$x - 0.13}] [expr {$y0 - 0.05}] [expr {$x + 0.13}] [expr {$y0 + $length + 0.05}]
+        rect via1   [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$y0 + $length}]
+    }
+}
+
+# Ends of a res_high_po segment of length l, in um from its centre. The
+# generator draws each body 0.16 um shorter than l, and the contact pads and
+# their vias follow the body's end. Sets body_end, pad_inner, pad_outer,
+# via_low and via_high in the caller.
+proc resistor_ends {segment_length} {
+    upvar body_end body_end pad_inner pad_inner pad_outer pad_outer via_low via_low via_high via_high
+    set body_end  [expr {($segment_length - 0.16) / 2.0}]
+    set pad_inner [expr {$body_end + 0.025}]
+    set pad_outer [expr {$body_end + 2.13}]
+    set via_low   [expr {$body_end + 0.745}]
+    set via_high  [expr {$body_end + 1.345}]
+}
+
+# Metal2 bands across a BFET array, VSS and VDD in turn from the bottom, 2 um
+# high at a 2.5 um pitch from y = -9.75 um, with metal1 and via1 from each
+# source and drain strip to every band of its own net (sources, VSS, on even
+# strips). Returns the bands as {y0 y1 net}.
+proc bfet_bands {x_first pitch fingers band_end} {
+    set nets {VSS VDD}
+    set bands {}
+    for {set j 0} {$j < 8} {incr j} {
+        set y0 [expr {-9.75 + 2.5 * $j}]
+        lappend bands [list $y0 [expr {$y0 + 2.0}] [lindex $nets [expr {$j % 2}]]]
+        rect metal2 -$band_end $y0 $band_end [expr {$y0 + 2.0}]
+    }
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$x_first + $pitch * $k}]
+        set net [lindex $nets [expr {$k % 2}]]
+        foreach band $bands {
+            lassign $band y0 y1 band_net
+            if {$band_net ne $net} continue
+            rect metal1 [expr {$x - 0.13}] [expr {$y0 + 0.15}] [expr {$x + 0.13}] [expr {$y1 - 0.15}]
+            rect via1   [expr {$x - 0.13}] [expr {$y0 + 0.20}] [expr {$x + 0.13}] [expr {$y1 - 0.20}]
+        }
+    }
+    return $bands
+}
+
+# via2 from a 2.4 um metal3 strap at x to every band of its net
+proc strap_to_bands {x net bands} {
+    foreach band $bands {
+        lassign $band y0 y1 band_net
+        if {$band_net ne $net} continue
+        rect via2 [expr {$x - 1.0}] [expr {$y0 + 0.15}] [expr {$x + 1.0}] [expr {$y1 - 0.15}]
+    }
+}
+
+# The macro's pins: the VDD plate from top_gap up to top and the VSS plate
+# from bottom up to -top_gap, both on metal5 and plate_x um each side.
+proc plate_pins {plate_x top_gap top bottom} {
+    box values -${plate_x}um ${top_gap}um ${plate_x}um ${top}um
+    label VDD c metal5
+    port make 1
+    port class inout
+    port use power
+    box values -${plate_x}um ${bottom}um ${plate_x}um -${top_gap}um
+    label VSS c metal5
+    port make 2
+    port class inout
+    port use ground
+}

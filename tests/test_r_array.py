@@ -16,8 +16,15 @@ MACRO   = ROOT / "build" / "layout" / "gintrig.gds"
 BFET    = ROOT / "build" / "layout" / "gintrig_bfet.gds"
 BENCHES = ["stress_1a", "stress_2a", "powered", "negative_1a", "hbm_2kv", "hbm_4kv",
            "vftlp_1a", "vftlp_2a"]
+MACRO5V   = ROOT / "build" / "layout5v" / "gintrig5v.gds"
+BENCHES5V = ["stress_1a", "stress_2a", "powered", "negative_1a", "hbm_2kv", "hbm_4kv"]
 BUDGET  = 0.2
 TIMEOUT = 120
+
+# five times under the 100 ns level of 3.2e7 A/cm2 in every metal layer at
+# 2 A (architecture, sections 10 and 13.1)
+DENSITY = 3.2e7 / 5
+METALS  = ["li", "m1", "m2", "m3", "m4", "m5"]
 
 sys.path.insert(0, str(ROOT / "tools"))
 import r_array  # noqa: E402
@@ -225,10 +232,21 @@ def macro_run():
     return run_tool("--gds", str(MACRO), "--cell", "gintrig")
 
 
-def macro_figure(run):
-    assert run is not None, f"{MACRO.relative_to(ROOT)} is missing; the clamp macro must be drawn first"
+@pytest.fixture(scope="module")
+def macro5v_run():
+    if not MACRO5V.is_file():
+        return None
+    return run_tool("--gds", str(MACRO5V), "--cell", "gintrig5v", "--device", "gintrig5v_bfet")
+
+
+def macro_figure(run, macro=MACRO):
+    return figure(macro_output(run, macro))
+
+
+def macro_output(run, macro=MACRO):
+    assert run is not None, f"{macro.relative_to(ROOT)} is missing; the clamp macro must be drawn first"
     assert run.returncode == 0, run.stderr
-    return figure(run.stdout)
+    return run.stdout
 
 
 # ----------------------------------------------------------------------------
@@ -408,3 +426,37 @@ def test_bench_carries_array_resistance(bench, macro_run):
     carried = float(match.group(1))
     assert carried >= drawn, \
         f"benches/{bench}.sp carries r_array = {carried}, below the drawn {drawn:.4f} ohm"
+
+
+# ----------------------------------------------------------------------------
+# Gintrig5v macro
+# ----------------------------------------------------------------------------
+
+def test_array5v_within_budget(macro5v_run):
+    drawn = macro_figure(macro5v_run, MACRO5V)
+    assert drawn <= BUDGET, f"r_array of Gintrig5v is {drawn:.4f} ohm, over the {BUDGET} ohm budget"
+
+
+@pytest.mark.parametrize("bench", BENCHES5V)
+def test_bench5v_carries_array_resistance(bench, macro5v_run):
+    drawn = macro_figure(macro5v_run, MACRO5V)
+    text = (ROOT / "benches" / "gintrig5v" / f"{bench}.sp").read_text()
+    match = re.search(r"^\.param\s+r_array\s*=\s*(\S+)", text, re.MULTILINE)
+    assert match, f"benches/gintrig5v/{bench}.sp sets no r_array"
+    carried = float(match.group(1))
+    assert carried >= max(drawn, BUDGET), \
+        f"benches/gintrig5v/{bench}.sp carries r_array = {carried}, below the larger of " \
+        f"the drawn {drawn:.4f} ohm and the {BUDGET} ohm budget"
+
+
+# ----------------------------------------------------------------------------
+# Current density of both macros at 2 A
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("which", ["gintrig", "gintrig5v"])
+def test_macro_density_under_level(which, macro_run, macro5v_run):
+    run, macro = (macro_run, MACRO) if which == "gintrig" else (macro5v_run, MACRO5V)
+    found = worst_lines(macro_output(run, macro), "j_max")
+    assert set(found) == set(METALS), f"r_array.py printed j_max for {sorted(found)}"
+    over = {name: value for name, (value, _) in found.items() if value >= DENSITY}
+    assert not over, f"{which}: worst density over {DENSITY:.3g} A/cm2 in {over}"

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plot_layout.py   PNG of the drawn Gintrig macro
+# plot_layout.py   PNG of a drawn Gintrig macro (gintrig or gintrig5v)
 # ============================================================================
 
 import argparse
@@ -9,7 +9,6 @@ import sys
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parent.parent
-CELL   = "gintrig"
 
 
 def fail(message):
@@ -17,11 +16,13 @@ def fail(message):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="PNG of the drawn Gintrig macro")
+    parser = argparse.ArgumentParser(description="PNG of a drawn Gintrig macro")
+    parser.add_argument("--cell", default="gintrig", help="top cell; its GDS is CELL.gds in --layout")
     parser.add_argument("--layout", default=str(ROOT / "build" / "layout"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "gintrig_macro.png"))
     parser.add_argument("--width", type=int, default=1600)
     args = parser.parse_args()
+    cell = args.cell
 
     try:
         import klayout.db as db
@@ -36,7 +37,7 @@ def main():
     if not layer_properties.is_file():
         fail(f"the sky130A layer properties are missing ({layer_properties})")
 
-    path = Path(args.layout) / f"{CELL}.gds"
+    path = Path(args.layout) / f"{cell}.gds"
     if not path.is_file():
         fail(f"no layout at {path}; run make layout")
     macro = db.Layout()
@@ -44,14 +45,14 @@ def main():
         macro.read(str(path))
     except RuntimeError as error:
         fail(f"{path} can't be read as GDS: {error}")
-    top = macro.cell(CELL)
+    top = macro.cell(cell)
     if top is None:
-        fail(f"{path} holds no cell {CELL}")
+        fail(f"{path} holds no cell {cell}")
 
     view = lay.LayoutView()
     index = view.create_layout(False)
     view.cellview(index).layout().assign(macro)
-    view.select_cell(view.cellview(index).layout().cell(CELL).cell_index(), index)
+    view.select_cell(view.cellview(index).layout().cell(cell).cell_index(), index)
     view.load_layer_props(str(layer_properties))
     view.max_hier()
     view.zoom_fit()
