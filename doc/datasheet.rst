@@ -73,8 +73,8 @@ The blocks and their devices are listed below.
      - drawn
 
 Gintrig5v, the same clamp for a 5 V domain on the kit's g5v0d10v5 devices,
-is described in section 14. It is signed off on its schematic at every
-corner and is not drawn yet.
+is described in section 14. It is drawn as one macro, gintrig5v, and signed
+off at every corner from the macro's own extraction.
 
 2 Pins
 ------
@@ -1837,11 +1837,12 @@ the model does not carry, so there is no agreement row at 2 A.
 Gintrig5v is the same single-inverter clamp for a 5 V domain (4.5 to 5.5 V,
 -40 to 125 C), on the kit's g5v0d10v5 devices, whose gate oxide is rated
 5.5 V in operation and whose drain 10.5 V. It is placed between the 5 V
-rail and VSS. Its leaves are xschem schematics and its assembly is
-cells/gintrig5v.spice. It is not drawn yet, so every figure of this section
-is on the schematic, with estimated wire loads (100 fF on GATE and 400 fF on
-VDD) and r_array at its 0.2 ohm budget, and was printed by ``signoff run
-signoff/gintrig5v.toml`` unless another run is named.
+rail and VSS. Its leaves are xschem schematics, its assembly is
+cells/gintrig5v.spice, and it is drawn as one macro, gintrig5v (section
+14.2). Every bench simulates the whole macro from its own extraction (Magic,
+capacitance only), with r_array at its 0.2 ohm budget, and every figure of
+this section was printed by ``signoff run signoff/gintrig5v.toml`` (signoff
+1.6c, extracted whole macro) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -1855,20 +1856,23 @@ signoff/gintrig5v.toml`` unless another run is named.
        and body on VSS)
      - the hold at ss_cold and the release at ff_hot (detector5v_time_constant)
    * - gintrig5v_driver
-     - pfet_g5v0d10v5 200 / 0.5 um in 10 fingers, nfet_g5v0d10v5 1 / 0.5 um
-     - the window between the hold and the release after the 5.5 V ramp
+     - pfet_g5v0d10v5 200 / 0.5 um in 10 fingers, nfet_g5v0d10v5 0.42 / 1.5 um
+     - the hold, the release after the 5.5 V ramp and the HBM tail at 4 kV
    * - gintrig5v_keeper
      - nfet_g5v0d10v5 0.42 / 20 um, gate on VDD
      - as weak as the kit's 5 V device allows
    * - gintrig5v_bfet
-     - 8 x nfet_g5v0d10v5 500 / 0.5 um, 200 fingers of 20 um
+     - 200 x nfet_g5v0d10v5 20 / 0.5 um, one instance a finger
      - the 5.0 V clamp-node budget, then the stretch rows
 
 The kit rates cap_mim_m3_1 for 0 to 5.0 V, below the 5.5 V supply, so the
 detector's capacitor is a 5 V NMOS. With the driver's gate as its load, DET
-sees 1.24 pF at 0 V, 2.26 pF at 1 V and 2.33 pF at 3 V (the model bench's AC
-sweep at tt), so DET rises quickly through its first volt before the RC sets
-in.
+sees about 1.3 pF at 0 V and 2.4 pF above its threshold (the model bench's
+AC sweep through the drawn leaves), so DET rises quickly through its first
+volt before the RC sets in. The BFET's schematic has one instance a finger,
+as Magic extracts the array, because every kit MOSFET carries fixed 50 ohm
+body resistances per instance, and eight wide instances read the negative
+stress 2.1 to 2.7 V deeper in the design review (design note 44).
 
 14.1 Rows
 ~~~~~~~~~
@@ -1877,8 +1881,9 @@ The rows are the project's own, none of them locked, and follow those of the
 specification scaled to the 5 V window. The benches are those of the 1.8 V
 clamp. Each deck in benches/gintrig5v/ sets the 5 V levels (the generator's
 open circuit of 50 ohm times the current plus the row's limit, the ramps and
-the powered supply at 5.5 V) and takes its measures from the same files in
-benches/common/. The table below gives every row at every corner.
+the powered supply at 5.5 V, and the HBM run of 4 us) and takes its measures
+from the same files in benches/common/. The table below gives every row at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1891,75 +1896,113 @@ benches/common/. The table below gives every row at every corner.
      - ff_hot
    * - vdd5v_peak_1a (V), clamp5v_tt at tt
      - 8.0 max
-     - 3.508
-     - 3.420
-     - 3.928
-     - 3.745
+     - 3.486
+     - 3.398
+     - 3.907
+     - 3.722
    * - vdd5v_90ns_1a (V)
      - 7.5 max
-     - 3.473
-     - 3.391
-     - 3.883
-     - 3.702
+     - 3.448
+     - 3.364
+     - 3.858
+     - 3.677
    * - ramp5v_fast_release, 3 us after the 5.5 V ramp (A)
      - 1e-3 max
-     - 7.1e-09
-     - 1.0e-09
-     - 4.9e-07
-     - 2.1e-06
+     - 9.86e-09
+     - 2.09e-09
+     - 4.95e-07
+     - 2.17e-06
    * - ramp5v_slow_peak (A)
      - 2e-4 max
-     - 3.7e-08
-     - 4.2e-08
-     - 5.2e-07
-     - 2.1e-06
+     - 5.80e-08
+     - 5.60e-08
+     - 6.75e-07
+     - 2.12e-06
    * - step5v_peak (A)
      - 1e-3 max
-     - 4.13e-05
-     - 4.24e-05
-     - 4.14e-05
-     - 4.36e-05
+     - 5.37e-05
+     - 5.50e-05
+     - 5.41e-05
+     - 5.65e-05
    * - standby5v_tt, standby5v_ff_hot (A)
      - 2e-6, 1e-4 max
-     - 4.6e-09
+     - 5.65e-09
      - 
      - 
-     - 2.07e-06
+     - 2.09e-06
    * - powered5v_release, 5 us after 1 A on 5.5 V (A)
      - 1e-3 max
-     - 6.4e-09
-     - 9.1e-10
-     - 5.0e-07
-     - 2.07e-06
+     - 7.53e-09
+     - 2.02e-09
+     - 4.93e-07
+     - 2.09e-06
+   * - negative5v_1a, depth below VSS (V)
+     - 3.3 max
+     - 1.519
+     - 1.604
+     - 1.390
+     - 1.389
+   * - hbm5v_2kv, peak over 4 us (V)
+     - 8.0 max
+     - 3.714
+     - 3.611
+     - 4.183
+     - 3.988
+   * - hbm5v_4kv, peak over 4 us (V)
+     - 8.0 max
+     - 6.231
+     - 5.983
+     - 7.004
+     - 6.792
+   * - hbm5v_residual, pad at 3.9 us after 2 kV (V)
+     - 5.5 max
+     - 0.011
+     - 0.050
+     - 0.005
+     - 0.002
+   * - hbm5v_4kv_residual, pad at 3.9 us after 4 kV (V)
+     - 5.5 max
+     - 0.011
+     - 0.051
+     - 0.005
+     - 0.002
    * - model5v_agreement (%)
      - 10 max
      - 0.001
-     - 0.012
-     - 0.006
-     - 0.008
+     - 0.015
+     - 0.009
+     - 0.010
    * - vdd5v_peak_1a_stretch (V, stretch)
      - 4.5 max
-     - 3.508
-     - 3.420
-     - 3.928
-     - 3.745
+     - 3.486
+     - 3.398
+     - 3.907
+     - 3.722
    * - vdd5v_peak_2a (V, stretch)
      - 7.0 max
-     - 5.491
-     - 5.289
-     - 6.168
-     - 5.960
+     - 5.451
+     - 5.249
+     - 6.131
+     - 5.920
    * - powered5v_peak (V, stretch)
      - 9.0 max
-     - 7.748
-     - 8.114
-     - 7.675
-     - 7.369
+     - 7.551
+     - 7.930
+     - 7.424
+     - 7.158
+   * - hbm5v_2kv_stretch (V, stretch)
+     - 4.5 max
+     - 3.714
+     - 3.611
+     - 4.183
+     - 3.988
 
-Every row is met at every corner, the three stretch rows included. Those are
+
+Every row is met at every corner, the four stretch rows included. Those are
 set where the kit's own 5 V clamp does not reach at its worst corner
 (architecture, section 13.1); that clamp was not simulated for this
 datasheet. The budgets of the architecture are held as the rows below.
+
 
 .. list-table::
    :header-rows: 1
@@ -1980,109 +2023,234 @@ datasheet. The budgets of the architecture are held as the rows below.
      - 5.0 max, ss_hot
      - 
      - 
-     - 3.388
+     - 3.366
      - 
    * - release5v_2us (A)
      - 1e-3 max
-     - 6.5e-08
-     - 6.7e-09
-     - 5.2e-07
-     - 2.75e-06
+     - 2.02e-07
+     - 1.63e-08
+     - 6.79e-07
+     - 1.63e-05
    * - detector5v_time_constant (ns)
-     - 110 to 300
-     - 184.7
-     - 149.2
-     - 166.4
-     - 228.9
+     - 110 to 250
+     - 189.5
+     - 153.1
+     - 170.6
+     - 234.7
    * - powered5v_start (V)
      - 0.01 max
-     - 8.6e-07
-     - 6.7e-07
-     - 4.0e-06
-     - 1.7e-05
+     - 4.78e-06
+     - 3.67e-06
+     - 1.25e-05
+     - 4.10e-05
    * - model5v_agreement_powered (%)
      - 10 max
-     - 2.14
-     - 2.93
-     - 1.59
-     - 1.24
+     - 1.92
+     - 2.83
+     - 1.25
+     - 0.96
    * - model5v_vdd_peak (V)
      - 8.0 max
-     - 3.508
-     - 3.420
-     - 3.928
-     - 3.745
+     - 3.486
+     - 3.399
+     - 3.907
+     - 3.722
 
-The ten mismatch samples at ss_cold give gate_hold_min of 0.98628 to 0.98635
-(gate5v_hold_mismatch_cold, 0.9 min), against 0.98631 for the nominal run.
-The four crossings of the 5 V domain (ss_cold_high, ff_cold_low, ff_hot_low
-and ss_hot_high at 5.5 or 4.5 V) meet every row and budget, with a least
-hold of 0.983 and a slowest release of 2.15 uA at 2 us at ff_hot_low (design
-notes, ``make crossings5v``).
 
-14.2 Stress waveform
+The ten mismatch samples at ss_cold give gate_hold_min of 0.98622 to 0.98626
+(gate5v_hold_mismatch_cold, 0.9 min), against 0.98624 for the nominal run.
+The four crossings of the 5 V domain were run once on the extracted macro
+(``make crossings5v``, design note 48).
+
+14.2 Layout and area
+~~~~~~~~~~~~~~~~~~~~
+
+The leaves are drawn from the kit's generators by layout/gintrig5v_core.tcl
+(BFET, driver and keeper) and layout/gintrig5v_detector.tcl, each in its own
+guard ring, and layout/gintrig5v_macro.tcl places them and writes the LEF,
+with the drawing procedures that the 1.8 V scripts share. The BFET array of
+200 fingers of 20 um at L = 0.5 um lies along the top, the driver stands to
+its left, and the keeper and the detector share the row below. The driver
+NMOS's p+ ring keeps 0.6 um from the PMOS's 5 V n-well, which gives the
+0.76 um that Magic's full rules ask from a diffusion in a 5 V well to a
+p-tap. The VDD and VSS plates on metal4 and metal5 over the array are the
+pins. The picture below is ``make layout-png``.
+
+.. image:: gintrig5v_macro.png
+
+The areas are the bounding boxes of the drawn cells, printed by ``signoff
+run`` on each leaf's configuration and on signoff/gintrig5v_macro.toml. The
+macro's budget is 8,000 um2, and the kit's own 5 V clamp cell is
+15,000 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Row of its own configuration (extracted)
+   * - gintrig5v_bfet
+     - 3693.8
+     - bfet5v_drain_1a, 3.152 V at ss_hot (5.0 V max)
+   * - gintrig5v_driver
+     - 306.05
+     - driver5v_turn_on, 1.03 ns at ss_hot (10 ns max)
+   * - gintrig5v_keeper
+     - 67.093
+     - keeper5v_standby_gate, 0.58 mV at ff_hot (5 mV max)
+   * - gintrig5v_detector
+     - 2415.4
+     - detector5v_time_constant, 153.1 to 234.7 ns (110 to 250 ns)
+   * - gintrig5v (177.385 x 41.485 um)
+     - 7359
+     - macro5v_rail_capacitance, 2.59 pF at ss_cold (25 pF max); LEF check
+
+r_array from the macro's pins to the BFET's diffusion, computed by
+tools/r_array.py from the drawn macro with the current landing evenly over
+each plate, is 0.0416 ohm on VDD and 0.0409 ohm on VSS, 0.0825 ohm in all, so
+the benches carry the 0.2 ohm budget. The worst current density at 2 A is
+given below for each layer, with the largest current in one cut of each
+contact and via (design note 47). The worst metal, metal1, is 9.1 times
+under the 3.2e7 A/cm2 of section 11; no level is given for the cuts, as in
+section 11.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - j_max at 2 A (A/cm2)
+     - Cut
+     - i_max at 2 A (mA)
+   * - li
+     - 2.04e6
+     - licon
+     - 0.345
+   * - metal1
+     - 3.51e6
+     - mcon
+     - 0.372
+   * - metal2
+     - 1.39e6
+     - via1
+     - 1.27
+   * - metal3
+     - 1.90e6
+     - via2
+     - 1.11
+   * - metal4
+     - 4.77e5
+     - via3
+     - 1.06
+   * - metal5
+     - 1.42e5
+     - via4
+     - 5.21
+
+14.3 Stress waveform
 ~~~~~~~~~~~~~~~~~~~~
 
 The 1 A stress at ss_hot, the worst corner, is shown below (``make
-doc/gintrig5v_stress_1a_ss_hot.png``, schematic). The pad peaks at 3.93 V at
-the end of the rise, GATE stays at 0.98 of the clamp node through the flat
-top, and DET reaches 0.6 V by the end of the rise, while the MOS capacitor
-is below its threshold, and then follows the RC. At 200 ns GATE still holds
-about 0.5 V with the rail at 0 V, as in the 1.8 V clamp.
+doc/gintrig5v_stress_1a_ss_hot.png``, extracted whole macro). The pad peaks
+at 3.907 V at the end of the rise, GATE stays at 0.983 of the clamp node or
+more through the flat top, and DET reaches about 0.65 V by the end of the
+rise, while the MOS capacitor is below its threshold, and then follows the
+RC.
 
 .. image:: gintrig5v_stress_1a_ss_hot.png
 
-The 2 A stress peaks at 6.168 V at ss_hot. The powered stress on a rail held
-at 5.5 V through 10 ohm, with 0.55 A of supply capability, peaks at 7.37 to
-8.11 V, near DET + \|Vtp\| of the 5 V PMOS as in the 1.8 V clamp, and the
-clamp lets go within 132 ns of the stress's start with the rail at or above
-5.0 V.
+The 2 A stress peaks at 6.131 V at ss_hot. The powered stress on a rail held
+at 5.5 V through 10 ohm, with 0.55 A of supply capability, peaks at 7.16 to
+7.93 V, near DET + \|Vtp\| of the 5 V PMOS as in the 1.8 V clamp, and the
+clamp lets go within 128 to 257 ns of the stress's start. While it still
+conducts after the flat top the rail falls below 4.5 V at ss_hot (3.88 V at
+its lowest, 31 ns below 4.5 V) and ff_hot (3.57 V, 41 ns), and then returns
+to the supply as the clamp lets go (the clamp branch carries at most
+2.09 uA 5 us after the stress); at tt and ss_cold it stays above 4.67 V. No
+row limits the dip.
 
-14.3 Driver window
+14.4 HBM tail
+~~~~~~~~~~~~~
+
+A 2 kV HBM discharge (100 pF through 1.5 kohm and 7.5 uH) peaks at
+1.22 A. After the peak the clamp regulates near DET + \|Vtp\| while the
+100 pF still holds charge. With the first-cut 1 / 0.5 um driver NMOS, GATE
+fell to about 1 V as DET rose, the BFET let go, and the charge left on the
+100 pF lifted the pad to 9.2 V at ss_cold, where it stayed. With the drawn
+0.42 / 1.5 um NMOS, GATE holds the BFET on through the tail and the pad is at
+0.050 V 3.9 us after the start. The plot below (``make
+doc/gintrig5v_hbm_tail.png``, tools/plot_hbm_tail.py) gives the discharge
+at ss_cold with the first-cut NMOS and with the drawn one on the schematic,
+both from ``make driver-window``, and with the drawn one on the extracted
+macro.
+
+.. image:: gintrig5v_hbm_tail.png
+
+The 4 kV discharge peaks at 2.44 A and 5.98 to 7.00 V (ss_hot), and leaves
+0.002 to 0.051 V at 3.9 us.
+
+14.5 Negative stress
+~~~~~~~~~~~~~~~~~~~~
+
+The negative 1 A, 100 ns stress drives the pad below VSS through the BFET's
+drain junctions and the other blocks' body diodes. The pad reaches 1.519 V
+below VSS at tt, 1.604 V at ss_cold, 1.390 V at ss_hot and 1.389 V at
+ff_hot (negative5v_1a, 3.3 V max). The largest voltage across a gate oxide
+is then 0.87 to 1.09 V.
+
+14.6 Driver window
 ~~~~~~~~~~~~~~~~~~
 
 After a ramp to 5.5 V in 100 ns the clamp regulates the rail a little above
 DET, so DET charges slowly and a strong driver PMOS keeps the BFET on past
 2 us. The hold during the 1 A stress bounds the PMOS from below. The plot
-below is the release at ff_hot against the driver PMOS width (``make
-doc/ramp5v_release.png``, from ``make driver-window``, schematic). With the
-1 / 0.5 um NMOS the window is 30 to 1500 um, and the 200 um PMOS draws
-2.75 uA at 2 us. With the 1.8 V driver's 0.42 / 8 um NMOS there is no window,
-because the NMOS sets how far the rail sits above DET while the clamp
-regulates. Design note 37 gives every attempt with its hold, release, step
-and standby figures.
+below is the release at ff_hot against the driver PMOS width with the first
+1 / 0.5 um NMOS (``make doc/ramp5v_release.png``, from ``make
+driver-window``, schematic), which gives a window of 30 to 1500 um; 200 um
+is drawn.
 
 .. image:: ramp5v_release.png
 
-14.4 BFET width and cost
+The driver NMOS is bounded from both sides: by the release at ff_hot, as the
+NMOS sets how far the rail sits above DET while the clamp regulates, and by
+the HBM tail at 4 kV. Of eight NMOS sizes at the 200 um PMOS, 0.42 / 1,
+0.42 / 1.5 and 0.42 / 2 um meet the hold, the release, the step, the
+standby current and the 2 kV and 4 kV tails at every corner that the study
+runs (design note 42). 0.42 / 2 um, drawn first, drew 0.29 mA at 2 us at
+ff_hot on the extracted macro, and the drawn 0.42 / 1.5 um, near the middle
+of the window in W/L, draws 16.3 uA. The upper edge of
+detector5v_time_constant is set from the release with that NMOS, at 250 ns,
+tightened from 300 ns (design note 43).
+
+14.7 BFET width and cost
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 5.0 V clamp-node budget at 1 A and ss_hot needs 2200 um of BFET. The
-4000 um array meets the 1 A stretch row with 0.57 V and the 2 A stretch row
-with 0.83 V to spare at ss_hot (``make bfet-width``, design note 38). Against
-the budget's width the stretch rows cost about 1,580 um2 of array, 0.93 uA
-more standby at ff_hot and 2.7 pF more BFET gate, and the array takes about
-3,510 um2 of the 8,000 um2 macro budget.
+The 5.0 V clamp-node budget at 1 A and ss_hot needs 2200 um of BFET on the
+schematic. The 4000 um array meets the 1 A stretch row with 0.59 V and the
+2 A stretch row with 0.87 V to spare at ss_hot on the extracted macro (``make
+bfet-width`` on the schematic, design note 38). The drawn array is
+3,693.8 um2 of the 7,359 um2 macro.
 
-14.5 Gate-oxide voltage
+14.8 Gate-oxide voltage
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The largest voltage across a gate oxide is the keeper's gate-source voltage,
-the clamp node itself, in every stress. It is 3.39 V at 1 A and 5.16 V at
-2 A (ss_hot) on an unpowered chip, under the oxide's 5.5 V operating rating,
-and 7.08 to 7.64 V for about 100 ns in the powered stress (ss_cold worst),
-with the BFET's drain-gate voltage at 6.79 V there. No row limits these
-voltages.
+the clamp node itself, in every stress. It is 3.37 V at 1 A and 5.12 V at
+2 A (ss_hot) on an unpowered chip, 3.20 to 3.57 V in the 2 kV HBM and 4.76
+to 5.79 V at the 4 kV current peak, 18 ns into the discharge (ss_hot worst),
+and 7.08 to 7.60 V for about 100 ns in the powered stress (ss_cold worst).
+The 4 kV peak at ss_hot and ff_hot and the powered stress are above the
+oxide's 5.5 V operating rating. No row limits these voltages.
 
-14.6 Model
+14.9 Model
 ~~~~~~~~~~
 
-The behavioural model of section 8 is fitted to the 5 V blocks by the same
-model bench (``python3 model/model_bench.py --domain gintrig5v``), with no
-new equations. Its BFET, driver and keeper tables and its capacitance curves
-reach the 10.5 V drain rating, its driver table is taken on a 5.0 V rail, and
-its detector capacitance is the curve of DET of section 8. The fitted
-parameters below were printed by the bench in the same run.
+The behavioural model of section 8 is fitted to the drawn 5 V blocks by the
+same model bench (``python3 model/model_bench.py --domain gintrig5v``),
+through the sign-off's extracted netlists, with no new equations. Its BFET,
+driver and keeper tables and its capacitance curves reach the 10.5 V drain
+rating, its driver table is taken on a 5.0 V rail, and its detector
+capacitance is the curve of DET of section 8. The fitted parameters below
+were printed by the bench in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -2096,44 +2264,44 @@ parameters below were printed by the bench in the same run.
      - GATE at 3 V (pF)
      - CPU time (s)
    * - tt
-     - 225.0
-     - 99.2
-     - 1.24, 2.33
-     - 3.871
-     - 2.13
-     - 6.11
-     - 27.4
+     - 232.6
+     - 99.3
+     - 1.31, 2.40
+     - 3.989
+     - 2.81
+     - 6.52
+     - 56.4
    * - ss_cold
-     - 183.0
+     - 189.1
      - 80.8
-     - 1.25, 2.32
-     - 3.242
-     - 2.16
-     - 6.02
-     - 28.4
+     - 1.32, 2.40
+     - 3.336
+     - 2.83
+     - 6.43
+     - 58.5
    * - ss_hot
-     - 200.1
+     - 206.8
      - 89.2
-     - 1.30, 2.31
-     - 3.504
-     - 2.13
-     - 6.03
-     - 24.0
+     - 1.38, 2.38
+     - 3.646
+     - 2.80
+     - 6.42
+     - 57.3
    * - ff_hot
-     - 275.6
-     - 121.6
-     - 1.34, 2.33
-     - 4.548
-     - 2.11
-     - 6.25
-     - 21.9
+     - 285.1
+     - 121.8
+     - 1.42, 2.40
+     - 4.694
+     - 2.79
+     - 6.63
+     - 56.5
 
 At 1 A the peak falls at the end of the 10 ns rise with GATE near the rail,
-where the BFET's own curve sets it, so the model agrees within 0.012 %. The
+where the BFET's own curve sets it, so the model agrees within 0.015 %. The
 powered stress also exercises the detector and driver tables, and the model
-reads it 1.24 to 2.93 % high. The planted detector fault puts the model's
-clamp node past its 10.5 V tables within 14 to 38 ns, and the bench then
-gives 10.95 to 10.96 V as a lower bound on the peak.
+reads it 0.96 to 2.83 % high. The planted detector fault puts the model's
+clamp node past its 10.5 V tables, and the bench then gives 10.966 to
+10.970 V as a lower bound on the peak.
 
 15 Limitations
 --------------
@@ -2174,16 +2342,14 @@ The 100 ns failure level of contacts and vias was not read from a published
 study, so the per-cut via currents of section 11 are given with no level to
 compare them with.
 
-Gintrig5v is not drawn yet. Its figures are on the schematic, with estimated
-wire loads and r_array at its budget, and its rows that are to be held on the
-extraction are open in signoff/pending until the macro is drawn. The powered
-stress puts up to 7.64 V across the keeper's 5 V gate oxide for the length of
-the flat top, above the oxide's 5.5 V operating rating, and no row limits it.
-Gintrig5v's negative, HBM and fast-edge modes were not run. The pad diodes
-of either domain are not built yet.
+Gintrig5v's powered stress puts up to 7.60 V across the keeper's 5 V gate
+oxide for the length of the flat top, and the 4 kV HBM peak up to 5.79 V at
+ss_hot, above the oxide's 5.5 V operating rating, and no row limits either.
+Its fast-edge modes were not run. The pad diodes of either domain are not
+built yet.
 
 Every row of the specification is met. No row is out of reach. The rows of
 the project's own that gate (powered_release, powered_start, negative_1a,
 hbm_2kv and the model's agreement and step-halving rows) are met at every
-corner. Every row of Gintrig5v, its three stretch rows included, is met at
-every corner on the schematic.
+corner. Every row of Gintrig5v, its four stretch rows included, is met at
+every corner on the extracted macro.

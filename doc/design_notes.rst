@@ -1163,7 +1163,8 @@ clamp regulates, the NMOS sets how far the rail sits above DET and so how
 fast DET charges, which makes it the release's lever. At 1 / 0.5 um the
 window opens and the hold keeps its margin. Doubling it again to 2 / 0.5 um
 moves the release at 200 um only from 2.75 to 2.55 uA, so 1 / 0.5 um was
-kept.
+kept. The HBM tail later bounded the NMOS from the other side, and the
+drawn driver has a 0.42 / 1.5 um NMOS (note 42).
 
 38 Gintrig5v BFET width and the stretch rows
 --------------------------------------------
@@ -1355,3 +1356,508 @@ what the integration needs. The detector fault of the 5 V configuration
 fitted a feed-through of 0.92 to 0.94 with the capacitor across the rail, and
 the parameter range, which stopped at 0.9, now stops at 0.99, so that the
 model bench reports a figure for the fault instead of refusing its own fit.
+
+42 Gintrig5v HBM tail and the driver NMOS
+-----------------------------------------
+
+A 2 kV HBM discharge (100 pF through 1.5 kohm and 7.5 uH, with uic) left
+the first-cut clamp's pad at 9.208 V 3.9 us after the start at ss_cold, with
+the clamp off, against the 5.5 V oxide rating (review findings R33 and
+R35). After the current peak the clamp regulates near DET + \|Vtp\| while
+the 100 pF still holds charge. DET rises, the 1 / 0.5 um driver NMOS pulls
+GATE to about 1 V, where the 5 V BFET carries little, and the charge left on
+the 100 pF lifts the rail. The HBM benches now run for 4 us, and the rows
+hbm5v_2kv, hbm5v_4kv, hbm5v_residual, hbm5v_4kv_residual and
+hbm5v_2kv_stretch judge the peak and the pad at 3.9 us. A weak NMOS holds
+GATE up through the tail, so the tail bounds the NMOS's strength from
+above, as the release 2 us after the 5.5 V ramp at ff_hot bounds it from
+below.
+
+The table below is ``make driver-window`` (tools/driver_window.py, the NMOS
+variants at the 200 um PMOS, schematic, 96 runs, 3.6 min of wall time). The
+tail columns are the pad at 3.9 us. Every variant keeps the hold, the step
+and the standby current; they differ in the release and the tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS W / L (um)
+     - hold ss_cold
+     - hold ss_hot
+     - i_2us ff_hot (uA)
+     - i_3us ff_hot (uA)
+     - step ff_hot (uA)
+     - step ss_cold (uA)
+     - standby tt (nA)
+     - standby ff_hot (nA)
+     - 2 kV residual ss_cold (V)
+     - 4 kV residual tt (V)
+     - 4 kV residual ss_cold (V)
+     - 4 kV residual ss_hot (V)
+     - 4 kV residual ff_hot (V)
+     - 4 kV peak ss_hot (V)
+   * - 0.42 / 1
+     - 0.987
+     - 0.983
+     - 3.89
+     - 2.15
+     - 42.6
+     - 44.5
+     - 5.6
+     - 2108
+     - 0.052
+     - 0.012
+     - 0.053
+     - 0.006
+     - 0.002
+     - 7.060
+   * - 0.42 / 1.5 (drawn)
+     - 0.987
+     - 0.983
+     - 6.42
+     - 2.16
+     - 42.2
+     - 44
+     - 5.6
+     - 2108
+     - 0.052
+     - 0.012
+     - 0.053
+     - 0.006
+     - 0.002
+     - 7.060
+   * - 0.42 / 2
+     - 0.987
+     - 0.983
+     - 23
+     - 2.18
+     - 42
+     - 43.8
+     - 5.6
+     - 2108
+     - 0.052
+     - 0.012
+     - 0.053
+     - 0.006
+     - 0.002
+     - 7.059
+   * - 0.42 / 2.7
+     - 0.987
+     - 0.983
+     - 1011
+     - 2.21
+     - 41.8
+     - 43.5
+     - 5.6
+     - 2109
+     - 0.052
+     - 0.012
+     - 0.053
+     - 0.006
+     - 0.002
+     - 7.059
+   * - 0.42 / 3
+     - 0.987
+     - 0.983
+     - 3693
+     - 2.22
+     - 41.8
+     - 43.4
+     - 5.6
+     - 2109
+     - 0.052
+     - 0.012
+     - 0.053
+     - 0.006
+     - 0.002
+     - 7.059
+   * - 0.55 / 1
+     - 0.987
+     - 0.983
+     - 3.57
+     - 2.14
+     - 42.9
+     - 44.9
+     - 5.6
+     - 2108
+     - 0.052
+     - 6.950
+     - 9.434
+     - 5.493
+     - 4.466
+     - 7.060
+   * - 0.7 / 1
+     - 0.987
+     - 0.983
+     - 3.37
+     - 2.14
+     - 43.2
+     - 45.4
+     - 5.6
+     - 2107
+     - 0.052
+     - 7.664
+     - 9.960
+     - 7.465
+     - 5.335
+     - 7.508
+   * - 1 / 0.5
+     - 0.987
+     - 0.983
+     - 2.79
+     - 2.12
+     - 44.9
+     - 47.1
+     - 5.6
+     - 2107
+     - 9.208
+     - 8.212
+     - 10.377
+     - 8.229
+     - 6.027
+     - 8.302
+
+The 2 kV tail passes every NMOS but the first cut, while 0.55 / 1 and
+0.7 / 1 um drain it and still leave 4.5 to 10.0 V after 4 kV, so the
+tail's bound is taken at 4 kV. Three NMOS meet every bound: 0.42 / 1,
+0.42 / 1.5 and 0.42 / 2 um. In W/L the window runs from above 0.156
+(0.42 / 2.7, 1.01 mA at 2 us) to below 0.55 (0.55 / 1, 9.43 V after 4 kV at
+ss_cold). The attempts were:
+
+1. 1 / 0.5 um, the first cut: 9.208 V after 2 kV and 10.377 V after 4 kV
+   at ss_cold.
+2. 0.42 / 2 um, inside the window on the schematic with 23 uA at 2 us at
+   ff_hot. On the extracted macro (``signoff run signoff/gintrig5v.toml``)
+   release5v_2us read 0.293 mA at ff_hot, under its 1 mA but 13 times the
+   schematic's figure. The drawn detector's time constant at ff_hot is
+   234.8 ns against 228.9 ns on the schematic, and near the release edge
+   the current at 2 us grows three to four times for every 2 % of RC (note
+   43), so W/L = 0.21 lay too near that edge.
+3. 0.42 / 1.5 um, drawn: W/L = 0.28 sits near the middle of the sampled
+   window in ratio. On the extracted macro release5v_2us reads 16.3 uA at
+   ff_hot, hbm5v_residual 0.050 V and hbm5v_4kv_residual 0.051 V at
+   ss_cold, and gate5v_hold 0.983 at ss_hot (``signoff run
+   signoff/gintrig5v.toml``).
+
+The plot below is ``make doc/gintrig5v_hbm_tail.png``
+(tools/plot_hbm_tail.py): the 2 kV discharge at ss_cold with the first-cut
+NMOS and with the drawn one, on the schematic, and with the drawn one on the
+extracted macro.
+
+.. image:: gintrig5v_hbm_tail.png
+
+43 Gintrig5v detector edge with the drawn NMOS
+----------------------------------------------
+
+detector5v_time_constant was first 110 to 300 ns, with its upper edge set
+from the release with the 1 / 0.5 um NMOS (note 36). A weaker NMOS releases
+more slowly, and LVS does not compare resistor bodies, so a resistor drawn
+long would pass the detector's own row and fail only release5v_2us (review
+finding R37). The table below is ``make detector-window``
+(tools/driver_window.py --study detector, schematic) with the 0.42 / 1.5 um
+NMOS, 60 runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - resistor scale
+     - segment L (um)
+     - t_det_63 ss_cold (ns)
+     - t_det_63 tt (ns)
+     - t_det_63 ff_hot (ns)
+     - hold ss_cold
+     - i_2us ff_hot (uA)
+   * - 0.65
+     - 34.5
+     - 97.8
+     - 120.8
+     - 149.3
+     - 0.947
+     - 2.2
+   * - 0.72
+     - 38.21
+     - 108.0
+     - 133.5
+     - 165.1
+     - 0.975
+     - 2.33
+   * - 0.8
+     - 42.46
+     - 119.8
+     - 148.1
+     - 183.2
+     - 0.986
+     - 2.58
+   * - 1 (drawn)
+     - 53.07
+     - 149.2
+     - 184.7
+     - 228.9
+     - 0.987
+     - 6.42
+   * - 1.02
+     - 54.13
+     - 152.2
+     - 188.4
+     - 233.4
+     - 0.987
+     - 8.72
+   * - 1.04
+     - 55.19
+     - 155.1
+     - 192.1
+     - 238.0
+     - 0.987
+     - 13.5
+   * - 1.06
+     - 56.25
+     - 158.2
+     - 195.8
+     - 242.6
+     - 0.987
+     - 26.1
+   * - 1.08
+     - 57.32
+     - 161.1
+     - 199.5
+     - 247.2
+     - 0.987
+     - 72.1
+   * - 1.1
+     - 58.38
+     - 164.1
+     - 203.2
+     - 251.8
+     - 0.987
+     - 283
+   * - 1.12
+     - 59.44
+     - 167.0
+     - 206.8
+     - 256.4
+     - 0.987
+     - 1222
+   * - 1.15
+     - 61.03
+     - 171.5
+     - 212.4
+     - 263.3
+     - 0.987
+     - 5924
+   * - 1.2
+     - 63.68
+     - 178.9
+     - 221.7
+     - 274.8
+     - 0.987
+     - 19156
+
+The longest resistor that still releases at ff_hot is 10 % long, at
+251.8 ns and 0.283 mA; 12 % long (256.4 ns) draws 1.22 mA. The row's upper
+edge is now 250 ns, and its lower edge stays at 110 ns from the hold. With
+the 0.42 / 2 um NMOS of note 42 the same study gave 242.6 ns at 6 % long
+(0.635 mA) as the longest releasing, and the row stood at 240 ns until the
+NMOS changed. The drawn detector reads 153.1 to 234.7 ns (``signoff run
+signoff/gintrig5v_detector.toml``, extracted, with the drawn driver as its
+load).
+
+44 Body resistance of the 5 V BFET instances
+--------------------------------------------
+
+Each kit MOSFET model carries fixed 50 ohm body resistances per instance.
+The first 5 V BFET schematic had eight 500 um instances, and the design
+review (finding R34) read the negative 1 A stress on it at -3.5 to -3.8 V,
+against -1.1 to -1.4 V with one instance per 20 um finger, as Magic extracts
+the array. A row whose current runs through the body diodes then depends on
+how the schematic splits the array. cells/generate.py now writes the 5 V
+array as 200 instances of 20 um, so that the schematic and the extraction
+agree. negative5v_1a reads 1.389 to 1.604 V in magnitude on the extracted
+macro (ss_cold worst, ``signoff run signoff/gintrig5v.toml``). A schematic
+whose diode path matters is split one instance a finger.
+
+45 Cells of an earlier run in the 5 V layout folder
+---------------------------------------------------
+
+After the driver NMOS was shortened from 2 to 1.5 um, LVS of the driver
+found W = 0.62 and L = 1.62 um in the layout, and DRC found poly, licon and
+metal spacing errors at the NMOS. Magic's load reads a saved cell back, and
+the generator painted the new NMOS over the one that the earlier run had
+saved in build/layout5v. The detector script already removed its cells
+first; the core and macro scripts now do so as well, so a redraw starts
+from an empty cell.
+
+46 Driver ring tie in the 5 V macro
+-----------------------------------
+
+With the shorter NMOS the driver NMOS's ring moved 0.25 um left, and the
+macro's metal1 run that ties that ring to the array's VSS bar, which started
+at a fixed x, left a 0.02 um gap to the ring. DRC gave metal1 spacing errors
+there, and LVS found that the driver NMOS reached VSS only through the
+substrate. The run now starts from the ring's position, computed from the
+NMOS length.
+
+47 r_array and current density of the 5 V macro
+-----------------------------------------------
+
+tools/r_array.py reads the drawn macro (build/layout5v/gintrig5v.gds, cell
+gintrig5v, device cell gintrig5v_bfet) the way note 26 reads the 1.8 V one,
+with the current landing evenly over each plate. It gives 0.0416 ohm on VDD
+and 0.0409 ohm on VSS, 0.0825 ohm in all, so the benches carry the 0.2 ohm
+budget. At 2 A the worst current density in each layer is given below; the
+worst metal, metal1, is 9.1 times under 3.2e7 A/cm2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - j_max at 2 A (A/cm2)
+     - Layer
+     - i_max per cut at 2 A (mA)
+   * - li
+     - 2.04e6 (VDD)
+     - licon
+     - 0.345 (VDD)
+   * - metal1
+     - 3.51e6 (VDD)
+     - mcon
+     - 0.372 (VDD)
+   * - metal2
+     - 1.39e6 (VDD)
+     - via1
+     - 1.27 (VDD)
+   * - metal3
+     - 1.90e6 (VDD)
+     - via2
+     - 1.11 (VDD)
+   * - metal4
+     - 4.77e5 (VSS)
+     - via3
+     - 1.06 (VDD)
+   * - metal5
+     - 1.42e5 (VDD)
+     - via4
+     - 5.21 (VSS)
+
+48 Gintrig5v crossings on the extraction
+----------------------------------------
+
+Every Gintrig5v bench but the model was run once at the four crossings of
+the 5 V domain on the extracted macro (``make crossings5v``,
+crossings/gintrig5v_crossings.toml, no mismatch samples, 44 runs in 6.7 min
+of wall time). All 92 row checks that the runs printed are met, the rows
+bound to one corner included. The figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss_cold_high
+     - ff_cold_low
+     - ff_hot_low
+     - ss_hot_high
+   * - 1 A peak (8.0 V, stretch 4.5 V)
+     - 3.398
+     - 3.218
+     - 3.723
+     - 3.907
+   * - 1 A at 90 ns (7.5 V)
+     - 3.364
+     - 3.186
+     - 3.677
+     - 3.858
+   * - gate_hold_min (0.9 min)
+     - 0.987
+     - 0.986
+     - 0.983
+     - 0.983
+   * - 1 A clamp peak (5.0 V)
+     - 2.852
+     - 2.670
+     - 3.180
+     - 3.366
+   * - 2 A peak (stretch 7.0 V)
+     - 5.249
+     - 5.026
+     - 5.920
+     - 6.131
+   * - ramp_fast i_2us (1 mA)
+     - 163 nA
+     - 25.7 nA
+     - 2.5 uA
+     - 1.87 uA
+   * - ramp_fast i_3us (1 mA)
+     - 5.2 nA
+     - 2.29 nA
+     - 2.1 uA
+     - 526 nA
+   * - ramp_slow i_peak (200 uA)
+     - 56.1 nA
+     - 56.8 nA
+     - 2.12 uA
+     - 676 nA
+   * - step i_peak (1 mA)
+     - 54.4 uA
+     - 54.1 uA
+     - 55.4 uA
+     - 53.8 uA
+   * - standby (2 uA at tt, 100 uA at ff_hot)
+     - 2.01 nA
+     - 2.15 nA
+     - 1.42 uA
+     - 493 nA
+   * - powered i_5us (1 mA)
+     - 2.02 nA
+     - 2.16 nA
+     - 2.09 uA
+     - 493 nA
+   * - powered start offset (10 mV)
+     - 3.67 uV
+     - 3.64 uV
+     - 41 uV
+     - 12.5 uV
+   * - powered peak (stretch 9.0 V)
+     - 7.763
+     - 7.735
+     - 7.254
+     - 7.325
+   * - powered rail minimum after the stress (no row)
+     - 5.228
+     - 5.332
+     - 3.734
+     - 3.677
+   * - negative depth (3.3 V)
+     - 1.604
+     - 1.603
+     - 1.389
+     - 1.390
+   * - 2 kV HBM peak (8.0 V, stretch 4.5 V)
+     - 3.611
+     - 3.420
+     - 3.988
+     - 4.183
+   * - 2 kV pad at 3.9 us (5.5 V)
+     - 0.049
+     - 0.022
+     - 0.002
+     - 0.004
+   * - 4 kV HBM peak (8.0 V)
+     - 5.983
+     - 5.741
+     - 6.792
+     - 7.004
+   * - 4 kV pad at 3.9 us (5.5 V)
+     - 0.050
+     - 0.023
+     - 0.002
+     - 0.005
+   * - detector t_det_63 (110 to 250 ns)
+     - 205.8
+     - 157.0
+     - 174.6
+     - 229.4
+
+The powered stress leaves the rail below 4.5 V for 34 and 40 ns after the
+flat top at ff_hot_low and ss_hot_high (3.73 and 3.68 V at its lowest),
+while the clamp still conducts (it lets go at 249 and 262 ns), as at ff_hot
+(3.57 V for 41 ns) and ss_hot (3.88 V for 31 ns) in the sign-off. No 5 V row limits it. The
+schematic's crossings of note 39 were run with the first-cut driver.

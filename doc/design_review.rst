@@ -454,9 +454,9 @@ waveforms. One finding needed a repair.
 
 One reviewer read the plan for the 5 V variant and the pad diodes before any
 of it was built, and checked it with single ngspice runs on a stand-in 5 V
-clamp and on single kit diodes. Gintrig5v is now built on its schematic, and
-R30 to R32 are closed there. The pad diodes are not built yet, so R28 and
-R29 stay open and are listed in signoff/pending.
+clamp and on single kit diodes. Gintrig5v is now drawn and signed off from
+its extraction, and R30 to R32 are closed there. The pad diodes are not
+built yet, so R28 and R29 stay open and are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -498,11 +498,13 @@ R29 stay open and are listed in signoff/pending.
      - The release bounds the driver's strength from above as the hold
        bounds it from below. The design notes record the window found.
      - ramp5v_fast_release and the 2 us budget at every corner and crossing.
-     - Run and met on the schematic. With a 1 / 0.5 um driver NMOS the PMOS
-       window is 30 to 1500 um (``make driver-window``, design note 37), and
-       the 200 um PMOS draws 2.75 uA at 2 us at ff_hot and keeps a hold of
-       0.983. With the 1.8 V driver's 0.42 / 8 um NMOS there is no window.
-       The crossings give at most 2.15 uA at 2 us.
+     - Run and met on the extracted macro. With a 1 / 0.5 um driver NMOS the
+       PMOS window is 30 to 1500 um (``make driver-window``, design note 37).
+       The HBM tail then bounded the NMOS from the other side (R33), and with
+       the drawn 200 um PMOS and 0.42 / 1.5 um NMOS the clamp draws 16.3 uA
+       at 2 us at ff_hot and keeps a hold of 0.983 (``signoff run
+       signoff/gintrig5v.toml``, extracted). With the 1.8 V driver's
+       0.42 / 8 um NMOS there is no window.
    * - R31
      - The kit rates cap_mim_m3_1 for 0 to 5.0 V, below the 5.5 V supply,
        and two MIMs in series would not fit the 8,000 um2 budget.
@@ -510,11 +512,11 @@ R29 stay open and are listed in signoff/pending.
      - The 5 V detector uses an nfet_g5v0d10v5 as its capacitor, as the
        kit's own 5 V clamp does.
      - The detector's own row and the hold at every corner.
-     - Run and met on the schematic. detector5v_time_constant reads 149.2 to
-       228.9 ns against 110 to 300 ns, limits taken from the hold and the
-       release in ``make detector-window`` (design note 36), and gate5v_hold
-       is at least 0.983 at every corner and 0.9863 in every ss_cold
-       mismatch sample.
+     - Run and met on the extracted macro. detector5v_time_constant reads
+       153.1 to 234.7 ns on the drawn detector, against 110 to 250 ns, the
+       lower edge from the hold and the upper edge from the release with the
+       drawn NMOS (R37, design note 43), and gate5v_hold is at least 0.983 at
+       every corner and 0.9862 in every ss_cold mismatch sample.
    * - R32
      - The model's BFET table stops at 6 V of drain, while a powered 1 A
        stress on a 5.5 V rail peaks at 7.2 to 7.7 V.
@@ -523,6 +525,101 @@ R29 stay open and are listed in signoff/pending.
        detector's capacitance is a table of DET.
      - model5v_agreement at every corner.
      - Run and met. The 5 V tables reach 10.5 V, the detector's capacitance
-       is a curve of DET in both domains, and model5v_agreement reads at
-       most 0.012 % and model5v_agreement_powered at most 2.93 %. The 1.8 V
-       rows moved by under 0.02 points (design note 40).
+       is a curve of DET in both domains, and through the drawn leaves
+       model5v_agreement reads at most 0.015 % and model5v_agreement_powered
+       at most 2.83 % (extracted macro). The 1.8 V rows moved by under 0.02
+       points (design note 40).
+
+8 Review of Gintrig5v as transistors
+------------------------------------
+
+Gintrig5v on its schematic was read with its benches, its model fit and its
+window studies, and a second reading checked the plan for the drawn macro
+with single ngspice runs on the 5 V schematic. Five findings were made; R33,
+R34, R35 and R37 are built here, and R36 belongs to the pad cell. Figures in
+the last column are printed by ``signoff run signoff/gintrig5v.toml`` on the
+extracted macro unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 18 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R33
+     - A 2 kV HBM discharge into the unpowered Gintrig5v leaves the rail high.
+       After the current peak the clamp regulates near DET + \|Vtp\| while
+       the 100 pF still holds charge, the 1 / 0.5 um driver NMOS pulls GATE
+       to about 1 V as DET rises, and the pad climbs to 5.1 to 9.2 V with the
+       clamp off, beyond the 5.5 V oxide rating. No 5 V bench applied HBM.
+     - serious
+     - The 5 V configuration runs the HBM benches for 4 us, with rows on the
+       peak (8.0 V), on the pad 3.9 us after the start (5.5 V) and a 4.5 V
+       stretch row, and the tail bounds the driver NMOS from above as the
+       release bounds it from below.
+     - hbm5v_2kv, hbm5v_residual and hbm5v_2kv_stretch at every corner and
+       crossing, and the driver window study with the tail as a column.
+     - Run and met. The first-cut NMOS left 9.208 V at ss_cold on the
+       schematic (``make driver-window``). With the drawn 0.42 / 1.5 um
+       NMOS hbm5v_2kv reads 3.611 to 4.183 V (ss_hot), hbm5v_residual 0.002
+       to 0.050 V (ss_cold), and the stretch row is met. The crossings on
+       the extraction are in design note 48.
+   * - R34
+     - Each kit MOSFET carries fixed 50 ohm body resistances per instance,
+       so the schematic's eight wide BFET instances read the negative 1 A
+       stress at -3.5 to -3.8 V, where one instance per finger, as Magic
+       extracts the array, reads -1.1 to -1.4 V.
+     - moderate
+     - The negative row is held on the extraction, the schematic has one
+       instance a finger, and the hazard is stated in the design notes.
+     - negative5v_1a on the extracted macro at every corner.
+     - Run and met. cells/generate.py writes the 5 V array as 200 instances
+       of 20 um, and negative5v_1a reads 1.389 to 1.604 V in magnitude
+       (ss_cold) against 3.3 V (design note 44).
+   * - R35
+     - The tail's bound on the driver NMOS moves with the HBM level. A
+       0.7 / 1 um NMOS drains the 2 kV tail but leaves 5.3 to 9.9 V after
+       4 kV, and the plan's window was wrong at both ends.
+     - serious
+     - Rows hbm5v_4kv (8.0 V) and hbm5v_4kv_residual (5.5 V at 3.9 us) at
+       every corner and crossing, and the window's bound taken at 4 kV.
+     - hbm5v_4kv and hbm5v_4kv_residual at every corner and crossing, and
+       the driver window study at 4 kV.
+     - Run and met. Of eight NMOS sizes (``make driver-window``, design note
+       42) 0.42 / 1, 0.42 / 1.5 and 0.42 / 2 um meet the hold, the release,
+       the step, the standby current and both tails; 0.55 / 1, 0.7 / 1 and
+       1 / 0.5 um fail the 4 kV tail, and 0.42 / 2.7 and 0.42 / 3 um the
+       release. With the drawn 0.42 / 1.5 um hbm5v_4kv reads 5.983 to
+       7.004 V (ss_hot) and hbm5v_4kv_residual 0.002 to 0.051 V (ss_cold).
+   * - R36
+     - The r_diode budgets of the pad cell cannot be met together with its
+       pad capacitance row, computed with spreading under each stripe from
+       the kit's sheet and contact resistances.
+     - serious
+     - Both diodes are sized in one sweep of stripe width and area before
+       drawing, and the r_diode budgets come from the sweep; a row that no
+       geometry meets is listed with its best figure after three recorded
+       attempts.
+     - The sizing sweep in the design notes, and pad_ns_1a, pad_pd_1a and
+       pad_capacitance on the drawn cell.
+     - Not built yet. The pad cell does not exist yet, and the item
+       gintrig_pad in signoff/pending holds it.
+   * - R37
+     - The detector window (110 to 300 ns) was set with the fast-releasing
+       1 / 0.5 um NMOS. With an NMOS that holds the 4 kV tail a resistor
+       10 % long passes the detector's own row and LVS, which does not
+       compare resistor bodies, and fails only release5v_2us.
+     - moderate
+     - The row's upper edge is set from the release at ff_hot with the
+       chosen NMOS; the lower edge stays set by the hold. The row is
+       tightened, not eased.
+     - detector5v_time_constant on the drawn detector.
+     - Run and met. With the drawn 0.42 / 1.5 um NMOS a resistor 10 % long
+       (251.8 ns at ff_hot) still releases at 0.283 mA and 12 % long
+       (256.4 ns) draws 1.22 mA (``make detector-window``, schematic, design
+       note 43), so the upper edge is 250 ns. The drawn detector reads 153.1
+       to 234.7 ns (``signoff run signoff/gintrig5v_detector.toml``).

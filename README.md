@@ -16,7 +16,7 @@ Gintrig is a transistor-level power-rail ESD clamp for the 1.8 V core domain of 
   VSS ──┴──────────────┴──────────┴──────────┴─────────────┘
 ```
 
-Gintrig5v is the same single-inverter clamp for the 5 V domain of the chip (4.5 to 5.5 V, such as a converter's input), built on the kit's g5v0d10v5 devices, whose gate oxide takes 5.5 V and whose drain is rated to 10.5 V. Its detector keeps the 100 kohm res_high_po chain and replaces the MIM, which the kit rates for 5.0 V only, with an nfet_g5v0d10v5 used as a capacitor. Gintrig5v is designed and signed off as schematics at every corner (section 2); its layout is not drawn yet.
+Gintrig5v is the same single-inverter clamp for the 5 V domain of the chip (4.5 to 5.5 V, such as a converter's input), built on the kit's g5v0d10v5 devices, whose gate oxide takes 5.5 V and whose drain is rated to 10.5 V. Its detector keeps the 100 kohm res_high_po chain and replaces the MIM, which the kit rates for 5.0 V only, with an nfet_g5v0d10v5 used as a capacitor. Gintrig5v is drawn as one macro, gintrig5v, of 7,359 um2, and every row of its configuration is signed off at every corner from the macro's own extraction (section 2).
 
 ```
   VDD ──┬──────────────┬────────────────────────────────┬────────┐
@@ -102,41 +102,55 @@ The behavioural model (model/gintrig_model.py) has the rail, GATE and DET as sta
 
 ## 2 Gintrig5v
 
-Gintrig5v's rows are the project's own (none is locked), scaled to the 5 V design window, in signoff/gintrig5v.toml with the corners tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C, res and cap low), ss_hot (4.5 V, 125 C, low) and ff_hot (5.5 V, 125 C, high). Its benches in benches/gintrig5v/ set the 5 V levels and take their measures from the same files in benches/common/ as the 1.8 V benches. The stress generator's open circuit is 50 ohm times the current plus the row's limit (58.0 V at 1 A, 107.0 V at 2 A, 59.0 V for the powered stress) and the ramps run to 5.5 V. Every figure below is on the schematic, with estimated wire loads and r_array at its 0.2 ohm budget, and was printed by `signoff run signoff/gintrig5v.toml` (signoff 1.6c), which gives SIGNOFF PASS. Rows that the architecture holds on the extraction once drawn are listed as such in signoff/pending.
+Gintrig5v's rows are the project's own (none is locked), scaled to the 5 V design window, in signoff/gintrig5v.toml with the corners tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C, res and cap low), ss_hot (4.5 V, 125 C, low) and ff_hot (5.5 V, 125 C, high). Its benches in benches/gintrig5v/ set the 5 V levels and take their measures from the same files in benches/common/ as the 1.8 V benches. The stress generator's open circuit is 50 ohm times the current plus the row's limit (58.0 V at 1 A, 107.0 V at 2 A, 59.0 V for the powered stress), the ramps run to 5.5 V, and the HBM benches discharge 100 pF through 1.5 kohm and 7.5 uH and run for 4 us, so that the tail after the current peak is seen. Every bench simulates the whole drawn macro from its own extraction (Magic, capacitance only), with r_array at its 0.2 ohm budget, which is larger than the 0.082 ohm computed from the macro's pins. Every figure below is marked "extracted (whole macro)" and was printed by `signoff run signoff/gintrig5v.toml` (signoff 1.6c), which gives SIGNOFF PASS with no schematic note in its report.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| clamp5v_tt, peak pad VDD at 1 A | 8.0 V max | 3.508 V | tt | schematic | met |
-| vdd5v_peak_1a, peak pad VDD at 1 A | 8.0 V max | 3.928 V | ss_hot | schematic | met |
-| vdd5v_90ns_1a, pad VDD at 90 ns, 1 A | 7.5 V max | 3.883 V | ss_hot | schematic | met |
-| ramp5v_fast_release, current 3 us after 0 to 5.5 V in 100 ns | 1 mA max | 2.09 uA | ff_hot | schematic | met |
-| ramp5v_slow_peak, 1 ms ramp to 5.5 V | 200 uA max | 2.10 uA | ff_hot | schematic | met |
-| step5v_peak, 200 mV in 10 ns | 1 mA max | 43.6 uA | ff_hot | schematic | met |
-| standby5v_tt, 5.0 V, 27 C | 2 uA max | 4.6 nA | tt | schematic | met |
-| standby5v_ff_hot, 5.5 V, 125 C | 100 uA max | 2.07 uA | ff_hot | schematic | met |
-| powered5v_release, clamp current 5 us after 1 A on a rail held at 5.5 V | 1 mA max | 2.07 uA | ff_hot | schematic | met |
-| model5v_agreement, model against transistors at 1 A | 10 % max | 0.012 % | ss_cold | model and schematic | met |
-| vdd5v_peak_1a_stretch (stretch) | 4.5 V max | 3.928 V | ss_hot | schematic | met |
-| vdd5v_peak_2a, peak pad VDD at 2 A (stretch) | 7.0 V max | 6.168 V | ss_hot | schematic | met |
-| powered5v_peak, pad peak on a rail held at 5.5 V (stretch) | 9.0 V max | 8.114 V | ss_cold | schematic | met |
+| clamp5v_tt, peak pad VDD at 1 A | 8.0 V max | 3.486 V | tt | extracted (whole macro) | met |
+| vdd5v_peak_1a, peak pad VDD at 1 A | 8.0 V max | 3.907 V | ss_hot | extracted (whole macro) | met |
+| vdd5v_90ns_1a, pad VDD at 90 ns, 1 A | 7.5 V max | 3.858 V | ss_hot | extracted (whole macro) | met |
+| ramp5v_fast_release, current 3 us after 0 to 5.5 V in 100 ns | 1 mA max | 2.17 uA | ff_hot | extracted (whole macro) | met |
+| ramp5v_slow_peak, 1 ms ramp to 5.5 V | 200 uA max | 2.12 uA | ff_hot | extracted (whole macro) | met |
+| step5v_peak, 200 mV in 10 ns | 1 mA max | 56.5 uA | ff_hot | extracted (whole macro) | met |
+| standby5v_tt, 5.0 V, 27 C | 2 uA max | 5.6 nA | tt | extracted (whole macro) | met |
+| standby5v_ff_hot, 5.5 V, 125 C | 100 uA max | 2.09 uA | ff_hot | extracted (whole macro) | met |
+| powered5v_release, clamp current 5 us after 1 A on a rail held at 5.5 V | 1 mA max | 2.09 uA | ff_hot | extracted (whole macro) | met |
+| negative5v_1a, depth of the pad below VSS at 1 A | 3.3 V max | 1.604 V | ss_cold | extracted (whole macro) | met |
+| hbm5v_2kv, pad peak over 4 us of a 2 kV HBM discharge | 8.0 V max | 4.183 V | ss_hot | extracted (whole macro) | met |
+| hbm5v_4kv, pad peak over 4 us of a 4 kV HBM discharge | 8.0 V max | 7.004 V | ss_hot | extracted (whole macro) | met |
+| hbm5v_residual, pad 3.9 us after a 2 kV discharge starts | 5.5 V max | 0.050 V | ss_cold | extracted (whole macro) | met |
+| hbm5v_4kv_residual, pad 3.9 us after a 4 kV discharge starts | 5.5 V max | 0.051 V | ss_cold | extracted (whole macro) | met |
+| model5v_agreement, model against transistors at 1 A | 10 % max | 0.015 % | ss_cold | model and extracted (whole macro) | met |
+| vdd5v_peak_1a_stretch (stretch) | 4.5 V max | 3.907 V | ss_hot | extracted (whole macro) | met |
+| vdd5v_peak_2a, peak pad VDD at 2 A (stretch) | 7.0 V max | 6.131 V | ss_hot | extracted (whole macro) | met |
+| powered5v_peak, pad peak on a rail held at 5.5 V (stretch) | 9.0 V max | 7.930 V | ss_cold | extracted (whole macro) | met |
+| hbm5v_2kv_stretch (stretch) | 4.5 V max | 4.183 V | ss_hot | extracted (whole macro) | met |
 
 The budgets of the architecture for Gintrig5v are held as rows of the same configuration, and the same run printed them.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| gate5v_hold | 0.9 min | 0.983 | ss_hot | schematic |
-| gate5v_hold_mismatch_cold, 10 samples | 0.9 min | 0.9863 | ss_cold | schematic |
-| clamp5v_node_1a, BFET drain at 1 A | 5.0 V max | 3.388 V | ss_hot | schematic |
-| release5v_2us, current 2 us after the 5.5 V ramp | 1 mA max | 2.75 uA | ff_hot | schematic |
-| detector5v_time_constant, 63 % time of a 3.5 V step on DET | 110 to 300 ns | 149.2 to 228.9 ns | ss_cold, ff_hot | schematic |
-| powered5v_start, offset from rest at the stress start | 10 mV max | 0.017 mV | ff_hot | schematic |
-| model5v_agreement_powered, model against transistors, powered peak | 10 % max | 2.93 % | ss_cold | model and schematic |
-| model5v_vdd_peak, the model's own peak at 1 A | 8.0 V max | 3.928 V | ss_hot | model |
-| model5v_step_halving_stress | 1 % max | 2.0e-5 % | ss_cold | model |
+| gate5v_hold | 0.9 min | 0.983 | ss_hot | extracted (whole macro) |
+| gate5v_hold_mismatch_cold, 10 samples | 0.9 min | 0.9862 | ss_cold | extracted (whole macro) |
+| clamp5v_node_1a, BFET drain at 1 A | 5.0 V max | 3.366 V | ss_hot | extracted (whole macro) |
+| release5v_2us, current 2 us after the 5.5 V ramp | 1 mA max | 16.3 uA | ff_hot | extracted (whole macro) |
+| detector5v_time_constant, 63 % time of a 3.5 V step on DET | 110 to 250 ns | 153.1 to 234.7 ns | ss_cold, ff_hot | extracted (whole macro) |
+| powered5v_start, offset from rest at the stress start | 10 mV max | 0.041 mV | ff_hot | extracted (whole macro) |
+| model5v_agreement_powered, model against transistors, powered peak | 10 % max | 2.83 % | ss_cold | model and extracted (whole macro) |
+| model5v_vdd_peak, the model's own peak at 1 A | 8.0 V max | 3.907 V | ss_hot | model |
+| model5v_step_halving_stress | 1 % max | 4.5e-5 % | ss_hot | model |
 
-The driver was sized in the window between the hold and the release after the 5.5 V ramp (design notes, `make driver-window`). With its 1 / 0.5 um NMOS the driver PMOS may lie between 30 um, below which the hold fails at ss_hot, and 1500 um, above which the clamp still draws more than 1 mA 2 us after the ramp at ff_hot. The drawn 200 um sits near the middle in ratio. The 1.8 V driver's weak NMOS (0.42 / 8 um) leaves no window at all, because while the clamp regulates the NMOS sets how fast DET charges. The BFET's 5.0 V clamp-node budget needs 2200 um, and 4000 um meets both stretch rows at every corner (`make bfet-width`) for about 1,580 um2 of array more. The four crossings of the 5 V domain meet every row and budget (`make crossings5v`). The largest voltage across a gate oxide is 3.39 V at 1 A, 5.16 V at 2 A (ss_hot) and 7.64 V in the powered stress (ss_cold), each across the keeper's oxide, the clamp node itself, against the 5.5 V at which the g5v0d10v5 oxide is rated in operation. The datasheet's section 14 gives every figure at every corner.
+A 2 kV discharge left the first-cut clamp's pad at 9.2 V 3.9 us after the start at ss_cold with the clamp off, beyond the 5.5 V oxide rating: after the current peak the driver NMOS pulled GATE down while the 100 pF still held charge. The driver NMOS is therefore bounded from both sides, by the tail at 4 kV (strong enough to pull GATE early is too strong) and by the release 2 us after the 5.5 V ramp at ff_hot (too weak keeps the BFET on). Of eight NMOS sizes (design notes, `make driver-window`, schematic) 0.42 / 1, 0.42 / 1.5 and 0.42 / 2 um meet both. 0.42 / 2 um, drawn first, drew 0.29 mA at 2 us at ff_hot on the extracted macro, and the drawn 0.42 / 1.5 um sits near the middle of the window and draws 16.3 uA. The upper edge of detector5v_time_constant is set from the release with that NMOS and was tightened from 300 to 250 ns (`make detector-window`). The 2 kV discharge at ss_cold is shown below before and after the change (`make doc/gintrig5v_hbm_tail.png`).
 
-The same behavioural model, with no new equations, is fitted to the 5 V blocks by the model bench (`python3 model/model_bench.py --domain gintrig5v`). Its tables reach the 10.5 V drain rating and its detector capacitance is a curve of DET, which the 1.8 V fit now uses as well. At 1 A the peak falls at the end of the rise, where the BFET's own curve sets it, so the model agrees within 0.012 %. The powered stress exercises the detector and driver tables as well and agrees within 2.93 %.
+![2 kV HBM tail of Gintrig5v at ss_cold](doc/gintrig5v_hbm_tail.png)
+
+The macro's area is 7,359 um2 (177.385 x 41.485 um), within its 8,000 um2 budget and about half of the kit's own 5 V clamp cell of 15,000 um2. r_array from the macro's pins is 0.0825 ohm (0.0416 ohm on VDD, 0.0409 ohm on VSS, tools/r_array.py), and at 2 A the worst metal is metal1 at 3.5e6 A/cm2, 9.1 times under 3.2e7 A/cm2, with at most 5.2 mA in one via4 cut (design notes). The largest voltage across a gate oxide is the keeper's, the clamp node itself: 3.37 V at 1 A and 5.12 V at 2 A (ss_hot), 5.57 to 5.79 V at the 4 kV current peak, 18 ns into the discharge (ff_hot and ss_hot) and 7.08 to 7.60 V in the powered stress (ss_cold worst), against the 5.5 V at which the g5v0d10v5 oxide is rated in operation; no row limits them. The four crossings of the 5 V domain were run once on the extracted macro (`make crossings5v`, design notes). The datasheet's section 14 gives every figure at every corner.
+
+![drawn Gintrig5v macro](doc/gintrig5v_macro.png)
+
+The drawn macro above (`make layout-png`) has the BFET array of 200 fingers of 20 um at L = 0.5 um in its guard ring along the top, the driver to its left with its PMOS n-well at the kit's 5 V well spacing from every n-diffusion, and below the array the keeper, the detector's eight res_high_po segments and its MOS capacitor, each leaf in its own ring. The VDD and VSS plates on metal4 and metal5 over the array are the macro's pins.
+
+The same behavioural model, with no new equations, is fitted to the drawn 5 V blocks by the model bench (`python3 model/model_bench.py --domain gintrig5v`) through the sign-off's extracted netlists. Its tables reach the 10.5 V drain rating and its detector capacitance is a curve of DET. At 1 A the peak falls at the end of the rise, where the BFET's own curve sets it, so the model agrees within 0.015 %. The powered stress exercises the detector and driver tables as well and agrees within 2.83 %.
 
 ## 3 Blocks
 
@@ -150,17 +164,17 @@ Every leaf is an xschem schematic under cells/, and the assembly cells/gintrig.s
 | gintrig_bfet | VDD GATE VSS | 6 x nfet_01v8 600 / 0.18 um, 30 fingers of 20 um each |
 | gintrig | VDD VSS | the four leaves |
 
-Gintrig5v's leaves and its assembly, cells/gintrig5v.spice, follow the same pattern on the kit's 5 V devices. They are schematics with estimated wire loads (100 fF on GATE and 400 fF on VDD in the BFET's schematic) until they are drawn.
+Gintrig5v's leaves and its assembly, cells/gintrig5v.spice, follow the same pattern on the kit's 5 V devices, and the assembly is the schematic that the 5 V macro's LVS matches. The BFET's schematic has one instance a finger, as Magic extracts the array, because every kit MOSFET carries fixed body resistances per instance and eight wide instances read the negative stress 2.1 to 2.7 V deeper in the design review (design notes).
 
 | Cell | Ports | Devices |
 |---|---|---|
 | gintrig5v_detector | VDD DET VSS | 8 x res_high_po 1.41 x 53.07 um in series (100 kohm), nfet_g5v0d10v5 85 / 8 um in 10 fingers as a capacitor, gate on DET (2.0 pF in inversion) |
-| gintrig5v_driver | VDD DET GATE VSS | pfet_g5v0d10v5 200 / 0.5 um (10 fingers), nfet_g5v0d10v5 1 / 0.5 um |
+| gintrig5v_driver | VDD DET GATE VSS | pfet_g5v0d10v5 200 / 0.5 um (10 fingers), nfet_g5v0d10v5 0.42 / 1.5 um |
 | gintrig5v_keeper | VDD GATE VSS | nfet_g5v0d10v5 0.42 / 20 um, gate on VDD |
-| gintrig5v_bfet | VDD GATE VSS | 8 x nfet_g5v0d10v5 500 / 0.5 um, 25 fingers of 20 um each |
+| gintrig5v_bfet | VDD GATE VSS | 200 x nfet_g5v0d10v5 20 / 0.5 um, one instance a finger, 4000 um in all |
 | gintrig5v | VDD VSS | the four leaves |
 
-The symbols and the BFET schematic are written by cells/generate.py, and a test compares them with the committed files. The macro's pins are given below. DET and GATE are labelled in the top cell for the benches' probes and are not pins.
+The symbols and the BFET schematics are written by cells/generate.py, and a test compares them with the committed files. Each macro also has an xschem symbol of its top cell, cells/gintrig.sym and cells/gintrig5v.sym, which includes the macro's SPICE subcircuit, so that a chip schematic can place either one between its rails. The 1.8 V macro's pins are given below. DET and GATE are labelled in the top cell for the benches' probes and are not pins.
 
 | Pin | Layer | Description |
 |---|---|---|
@@ -168,6 +182,15 @@ The symbols and the BFET schematic are written by cells/generate.py, and a test 
 | VSS | metal5 over metal4, 87.2 x 12.4 um over the lower half of the BFET array | ground rail and substrate |
 
 The figures assume that the chip's VDD and VSS buses land on the metal5 plates along their whole length, and r_array is computed with the current landing evenly over each plate. build/layout/gintrig.lef is the LEF abstract that Magic writes from the drawn cell, with the pins on metal5 and everything else, metal4 over the MIMs included, under OBS. cells/gintrig.v is the Verilog black box, with inout VDD and VSS.
+
+Gintrig5v's pins are of the same kind, from build/layout5v/gintrig5v.lef.
+
+| Pin | Layer | Description |
+|---|---|---|
+| VDD | metal5 over metal4, 158.6 x 9.9 um over the upper half of the BFET array | protected rail, 4.5 to 5.5 V in operation |
+| VSS | metal5 over metal4, 158.6 x 10.2 um over the lower half of the BFET array | ground rail and substrate |
+
+build/layout5v/gintrig5v.lef is its LEF abstract and cells/gintrig5v.v its Verilog black box.
 
 ## 4 Layout
 
@@ -198,9 +221,32 @@ Each drawn cell is checked in a configuration of kind analog in signoff/, with z
 
 The metal, via and contact resistance from the macro's pins to the BFET's diffusion, r_array, is computed from the drawn layout by tools/r_array.py, because the extraction is capacitance only. It is 0.0489 ohm on VDD and 0.0480 ohm on VSS, 0.097 ohm in all (calculation in the design notes). The script also prints the worst current density in each layer at 2 A. The worst metal is metal1 at 3.9e6 A/cm2, 8 times under the 3.2e7 A/cm2 at which a 100 ns pulse heats an oxide-covered aluminium line by 300 C ("Short-Time Failure of Metal Interconnect Caused by Current Pulses", IEEE Electron Device Letters, 1993, abstract), and the worst via cut carries 7.6 mA (via4). No published study of via failure under short pulses was read here, so no level is given for the vias. Both stress benches carry the larger of the computed r_array and the 0.2 ohm budget, and a test fails when either carries less.
 
+Gintrig5v is drawn the same way, in build/layout5v, with the drawing procedures that the 1.8 V scripts share (layout/gintrig_procs.tcl): layout/gintrig5v_core.tcl draws the BFET (one generator call of 200 fingers of 20 um at L = 0.5 um in one guard ring), the driver and the keeper, layout/gintrig5v_detector.tcl the detector with its eight res_high_po segments and its MOS capacitor, and layout/gintrig5v_macro.tcl the macro, gintrig5v, with its LEF. The g5v0d10v5 devices carry the kit's high-voltage layers. The driver stands left of the array with its PMOS level with it, and its NMOS's p+ ring keeps 0.6 um from the PMOS's n-well, which gives the 0.76 um that Magic's full rules ask from a diffusion in a 5 V well to a p-tap, with the NMOS's n-diffusion a further 1.1 um inside that ring. Magic's full rules and the kit's KLayout deck, which hold the kit's 5 V well spacings, give no error on the macro, and a planted slip that narrows the 0.6 um to 0.1 um fails them (section 6). The keeper and the detector share the row under the array. The picture at section 2 is made by `make layout-png`. The areas were printed by `signoff run` on the leaf configurations and on signoff/gintrig5v_macro.toml; the macro's budget is 8,000 um2.
+
+| Cell | Area (um2) |
+|---|---|
+| gintrig5v_bfet | 3693.8 |
+| gintrig5v_driver | 306.05 |
+| gintrig5v_keeper | 67.093 |
+| gintrig5v_detector | 2415.4 |
+| gintrig5v (macro, 177.385 x 41.485 um) | 7359 |
+
+Each drawn 5 V leaf and the macro has its own configuration of kind analog, with zero DRC errors, an LVS match and one row on the extracted cell, loaded by its real neighbour. The figures below were printed by `signoff run` on each, and each gives SIGNOFF PASS.
+
+| Configuration | Row | Limit | Figure | Worst corner |
+|---|---|---|---|---|
+| gintrig5v_macro | macro5v_rail_capacitance, VDD to VSS at 10 MHz | 25 pF max | 2.59 pF | ss_cold |
+| gintrig5v_macro | macro5v_area, bounding box | 8000 um2 max | 7359 um2 | |
+| gintrig5v_detector | detector5v_time_constant, 63 % time of a 3.5 V step on DET, driver as load | 110 to 250 ns | 153.1 to 234.7 ns | ss_cold, ff_hot |
+| gintrig5v_bfet | bfet5v_drain_1a, peak drain of 1 A, gate on drain | 5.0 V max | 3.152 V | ss_hot |
+| gintrig5v_driver | driver5v_turn_on, DET falling to GATE at 90 % of the rail, BFET gate as load | 10 ns max | 1.03 ns | ss_hot |
+| gintrig5v_keeper | keeper5v_standby_gate, GATE against the off driver PMOS | 5 mV max | 0.58 mV | ff_hot |
+
+r_array of the 5 V macro is 0.0416 ohm on VDD and 0.0409 ohm on VSS, 0.0825 ohm in all. At 2 A the worst metal is metal1 at 3.5e6 A/cm2, 9.1 times under 3.2e7 A/cm2, and the worst via cut carries 5.2 mA (via4). The benches carry the 0.2 ohm budget.
+
 ## 5 Commands
 
-The kit must be under PDK_ROOT (sky130A), and xschem, magic, netgen, klayout, ngspice, python3 (with NumPy) and signoff must be on PATH. On a fresh machine the main job, the 1 A stress at the typical corner with its figures, is run by
+The kit must be under PDK_ROOT (sky130A), and xschem, magic, netgen, klayout, ngspice, python3 (with its venv module) and signoff must be on PATH. On a fresh machine the main job, the 1 A stress at the typical corner with its figures, is run by
 
     make stress
 
@@ -208,11 +254,14 @@ and the tests, which are what `.ci/run` runs after the sign-off, are run by
 
     make test
 
-`make test` installs pytest, pyslang and matplotlib first when they are missing, and draws the macro first because the r_array tests read it. The other targets are listed below. Those marked outside CI write their results under build/ and are recorded in the datasheet.
+The Python packages that the project imports (pytest, NumPy, klayout, pyslang and matplotlib) are installed by `make venv` into a virtual environment, build/venv, because a system Python marked as externally managed refuses pip. Every target that needs them makes it first, and the Makefile puts its bin folder first on PATH, so the model benches that signoff starts as python3 find them too. `make test` draws both macros first because the r_array tests read them. The other targets are listed below. Those marked outside CI write their results under build/ and are recorded in the datasheet.
 
 | Target | What it does |
 |---|---|
+| `make venv` | the virtual environment build/venv with the packages that the project imports |
 | `make layout` | draws the leaves, the macro and its LEF into build/layout |
+| `make layout5v` | draws Gintrig5v's leaves, its macro and its LEF into build/layout5v |
+| `make layout-png` | the layout pictures doc/gintrig_macro.png and doc/gintrig5v_macro.png |
 | `make signoff` | the whole sign-off of signoff/gintrig.toml |
 | `make signoff5v` | the whole sign-off of signoff/gintrig5v.toml |
 | `make model-params` | the model bench at every corner, into build/model/run |
@@ -227,18 +276,19 @@ and the tests, which are what `.ci/run` runs after the sign-off, are run by
 | `make risetime` | the 1 A VF-TLP peak for rises of 10, 2, 1 and 0.2 ns, build/risetime/table.md (outside CI) |
 | `make risetime-model` | the model against the same sweep, build/risetime/model.md (outside CI) |
 | `make tlp` | the TLP curve from 0.1 to 3 A, build/tlp/table.md and doc/tlp_curve.png (outside CI) |
-| `make driver-window` | Gintrig5v driver variants against the hold and the release, build/driver_window/table.md, on the schematic (outside CI) |
+| `make driver-window` | Gintrig5v driver variants against the hold, the release, the step, the standby current and the HBM tail at 2 kV and 4 kV, build/driver_window/table.md, on the schematic (outside CI) |
 | `make bfet-width` | Gintrig5v BFET widths against the clamp-node budget and the stretch rows, build/bfet_width/table.md (outside CI) |
 | `make detector-window` | Gintrig5v detector resistor lengths against the hold and the release, build/detector_window/table.md (outside CI) |
-| `make crossings5v` | every Gintrig5v bench but the model at the four crossings of the 5 V domain, on the schematic (outside CI) |
+| `make crossings5v` | every Gintrig5v bench but the model at the four crossings of the 5 V domain, on the extracted macro, `VIEW=schematic` for the schematic (outside CI) |
+| `make doc/gintrig5v_hbm_tail.png` | the 2 kV HBM tail of Gintrig5v at ss_cold with the first-cut and the drawn driver NMOS, after `make driver-window` (outside CI) |
 
-`bash .ci/run` is the CI script: it installs pytest, klayout, NumPy, pyslang and matplotlib when they are missing, netlists the leaves, draws the macro, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
+`bash .ci/run` is the CI script: it installs Debian's python3-venv when Python has no venv module, makes build/venv, netlists the leaves, draws both macros, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
 ## 6 Sign-off
 
-The project needs the `signoff` command, which judges the benches against the specification's rows at every corner and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Every configuration in signoff/ gives SIGNOFF PASS. signoff/pending lists no row of a configuration. Stretch rows gate nothing, and four of them are printed as not met: powered_peak, hbm_4kv, vftlp_1a and vftlp_2a. signoff/pending lists these four with their worst figures, the published failure level of vias, which was not read, Gintrig5v's layout, macro and extracted rows, and the pad diodes, which are not built yet.
+The project needs the `signoff` command, which judges the benches against the specification's rows at every corner and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Every configuration in signoff/ gives SIGNOFF PASS. signoff/pending lists no row of a configuration. Stretch rows gate nothing, and four of them are printed as not met: powered_peak, hbm_4kv, vftlp_1a and vftlp_2a. signoff/pending lists these four with their worst figures, the published failure level of vias, which was not read, and the pad diodes, which are not built yet. Every Gintrig5v row, its four stretch rows included, is met at every corner on the extracted macro.
 
-Nine faults are planted. The seven of the 1.8 V clamp are each a slip in a layout script, because the layout is where every simulated netlist comes from. Gintrig5v is still a schematic, so its two entries plant one slip in a schematic. The figures below were printed by the sign-off runs of the configuration named.
+Eleven faults are planted, each a slip in a layout script, because the layout is where every simulated netlist comes from. Each patch's first lines say that it is a deliberate test bug. The figures below were printed by the sign-off runs of the configuration named.
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
@@ -249,8 +299,10 @@ Nine faults are planted. The seven of the 1.8 V clamp are each a slip in a layou
 | keeper_gate_open | gintrig_macro | the via2 of the keeper's gate stack left out | LVS of the macro (the keeper's gate off VDD) |
 | detector_short_segment_layout | gintrig_detector | the same slip as detector_short_segment | detector_time_constant, 5.2 to 9.1 ns (extracted) |
 | bfet_gate_comb_open | gintrig_bfet | the BFET's bottom gate comb left unstrapped | LVS of gintrig_bfet (90 fingers with a floating gate) |
-| mos_cap_gate_on_vdd | gintrig5v | the gate of the detector's MOS capacitor labelled VDD in place of DET | clamp5v_tt, 15.19 V at tt (schematic) |
-| mos_cap_gate_on_vdd_model | gintrig5v | the same slip | model5v_vdd_peak, 10.95 to 10.96 V over the corners, a lower bound where the model's clamp node leaves its 10.5 V tables (model) |
+| mos_cap_gate_on_vdd_layout | gintrig5v | the via that joins the MOS capacitor's gate to DET drawn under the VDD strap | clamp5v_tt, 8.956 V at tt (extracted whole macro) |
+| mos_cap_gate_on_vdd_layout_model | gintrig5v | the same slip | model5v_vdd_peak, 10.966 to 10.970 V over the corners, a lower bound where the model's clamp node leaves its 10.5 V tables (model) |
+| mos_cap_gate_on_vdd_layout | gintrig5v_detector | the same slip | detector5v_time_constant, 0.067 ns (extracted) |
+| driver_well_space | gintrig5v_macro | the driver NMOS's p+ ring drawn 0.1 um from the PMOS's 5 V n-well in place of 0.6 um | DRC of the macro (diff/tap.20 with .17 and .19, 32 errors) |
 
 ## 7 Bench CPU time
 
@@ -271,18 +323,21 @@ Each bench was run once at tt by `make cputime` on this machine, with the model 
 | vftlp_1a | 10.26 |
 | vftlp_2a | 9.24 |
 
-Gintrig5v's benches run on the schematic and take under 0.5 s each at tt (`make cputime`, the second table). Its model bench printed 21.9 to 28.4 s of CPU time at each corner in `signoff run signoff/gintrig5v.toml`.
+Gintrig5v's benches run on its extracted macro too (`make cputime`, the second table). Its model bench printed 56.4 to 58.5 s of CPU time at each corner in `signoff run signoff/gintrig5v.toml`, its runs through the drawn leaves included.
 
 | Gintrig5v bench | CPU time at tt (s) |
 |---|---|
-| stress_1a | 0.25 |
-| stress_2a | 0.24 |
-| ramp_fast | 0.18 |
-| ramp_slow | 0.20 |
-| step | 0.40 |
-| standby | 0.25 |
-| powered | 0.46 |
-| block_detector | 0.15 |
+| stress_1a | 2.52 |
+| stress_2a | 2.73 |
+| ramp_fast | 1.50 |
+| ramp_slow | 1.24 |
+| step | 4.57 |
+| standby | 0.94 |
+| powered | 5.87 |
+| negative_1a | 3.63 |
+| hbm_2kv | 6.65 |
+| hbm_4kv | 5.70 |
+| block_detector | 0.32 |
 
 The whole of `.ci/run` on a clean clone with an empty HOME, the seven sign-off configurations with their nine faults and the 465 tests included, took from 268 s to 411 s of wall time on 8 cores in three runs.
 
