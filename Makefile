@@ -115,13 +115,13 @@ endef
 
 layout5v: $(CORE5V) $(DET5V) $(MACRO5V)
 
-$(CORE5V) &: layout/gintrig5v_core.tcl layout/gintrig_procs.tcl | tools
+$(CORE5V) &: layout/gintrig5v_core.tcl layout/gintrig5v_sizes.tcl layout/gintrig_procs.tcl | tools
 	$(call magic_script,layout/gintrig5v_core.tcl,$(CORE5V))
 
 $(DET5V) &: layout/gintrig5v_detector.tcl layout/gintrig_procs.tcl | tools
 	$(call magic_script,layout/gintrig5v_detector.tcl,$(DET5V))
 
-$(MACRO5V) &: layout/gintrig5v_macro.tcl layout/gintrig_procs.tcl $(CORE5V) $(DET5V) | tools
+$(MACRO5V) &: layout/gintrig5v_macro.tcl layout/gintrig5v_sizes.tcl layout/gintrig_procs.tcl $(CORE5V) $(DET5V) | tools
 	$(call magic_script,layout/gintrig5v_macro.tcl,$(MACRO5V))
 
 layout-png: venv layout layout5v

@@ -15,7 +15,8 @@ xdut drain drain 0 gintrig_bfet
 .control
 set num_threads=1
 save v(gen) v(drain)
-tran 50p 120n 0 50p
+* the run goes 80 ns past the pulse, so the drain is seen back at VSS
+tran 50p 200n 0 50p
 
 meas tran v_drain_90ns find v(drain) at=90n
 let i_drain = (v(gen) - v(drain))/50

@@ -2094,7 +2094,7 @@ macro's budget is 8,000 um2, and the kit's own 5 V clamp cell is
      - bfet5v_drain_1a, 3.152 V at ss_hot (5.0 V max)
    * - gintrig5v_driver
      - 306.05
-     - driver5v_turn_on, 1.03 ns at ss_hot (10 ns max)
+     - driver5v_turn_on, 1.14 ns at ss_hot (10 ns max)
    * - gintrig5v_keeper
      - 67.093
      - keeper5v_standby_gate, 0.58 mV at ff_hot (5 mV max)
@@ -2175,7 +2175,8 @@ A 2 kV HBM discharge (100 pF through 1.5 kohm and 7.5 uH) peaks at
 1.22 A. After the peak the clamp regulates near DET + \|Vtp\| while the
 100 pF still holds charge. With the first-cut 1 / 0.5 um driver NMOS, GATE
 fell to about 1 V as DET rose, the BFET let go, and the charge left on the
-100 pF lifted the pad to 9.2 V at ss_cold, where it stayed. With the drawn
+100 pF lifted the pad to 9.2 V at ss_cold, where it stayed (schematic,
+``make driver-window``). With the drawn
 0.42 / 1.5 um NMOS, GATE holds the BFET on through the tail and the pad is at
 0.050 V 3.9 us after the start. The plot below (``make
 doc/gintrig5v_hbm_tail.png``, tools/plot_hbm_tail.py) gives the discharge
@@ -2216,7 +2217,8 @@ the HBM tail at 4 kV. Of eight NMOS sizes at the 200 um PMOS, 0.42 / 1,
 0.42 / 1.5 and 0.42 / 2 um meet the hold, the release, the step, the
 standby current and the 2 kV and 4 kV tails at every corner that the study
 runs (design note 42). 0.42 / 2 um, drawn first, drew 0.29 mA at 2 us at
-ff_hot on the extracted macro, and the drawn 0.42 / 1.5 um, near the middle
+ff_hot on the extracted macro (``signoff run signoff/gintrig5v.toml`` with
+that NMOS), and the drawn 0.42 / 1.5 um, near the middle
 of the window in W/L, draws 16.3 uA. The upper edge of
 detector5v_time_constant is set from the release with that NMOS, at 250 ns,
 tightened from 300 ns (design note 43).

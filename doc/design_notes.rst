@@ -1679,7 +1679,8 @@ whose diode path matters is split one instance a finger.
 ---------------------------------------------------
 
 After the driver NMOS was shortened from 2 to 1.5 um, LVS of the driver
-found W = 0.62 and L = 1.62 um in the layout, and DRC found poly, licon and
+(``signoff run signoff/gintrig5v_driver.toml``) found W = 0.62 and
+L = 1.62 um in the layout, and DRC found poly, licon and
 metal spacing errors at the NMOS. Magic's load reads a saved cell back, and
 the generator painted the new NMOS over the one that the earlier run had
 saved in build/layout5v. The detector script already removed its cells
@@ -1693,8 +1694,10 @@ With the shorter NMOS the driver NMOS's ring moved 0.25 um left, and the
 macro's metal1 run that ties that ring to the array's VSS bar, which started
 at a fixed x, left a 0.02 um gap to the ring. DRC gave metal1 spacing errors
 there, and LVS found that the driver NMOS reached VSS only through the
-substrate. The run now starts from the ring's position, computed from the
-NMOS length.
+substrate (``signoff run signoff/gintrig5v_macro.toml``). The run now starts
+from the ring's position, which the core and macro scripts both take from
+one NMOS length (layout/gintrig5v_sizes.tcl) and one rule for the
+generator's ring (layout/gintrig_procs.tcl).
 
 47 r_array and current density of the 5 V macro
 -----------------------------------------------

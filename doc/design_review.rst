@@ -623,3 +623,54 @@ extracted macro unless another run is named.
        (256.4 ns) draws 1.22 mA (``make detector-window``, schematic, design
        note 43), so the upper edge is 250 ns. The drawn detector reads 153.1
        to 234.7 ns (``signoff run signoff/gintrig5v_detector.toml``).
+
+9 Review of the plan for the fast-edge capacitor
+------------------------------------------------
+
+A further reading checked the plan for a coupling capacitor from VDD to GATE
+(architecture, section 14) with ngspice runs on the signed-off 1.8 V macro
+with a kit pfet_01v8 capacitor added. The capacitor is not built yet, so
+each finding below stays open, and the item fast_edge_capacitor in
+signoff/pending holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 18 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R38
+     - The capacitor's upper bound was taken from the current 3 us after the
+       fast ramp, but the budget is the release by 2 us. With the real
+       device, which sits near VGS = 0 while the clamp regulates, 195 um2 of
+       gate at 0.5 um fingers draws 1.12 to 1.36 mA at 2 us, and ss_hot_high
+       is the worst case.
+     - serious
+     - The upper bound is the 2 us release at ff_hot and every crossing,
+       with the real device.
+     - release_2us at every corner, the crossings run, and the sizing study
+       in the design notes.
+     - Not built yet. The capacitor does not exist yet.
+   * - R39
+     - The 1 A VF-TLP peak comes at 70 to 80 ps, and a 2 um channel needs
+       about 80 ps to fill, which the kit's cards (trnqsmod = 0) treat as
+       instant, so sign-off would read a 2 um-finger capacitor 0.3 to 0.4 V
+       low.
+     - serious
+     - Fingers of 0.5 um or less, contacted on both sides, and one recorded
+       run of vftlp_1a with the channel's charging time modelled.
+     - The recorded run, and vftlp_1a at every corner in CI.
+     - Not built yet. The capacitor does not exist yet.
+   * - R40
+     - The detector row's upper edge (360 ns) was set without the capacitor;
+       with 130 um2 a resistor 20 % long passes its own row and LVS and draws
+       2.06 mA at 2 us at ff_hot.
+     - moderate
+     - The row's upper edge is set again from the 2 us release with the
+       chosen capacitor. The row is tightened, not eased.
+     - detector_time_constant on the drawn detector.
+     - Not built yet. The capacitor does not exist yet.

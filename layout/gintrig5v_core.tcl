@@ -5,11 +5,8 @@
 # Run from build/layout5v with the kit's magicrc. Every cell is written there
 # as CELL.mag and CELL.gds. Coordinates are in um.
 
-# driver pull-down, kept apart for the HBM-tail window of the driver NMOS
-set driver_nmos_width  0.42
-set driver_nmos_length 1.5
-
 source [file join [file dirname [info script]] gintrig_procs.tcl]
+source [file join [file dirname [info script]] gintrig5v_sizes.tcl]
 
 fresh {gintrig5v_bfet gintrig5v_driver gintrig5v_driver_pmos gintrig5v_driver_nmos gintrig5v_keeper}
 
@@ -125,7 +122,7 @@ set half_length [expr {$driver_nmos_length / 2.0}]
 set half_width  [expr {$driver_nmos_width / 2.0}]
 set drain_x  [expr {-$half_length - 0.145}]
 set source_x [expr {-$drain_x}]
-set ring_x   [expr {$half_length + 0.815}]
+set ring_x   [nmos5v_ring_x $driver_nmos_length]
 rect metal1 [expr {$drain_x - 0.13}] [expr {$nmos_y - 0.18}] [expr {$drain_x + 0.13}] [expr {$nmos_y + 0.18}]
 rect via1   [expr {$drain_x - 0.13}] [expr {$nmos_y - 0.13}] [expr {$drain_x + 0.13}] [expr {$nmos_y + 0.13}]
 rect metal2 [expr {$drain_x - 0.15}] [expr {$nmos_y - 0.18}] [expr {$drain_x + 0.15}] -9.7
@@ -167,7 +164,7 @@ set half_length [expr {$keeper_length / 2.0}]
 set half_width  [expr {$keeper_width / 2.0}]
 set drain_x  [expr {-$half_length - 0.145}]
 set source_x [expr {-$drain_x}]
-set ring_x   [expr {$half_length + 0.815}]
+set ring_x   [nmos5v_ring_x $keeper_length]
 set gate_pad_x [expr {$half_length - 0.02}]
 set gate_pad_y [expr {$half_width + 0.16}]
 rect metal1 $source_x -0.115 $ring_x 0.115

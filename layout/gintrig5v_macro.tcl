@@ -7,6 +7,7 @@
 # origin.
 
 source [file join [file dirname [info script]] gintrig_procs.tcl]
+source [file join [file dirname [info script]] gintrig5v_sizes.tcl]
 
 # ----------------------------------------------------------------------------
 # Floorplan
@@ -106,10 +107,8 @@ rect via2   -3.14 -28.5 -2.86 -27.9
 # array's own ring: the driver NMOS ring by a run above the keeper, the
 # keeper ring at its right side and the detector ring at five places.
 
-# The driver NMOS's ring metal1 lies half the NMOS length plus 0.815 um
-# right of the driver's centre (gintrig5v_core.tcl), 0.115 um each side.
-set driver_nmos_length 1.5
-set driver_ring_left [expr {$driver_x + $driver_nmos_length / 2.0 + 0.815 - 0.115}]
+# the driver NMOS's ring metal1, 0.23 um wide, right of the driver's centre
+set driver_ring_left [expr {$driver_x + [nmos5v_ring_x $driver_nmos_length] - 0.115}]
 rect metal1 $driver_ring_left -12.5 -79.0 -12.1
 rect metal1 -79.6 -12.5 -79.0 -11.0
 

@@ -107,3 +107,10 @@ proc plate_pins {plate_x top_gap top bottom} {
     port class inout
     port use ground
 }
+
+# Centre of the metal1 of the guard ring that the kit's generator draws
+# around a one-finger g5v0d10v5 NMOS of gate length l, from the device's
+# centre along its length.
+proc nmos5v_ring_x {length} {
+    expr {$length / 2.0 + 0.815}
+}

@@ -536,6 +536,17 @@ def arguments(argv):
     return domain_named(parser.parse_args(argv).domain)
 
 
+def peak_figures(stress, transistors, waves, peak):
+    """The model's peak of a stress against the transistors', with the times of both."""
+    return {
+        f"model_{stress}_peak":   peak,
+        f"{stress}_peak":         transistors["vdd_peak"],
+        f"{stress}_peak_error":   percent(peak, transistors["vdd_peak"]),
+        f"model_{stress}_t_peak": vdd_peak_time(waves),
+        f"{stress}_t_peak":       transistors["t_peak"],
+    }
+
+
 def main(argv=None):
     domain  = arguments(argv)
     work    = Path(environment("SIGNOFF_DIR"))
@@ -583,23 +594,11 @@ def main(argv=None):
     # the powered and fast-edge stresses
     powered_transistors = transistor_powered(work, header, netlist, powered_text)
     powered_waves, powered_peak = model_peak(parameters, powered, "powered")
-    figures.update({
-        "model_powered_peak":   powered_peak,
-        "powered_peak":         powered_transistors["vdd_peak"],
-        "powered_peak_error":   percent(powered_peak, powered_transistors["vdd_peak"]),
-        "model_powered_t_peak": vdd_peak_time(powered_waves),
-        "powered_t_peak":       powered_transistors["t_peak"],
-    })
+    figures.update(peak_figures("powered", powered_transistors, powered_waves, powered_peak))
     if domain.vftlp:
         vftlp_transistors = transistor_vftlp(work, header, netlist, vftlp_text)
         vftlp_waves, vftlp_peak = model_peak(parameters, vftlp, "VF-TLP")
-        figures.update({
-            "model_vftlp_peak":     vftlp_peak,
-            "vftlp_peak":           vftlp_transistors["vdd_peak"],
-            "vftlp_peak_error":     percent(vftlp_peak, vftlp_transistors["vdd_peak"]),
-            "model_vftlp_t_peak":   vdd_peak_time(vftlp_waves),
-            "vftlp_t_peak":         vftlp_transistors["t_peak"],
-        })
+        figures.update(peak_figures("vftlp", vftlp_transistors, vftlp_waves, vftlp_peak))
 
     figures["step_halving_stress"] = halving_change(parameters, stress, "1 A stress", stress_peak)
     figures["step_halving_powered"] = halving_change(parameters, powered, "powered", powered_peak)

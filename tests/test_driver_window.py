@@ -551,3 +551,29 @@ def test_missed_row_stops_the_decks_unless_allowed(monkeypatch):
     with pytest.raises(SystemExit, match="exited with 1"):
         signoff_deck.composed_decks("standby", ["ff_hot"], "build/driver_window/composed/standby",
                                     config=driver_window.CONFIG)
+
+
+# ----------------------------------------------------------------------------
+# Limits from the configuration
+# ----------------------------------------------------------------------------
+
+
+def test_limits_are_the_configuration_rows():
+    assert driver_window.row_limit("gate5v_hold", "min") == pytest.approx(0.9)
+    assert driver_window.row_limit("hbm5v_4kv_residual", "max") == pytest.approx(5.5)
+    assert driver_window.STANDBY == {"tt": pytest.approx(2e-6), "ff_hot": pytest.approx(100e-6)}
+
+
+def test_limit_of_a_missing_row_fails():
+    with pytest.raises(SystemExit, match="no max on a row no_such_row"):
+        driver_window.row_limit("no_such_row", "max")
+    with pytest.raises(SystemExit, match="no min on a row release5v_2us"):
+        driver_window.row_limit("release5v_2us", "min")
+
+
+def test_limit_of_a_garbled_configuration_fails(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / driver_window.CONFIG).write_text("[[spec]\nname = \n")
+    monkeypatch.setattr(driver_window, "ROOT", tmp_path)
+    with pytest.raises(SystemExit, match="can't be read"):
+        driver_window.row_limit("gate5v_hold", "min")

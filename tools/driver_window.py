@@ -9,6 +9,7 @@ import resource
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 from plotting import pyplot, save
@@ -19,15 +20,28 @@ CONFIG  = "signoff/gintrig5v.toml"
 JOBS    = 2
 TIMEOUT = 600
 FINGER  = 20
-HOLD    = 0.9
-RELEASE = 1e-3
 STOPPED = "time-out:"
 
-# limits of the rows that bound the driver NMOS (architecture, section 13.1)
-TAIL      = 5.5
-HBM_PEAK  = 8.0
-STEP      = 1e-3
-STANDBY   = {"tt": 2e-6, "ff_hot": 100e-6}
+
+def row_limit(name, bound):
+    """The min or max of a row of the 5 V configuration, so that a study judges as the sign-off does."""
+    path = ROOT / CONFIG
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(path.read_text()).get("spec", [])}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        fail(f"{CONFIG} can't be read: {error}")
+    if bound not in rows.get(name, {}):
+        fail(f"{CONFIG} has no {bound} on a row {name}")
+    return rows[name][bound]
+
+
+# limits of the rows that bound the driver (architecture, section 13.1)
+HOLD      = row_limit("gate5v_hold", "min")
+RELEASE   = row_limit("release5v_2us", "max")
+TAIL      = row_limit("hbm5v_4kv_residual", "max")
+HBM_PEAK  = row_limit("hbm5v_4kv", "max")
+STEP      = row_limit("step5v_peak", "max")
+STANDBY   = {"tt": row_limit("standby5v_tt", "max"), "ff_hot": row_limit("standby5v_ff_hot", "max")}
 
 # ----------------------------------------------------------------------------
 # Variants of the leaf netlists

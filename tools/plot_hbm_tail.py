@@ -12,6 +12,7 @@
 import argparse
 import sys
 
+from driver_window import STUDIES
 from plotting import pyplot, save
 from plot_stress import read_columns, simulate
 from signoff_deck import BUILD, ROOT, composed_deck, fail
@@ -19,7 +20,7 @@ from signoff_deck import BUILD, ROOT, composed_deck, fail
 CONFIG   = "signoff/gintrig5v.toml"
 BENCH    = "hbm_2kv"
 CORNER   = "ss_cold"
-STUDY    = BUILD / "driver_window"
+STUDY    = BUILD / STUDIES["driver"]["out"]
 WANTED   = "v(pad) v(xdut.gate)"
 RATING   = 5.5       # g5v0d10v5 gate oxide in operation, and the residual rows' limit (V)
 RESIDUAL = 3900.0    # ns, where the residual rows read the pad

@@ -8,48 +8,9 @@ vdet det 0 pwl(0 {vdd} 10n {vdd} 20n 0)
 
 xdut vdd det gate 0 gintrig5v_driver
 
-* BFET gate as the load, 4000 um at L = 0.5 um in fingers of 20 um, drain
-* and source on VSS
-xload1 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=400 nf=20
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xload2 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=400 nf=20
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xload3 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=400 nf=20
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xload4 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=400 nf=20
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xload5 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=400 nf=20
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xload6 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=400 nf=20
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xload7 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=400 nf=20
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xload8 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=400 nf=20
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xload9 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=400 nf=20
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xload10 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=400 nf=20
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+* The drawn BFET as the load, drain and source on VSS, so that GATE sees
+* the array's gate and its extracted gate comb
+xload 0 gate 0 gintrig5v_bfet
 
 .control
 set num_threads=1

@@ -140,11 +140,11 @@ The budgets of the architecture for Gintrig5v are held as rows of the same confi
 | model5v_vdd_peak, the model's own peak at 1 A | 8.0 V max | 3.907 V | ss_hot | model |
 | model5v_step_halving_stress | 1 % max | 4.5e-5 % | ss_hot | model |
 
-A 2 kV discharge left the first-cut clamp's pad at 9.2 V 3.9 us after the start at ss_cold with the clamp off, beyond the 5.5 V oxide rating: after the current peak the driver NMOS pulled GATE down while the 100 pF still held charge. The driver NMOS is therefore bounded from both sides, by the tail at 4 kV (strong enough to pull GATE early is too strong) and by the release 2 us after the 5.5 V ramp at ff_hot (too weak keeps the BFET on). Of eight NMOS sizes (design notes, `make driver-window`, schematic) 0.42 / 1, 0.42 / 1.5 and 0.42 / 2 um meet both. 0.42 / 2 um, drawn first, drew 0.29 mA at 2 us at ff_hot on the extracted macro, and the drawn 0.42 / 1.5 um sits near the middle of the window and draws 16.3 uA. The upper edge of detector5v_time_constant is set from the release with that NMOS and was tightened from 300 to 250 ns (`make detector-window`). The 2 kV discharge at ss_cold is shown below before and after the change (`make doc/gintrig5v_hbm_tail.png`).
+A 2 kV discharge left the first-cut clamp's pad at 9.2 V 3.9 us after the start at ss_cold with the clamp off (schematic, `make driver-window`), beyond the 5.5 V oxide rating: after the current peak the driver NMOS pulled GATE down while the 100 pF still held charge. The driver NMOS is therefore bounded from both sides, by the tail at 4 kV (strong enough to pull GATE early is too strong) and by the release 2 us after the 5.5 V ramp at ff_hot (too weak keeps the BFET on). Of eight NMOS sizes (design notes, `make driver-window`, schematic) 0.42 / 1, 0.42 / 1.5 and 0.42 / 2 um meet both. 0.42 / 2 um, drawn first, drew 0.29 mA at 2 us at ff_hot on the extracted macro (`signoff run signoff/gintrig5v.toml` with that NMOS), and the drawn 0.42 / 1.5 um sits near the middle of the window and draws 16.3 uA (extracted, the run of the tables above). The upper edge of detector5v_time_constant is set from the release with that NMOS and was tightened from 300 to 250 ns (`make detector-window`). The 2 kV discharge at ss_cold is shown below before and after the change (`make doc/gintrig5v_hbm_tail.png`).
 
 ![2 kV HBM tail of Gintrig5v at ss_cold](doc/gintrig5v_hbm_tail.png)
 
-The macro's area is 7,359 um2 (177.385 x 41.485 um), within its 8,000 um2 budget and about half of the kit's own 5 V clamp cell of 15,000 um2. r_array from the macro's pins is 0.0825 ohm (0.0416 ohm on VDD, 0.0409 ohm on VSS, tools/r_array.py), and at 2 A the worst metal is metal1 at 3.5e6 A/cm2, 9.1 times under 3.2e7 A/cm2, with at most 5.2 mA in one via4 cut (design notes). The largest voltage across a gate oxide is the keeper's, the clamp node itself: 3.37 V at 1 A and 5.12 V at 2 A (ss_hot), 5.57 to 5.79 V at the 4 kV current peak, 18 ns into the discharge (ff_hot and ss_hot) and 7.08 to 7.60 V in the powered stress (ss_cold worst), against the 5.5 V at which the g5v0d10v5 oxide is rated in operation; no row limits them. The four crossings of the 5 V domain were run once on the extracted macro (`make crossings5v`, design notes). The datasheet's section 14 gives every figure at every corner.
+The macro's area is 7,359 um2 (177.385 x 41.485 um, the drawn layout's bounding box printed by `signoff run signoff/gintrig5v_macro.toml`), within its 8,000 um2 budget and about half of the kit's own 5 V clamp cell of 15,000 um2. r_array from the macro's pins is 0.0825 ohm (0.0416 ohm on VDD, 0.0409 ohm on VSS, computed by tools/r_array.py from the drawn layout), and at 2 A the worst metal is metal1 at 3.5e6 A/cm2, 9.1 times under 3.2e7 A/cm2, with at most 5.2 mA in one via4 cut (design notes). The largest voltage across a gate oxide, printed by the stress benches of the same run (extracted whole macro), is the keeper's, the clamp node itself: 3.37 V at 1 A and 5.12 V at 2 A (ss_hot), 5.57 to 5.79 V at the 4 kV current peak, 18 ns into the discharge (ff_hot and ss_hot) and 7.08 to 7.60 V in the powered stress (ss_cold worst), against the 5.5 V at which the g5v0d10v5 oxide is rated in operation; no row limits them. The four crossings of the 5 V domain were run once on the extracted macro (`make crossings5v`, design notes). The datasheet's section 14 gives every figure at every corner.
 
 ![drawn Gintrig5v macro](doc/gintrig5v_macro.png)
 
@@ -221,7 +221,7 @@ Each drawn cell is checked in a configuration of kind analog in signoff/, with z
 
 The metal, via and contact resistance from the macro's pins to the BFET's diffusion, r_array, is computed from the drawn layout by tools/r_array.py, because the extraction is capacitance only. It is 0.0489 ohm on VDD and 0.0480 ohm on VSS, 0.097 ohm in all (calculation in the design notes). The script also prints the worst current density in each layer at 2 A. The worst metal is metal1 at 3.9e6 A/cm2, 8 times under the 3.2e7 A/cm2 at which a 100 ns pulse heats an oxide-covered aluminium line by 300 C ("Short-Time Failure of Metal Interconnect Caused by Current Pulses", IEEE Electron Device Letters, 1993, abstract), and the worst via cut carries 7.6 mA (via4). No published study of via failure under short pulses was read here, so no level is given for the vias. Both stress benches carry the larger of the computed r_array and the 0.2 ohm budget, and a test fails when either carries less.
 
-Gintrig5v is drawn the same way, in build/layout5v, with the drawing procedures that the 1.8 V scripts share (layout/gintrig_procs.tcl): layout/gintrig5v_core.tcl draws the BFET (one generator call of 200 fingers of 20 um at L = 0.5 um in one guard ring), the driver and the keeper, layout/gintrig5v_detector.tcl the detector with its eight res_high_po segments and its MOS capacitor, and layout/gintrig5v_macro.tcl the macro, gintrig5v, with its LEF. The g5v0d10v5 devices carry the kit's high-voltage layers. The driver stands left of the array with its PMOS level with it, and its NMOS's p+ ring keeps 0.6 um from the PMOS's n-well, which gives the 0.76 um that Magic's full rules ask from a diffusion in a 5 V well to a p-tap, with the NMOS's n-diffusion a further 1.1 um inside that ring. Magic's full rules and the kit's KLayout deck, which hold the kit's 5 V well spacings, give no error on the macro, and a planted slip that narrows the 0.6 um to 0.1 um fails them (section 6). The keeper and the detector share the row under the array. The picture at section 2 is made by `make layout-png`. The areas were printed by `signoff run` on the leaf configurations and on signoff/gintrig5v_macro.toml; the macro's budget is 8,000 um2.
+Gintrig5v is drawn the same way, in build/layout5v, with the drawing procedures that the 1.8 V scripts share (layout/gintrig_procs.tcl): layout/gintrig5v_core.tcl draws the BFET (one generator call of 200 fingers of 20 um at L = 0.5 um in one guard ring), the driver and the keeper, layout/gintrig5v_detector.tcl the detector with its eight res_high_po segments and its MOS capacitor, and layout/gintrig5v_macro.tcl the macro, gintrig5v, with its LEF; the driver NMOS's size, which the core and macro scripts both need, is set once in layout/gintrig5v_sizes.tcl. The g5v0d10v5 devices carry the kit's high-voltage layers. The driver stands left of the array with its PMOS level with it, and its NMOS's p+ ring keeps 0.6 um from the PMOS's n-well, which gives the 0.76 um that Magic's full rules ask from a diffusion in a 5 V well to a p-tap, with the NMOS's n-diffusion a further 1.1 um inside that ring. Magic's full rules and the kit's KLayout deck, which hold the kit's 5 V well spacings, give no error on the macro, and a planted slip that narrows the 0.6 um to 0.1 um fails them (section 6). The keeper and the detector share the row under the array. The picture at section 2 is made by `make layout-png`. The areas were printed by `signoff run` on the leaf configurations and on signoff/gintrig5v_macro.toml; the macro's budget is 8,000 um2.
 
 | Cell | Area (um2) |
 |---|---|
@@ -239,10 +239,10 @@ Each drawn 5 V leaf and the macro has its own configuration of kind analog, with
 | gintrig5v_macro | macro5v_area, bounding box | 8000 um2 max | 7359 um2 | |
 | gintrig5v_detector | detector5v_time_constant, 63 % time of a 3.5 V step on DET, driver as load | 110 to 250 ns | 153.1 to 234.7 ns | ss_cold, ff_hot |
 | gintrig5v_bfet | bfet5v_drain_1a, peak drain of 1 A, gate on drain | 5.0 V max | 3.152 V | ss_hot |
-| gintrig5v_driver | driver5v_turn_on, DET falling to GATE at 90 % of the rail, BFET gate as load | 10 ns max | 1.03 ns | ss_hot |
+| gintrig5v_driver | driver5v_turn_on, DET falling to GATE at 90 % of the rail, the drawn BFET as load | 10 ns max | 1.14 ns | ss_hot |
 | gintrig5v_keeper | keeper5v_standby_gate, GATE against the off driver PMOS | 5 mV max | 0.58 mV | ff_hot |
 
-r_array of the 5 V macro is 0.0416 ohm on VDD and 0.0409 ohm on VSS, 0.0825 ohm in all. At 2 A the worst metal is metal1 at 3.5e6 A/cm2, 9.1 times under 3.2e7 A/cm2, and the worst via cut carries 5.2 mA (via4). The benches carry the 0.2 ohm budget.
+r_array of the 5 V macro, computed by tools/r_array.py from the drawn layout, is 0.0416 ohm on VDD and 0.0409 ohm on VSS, 0.0825 ohm in all. At 2 A the worst metal is metal1 at 3.5e6 A/cm2, 9.1 times under 3.2e7 A/cm2, and the worst via cut carries 5.2 mA (via4). The benches carry the 0.2 ohm budget.
 
 ## 5 Commands
 
@@ -286,7 +286,7 @@ The Python packages that the project imports (pytest, NumPy, klayout, pyslang an
 
 ## 6 Sign-off
 
-The project needs the `signoff` command, which judges the benches against the specification's rows at every corner and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Every configuration in signoff/ gives SIGNOFF PASS. signoff/pending lists no row of a configuration. Stretch rows gate nothing, and four of them are printed as not met: powered_peak, hbm_4kv, vftlp_1a and vftlp_2a. signoff/pending lists these four with their worst figures, the published failure level of vias, which was not read, and the pad diodes, which are not built yet. Every Gintrig5v row, its four stretch rows included, is met at every corner on the extracted macro.
+The project needs the `signoff` command, which judges the benches against the specification's rows at every corner and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Every configuration in signoff/ gives SIGNOFF PASS. signoff/pending lists no row of a configuration. Stretch rows gate nothing, and four of them are printed as not met: powered_peak, hbm_4kv, vftlp_1a and vftlp_2a. signoff/pending lists these four with their worst figures, the published failure level of vias, which was not read, and the fast-edge capacitor of architecture section 14 and the pad diodes, which are not built yet. Every Gintrig5v row, its four stretch rows included, is met at every corner on the extracted macro.
 
 Eleven faults are planted, each a slip in a layout script, because the layout is where every simulated netlist comes from. Each patch's first lines say that it is a deliberate test bug. The figures below were printed by the sign-off runs of the configuration named.
 
