@@ -339,7 +339,7 @@ Gintrig5v's benches run on its extracted macro too (`make cputime`, the second t
 | hbm_4kv | 5.70 |
 | block_detector | 0.32 |
 
-The whole of `.ci/run` on a clean clone with an empty HOME, the twelve sign-off configurations with their eleven faults and the 556 tests included, took 499 s of wall time on 8 cores in one run, against the 30 minutes that CI aims at.
+The whole of `.ci/run` on a clean clone with an empty HOME, the twelve sign-off configurations with their eleven faults and the 559 tests included, took 488 s of wall time on 8 cores in one run, against the 30 minutes that CI aims at.
 
 ## 8 Documents
 
