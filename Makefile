@@ -85,44 +85,38 @@ build/xschem/%.spice: cells/%.sch cells/%.sym | tools
 layout: $(LAYOUTS)
 
 $(LAYOUTS) &: $(LAYOUT_SCRIPTS) layout/gintrig_procs.tcl | tools
+	@rm -rf build/layout
+	$(call magic_script,build/layout,layout/gintrig_core.tcl,)
+	$(call magic_script,build/layout,layout/gintrig_detector.tcl,)
+	$(call magic_script,build/layout,layout/gintrig_macro.tcl,$(LAYOUTS))
+
+# Run one layout script ($(2)) with Magic in the folder $(1), and check
+# that it wrote the GDS of each cell in $(3).
+define magic_script
 	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "error: the sky130A magicrc is missing ($(MAGICRC))" >&2; exit 1; }
-	@rm -rf build/layout && mkdir -p build/layout
-	@for script in $(LAYOUT_SCRIPTS); do \
-	  log=build/layout/$$(basename $$script .tcl).log; \
-	  echo "magic $$script"; \
-	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$$script </dev/null) >$$log 2>&1 \
-	    || { cat $$log >&2; echo "error: Magic failed on $$script" >&2; exit 1; }; \
+	@mkdir -p $(1)
+	@log=$(1)/$$(basename $(2) .tcl).log; echo "magic $(2)"; \
+	  (cd $(1) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$(2) </dev/null) >$$log 2>&1 \
+	    || { cat $$log >&2; echo "error: Magic failed on $(2)" >&2; exit 1; }
+	@for mag in $(3); do \
+	  test -s $${mag%.mag}.gds || { cat $(1)/$$(basename $(2) .tcl).log >&2; echo "error: Magic wrote no layout for $$mag" >&2; exit 1; }; \
 	done
-	@for cell in $(LAYOUT_CELLS); do \
-	  test -s build/layout/$$cell.gds || { cat build/layout/*.log >&2; echo "error: Magic wrote no layout for $$cell" >&2; exit 1; }; \
-	done
+endef
 
 # Gintrig5v is drawn in a folder of its own. Each script writes only its
 # own cells there, so the leaves can be redrawn one script at a time, and
 # the macro script loads what the two leaf scripts saved.
-define magic_script
-	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 1; }
-	@test -f "$(MAGICRC)" || { echo "error: the sky130A magicrc is missing ($(MAGICRC))" >&2; exit 1; }
-	@mkdir -p build/layout5v
-	@log=build/layout5v/$$(basename $(1) .tcl).log; echo "magic $(1)"; \
-	  (cd build/layout5v && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$(1) </dev/null) >$$log 2>&1 \
-	    || { cat $$log >&2; echo "error: Magic failed on $(1)" >&2; exit 1; }
-	@for mag in $(2); do \
-	  test -s $${mag%.mag}.gds || { cat build/layout5v/$$(basename $(1) .tcl).log >&2; echo "error: Magic wrote no layout for $$mag" >&2; exit 1; }; \
-	done
-endef
-
 layout5v: $(CORE5V) $(DET5V) $(MACRO5V)
 
 $(CORE5V) &: layout/gintrig5v_core.tcl layout/gintrig5v_sizes.tcl layout/gintrig_procs.tcl | tools
-	$(call magic_script,layout/gintrig5v_core.tcl,$(CORE5V))
+	$(call magic_script,build/layout5v,layout/gintrig5v_core.tcl,$(CORE5V))
 
 $(DET5V) &: layout/gintrig5v_detector.tcl layout/gintrig_procs.tcl | tools
-	$(call magic_script,layout/gintrig5v_detector.tcl,$(DET5V))
+	$(call magic_script,build/layout5v,layout/gintrig5v_detector.tcl,$(DET5V))
 
 $(MACRO5V) &: layout/gintrig5v_macro.tcl layout/gintrig5v_sizes.tcl layout/gintrig_procs.tcl $(CORE5V) $(DET5V) | tools
-	$(call magic_script,layout/gintrig5v_macro.tcl,$(MACRO5V))
+	$(call magic_script,build/layout5v,layout/gintrig5v_macro.tcl,$(MACRO5V))
 
 layout-png: venv layout layout5v
 	$(PYTHON) tools/plot_layout.py --out doc/gintrig_macro.png

@@ -25,10 +25,7 @@ set pitch         0.79
 set straps        53
 set strap_pitch   3.0
 
-load gintrig5v_bfet -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__nfet_g5v0d10v5_draw [dict merge [sky130::sky130_fd_pr__nfet_g5v0d10v5_defaults] \
-    [list w $finger_width l $finger_length nf $fingers viagb 100]]
+generate gintrig5v_bfet nfet_g5v0d10v5 [list w $finger_width l $finger_length nf $fingers viagb 100]
 
 set x_first    [expr {-$pitch * $fingers / 2.0}]
 set band_end   [expr {-$x_first + 0.25}]
@@ -93,22 +90,17 @@ set well_space   0.6
 set nmos_ring_y  [expr {$driver_nmos_width / 2.0 + 1.11}]
 set nmos_y       [expr {$well_bottom - $well_space - $nmos_ring_y}]
 
-load gintrig5v_driver_pmos -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__pfet_g5v0d10v5_draw [dict merge [sky130::sky130_fd_pr__pfet_g5v0d10v5_defaults] \
-    [list w $pmos_width l $pmos_length nf $pmos_fingers viagt 100]]
+generate gintrig5v_driver_pmos pfet_g5v0d10v5 \
+    [list w $pmos_width l $pmos_length nf $pmos_fingers viagt 100]
 save gintrig5v_driver_pmos
 
-load gintrig5v_driver_nmos -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__nfet_g5v0d10v5_draw [dict merge [sky130::sky130_fd_pr__nfet_g5v0d10v5_defaults] \
-    [list w $driver_nmos_width l $driver_nmos_length nf 1 viagr 100]]
+generate gintrig5v_driver_nmos nfet_g5v0d10v5 \
+    [list w $driver_nmos_width l $driver_nmos_length nf 1 viagr 100]
 save gintrig5v_driver_nmos
 
 load gintrig5v_driver -silent
-box values 0 0 0 0
-getcell gintrig5v_driver_pmos child 0 0 parent 0 0
-getcell gintrig5v_driver_nmos child 0 0 parent 0um ${nmos_y}um
+place gintrig5v_driver_pmos 0 0 0
+place gintrig5v_driver_nmos 0 0 $nmos_y
 
 # PMOS sources on even strips to VDD, drains on odd strips to GATE
 driver_strips $pmos_pitch $pmos_fingers -9.7 8.9
@@ -123,9 +115,7 @@ set half_width  [expr {$driver_nmos_width / 2.0}]
 set drain_x  [expr {-$half_length - 0.145}]
 set source_x [expr {-$drain_x}]
 set ring_x   [nmos5v_ring_x $driver_nmos_length]
-rect metal1 [expr {$drain_x - 0.13}] [expr {$nmos_y - 0.18}] [expr {$drain_x + 0.13}] [expr {$nmos_y + 0.18}]
-rect via1   [expr {$drain_x - 0.13}] [expr {$nmos_y - 0.13}] [expr {$drain_x + 0.13}] [expr {$nmos_y + 0.13}]
-rect metal2 [expr {$drain_x - 0.15}] [expr {$nmos_y - 0.18}] [expr {$drain_x + 0.15}] -9.7
+drain_to_metal2 $drain_x $nmos_y -9.7
 
 # NMOS source to the right side of its ring
 rect metal1 $source_x [expr {$nmos_y - 0.115}] $ring_x [expr {$nmos_y + 0.115}]
@@ -141,9 +131,7 @@ rect metal1 -6.5 $gate_pad_y [expr {-$gate_pad_x}] [expr {$gate_pad_y + 0.23}]
 pin VDD  metal2 1 -4.9 0.6 4.9 11.45
 pin DET  metal1 2 -6.5 $gate_pad_y -6.1 10.435
 pin GATE metal2 3 -4.9 -9.9 4.9 -0.6
-box values [expr {$ring_x - 0.115}]um [expr {$nmos_y - 0.115}]um [expr {$ring_x + 0.115}]um [expr {$nmos_y + 0.115}]um
-label VSS c metal1
-port make 4
+ring_pin VSS 4 $ring_x $nmos_y
 
 finish gintrig5v_driver
 
@@ -155,10 +143,7 @@ finish gintrig5v_driver
 set keeper_width  0.42
 set keeper_length 20
 
-load gintrig5v_keeper -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__nfet_g5v0d10v5_draw [dict merge [sky130::sky130_fd_pr__nfet_g5v0d10v5_defaults] \
-    [list w $keeper_width l $keeper_length nf 1 viagr 100]]
+generate gintrig5v_keeper nfet_g5v0d10v5 [list w $keeper_width l $keeper_length nf 1 viagr 100]
 
 set half_length [expr {$keeper_length / 2.0}]
 set half_width  [expr {$keeper_width / 2.0}]
@@ -171,9 +156,7 @@ rect metal1 $source_x -0.115 $ring_x 0.115
 
 pin VDD  metal1 1 [expr {-$gate_pad_x}] $gate_pad_y $gate_pad_x [expr {$gate_pad_y + 0.23}]
 pin GATE metal1 2 [expr {$drain_x - 0.115}] [expr {-$half_width}] [expr {$drain_x + 0.115}] $half_width
-box values [expr {$ring_x - 0.115}]um -0.115um [expr {$ring_x + 0.115}]um 0.115um
-label VSS c metal1
-port make 3
+ring_pin VSS 3 $ring_x 0
 
 finish gintrig5v_keeper
 

@@ -52,10 +52,8 @@ proc segment_x {k} {
     return [expr {$segment_pitch * ($k - ($segments - 1) / 2.0)}]
 }
 
-load gintrig5v_detector_resistor -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
-    [list l $segment_length nx $segments viagb 90 viagt 90 viagl 90 viagr 90]]
+generate gintrig5v_detector_resistor res_high_po_1p41 \
+    [list l $segment_length nx $segments viagb 90 viagt 90 viagl 90 viagr 90]
 
 for {set k 0} {$k < $segments - 1} {incr k} {
     set x1 [expr {[segment_x $k] - $pad_half_width}]
@@ -77,11 +75,9 @@ save gintrig5v_detector_resistor
 # metal1 and the generator's contacts clash at a corner where two metal
 # sides meet. Every source and drain strip rises to the top side.
 
-load gintrig5v_detector_cap -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__nfet_g5v0d10v5_draw [dict merge [sky130::sky130_fd_pr__nfet_g5v0d10v5_defaults] \
+generate gintrig5v_detector_cap nfet_g5v0d10v5 \
     [list w $cap_finger_width l $cap_length nf $cap_fingers topc 0 botc 1 \
-         viagt 100 viagr 0 viagl 0 viagb 0]]
+          viagt 100 viagr 0 viagl 0 viagb 0]
 
 set gate_bar_low  -4.485
 set gate_bar_high -4.255

@@ -43,27 +43,11 @@ set straps      53
 set strap_pitch 3.0
 set strap_last  [expr {$strap_pitch * ($straps - 1) / 2.0}]
 set plate_x     [expr {$strap_last + 1.3}]
-set plate_gap   0.6
 set plate_top   11.3
 set plate_bottom -11.6
+set top_gap     1.4
 
-rect metal4 -$plate_x $plate_gap $plate_x $plate_top
-rect metal4 -$plate_x $plate_bottom $plate_x -$plate_gap
-
-for {set strap 0} {$strap < $straps} {incr strap} {
-    set x [expr {-$strap_last + $strap_pitch * $strap}]
-    if {$strap % 2} {
-        rect via3 [expr {$x - 1.0}] 0.8 [expr {$x + 1.0}] 11.1
-    } else {
-        rect via3 [expr {$x - 1.0}] -11.4 [expr {$x + 1.0}] -0.8
-    }
-}
-
-set top_gap 1.4
-rect metal5 -$plate_x $top_gap $plate_x $plate_top
-rect metal5 -$plate_x $plate_bottom $plate_x -$top_gap
-rect via4 [expr {-$plate_x + 0.4}] [expr {$top_gap + 0.4}] [expr {$plate_x - 0.4}] [expr {$plate_top - 0.4}]
-rect via4 [expr {-$plate_x + 0.4}] [expr {$plate_bottom + 0.4}] [expr {$plate_x - 0.4}] [expr {-$top_gap - 0.4}]
+supply_plates $plate_x $plate_top $plate_bottom $top_gap $straps $strap_pitch 11.1 -11.4
 
 # ----------------------------------------------------------------------------
 # GATE

@@ -19,10 +19,7 @@ set finger_length 0.18
 set fingers       180
 set pitch         0.48
 
-load gintrig_bfet -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-    [list w $finger_width l $finger_length nf $fingers viagb 100]]
+generate gintrig_bfet nfet_01v8 [list w $finger_width l $finger_length nf $fingers viagb 100]
 
 set x_first [expr {-$pitch * $fingers / 2.0}]
 set x_last  [expr {-$x_first}]
@@ -77,22 +74,16 @@ set pmos_pitch    0.54
 set nmos_length   8
 set nmos_y        -9.0
 
-load gintrig_driver_pmos -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__pfet_01v8_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] \
-    [list w $pmos_width l $pmos_length nf $pmos_fingers viagt 100]]
+generate gintrig_driver_pmos pfet_01v8 \
+    [list w $pmos_width l $pmos_length nf $pmos_fingers viagt 100]
 save gintrig_driver_pmos
 
-load gintrig_driver_nmos -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-    [list w 0.42 l $nmos_length nf 1 viagr 100]]
+generate gintrig_driver_nmos nfet_01v8 [list w 0.42 l $nmos_length nf 1 viagr 100]
 save gintrig_driver_nmos
 
 load gintrig_driver -silent
-box values 0 0 0 0
-getcell gintrig_driver_pmos child 0 0 parent 0 0
-getcell gintrig_driver_nmos child 0 0 parent 0um ${nmos_y}um
+place gintrig_driver_pmos 0 0 0
+place gintrig_driver_nmos 0 0 $nmos_y
 
 # PMOS sources on even strips to VDD, drains on odd strips to GATE
 driver_strips $pmos_pitch $pmos_fingers -4.2 3.4
@@ -104,9 +95,7 @@ rect via1   -5.7 5.85 5.7 6.3
 # NMOS drain to GATE on metal2
 set drain_x [expr {-$nmos_length / 2.0 - 0.145}]
 set source_x [expr {-$drain_x}]
-rect metal1 [expr {$drain_x - 0.13}] [expr {$nmos_y - 0.18}] [expr {$drain_x + 0.13}] [expr {$nmos_y + 0.18}]
-rect via1   [expr {$drain_x - 0.13}] [expr {$nmos_y - 0.13}] [expr {$drain_x + 0.13}] [expr {$nmos_y + 0.13}]
-rect metal2 [expr {$drain_x - 0.15}] [expr {$nmos_y - 0.18}] [expr {$drain_x + 0.15}] -4.4
+drain_to_metal2 $drain_x $nmos_y -4.4
 
 # NMOS source to the right side of its ring
 set ring_x [expr {$nmos_length / 2.0 + 0.715}]
@@ -122,9 +111,7 @@ rect metal1 -6.9 [expr {$nmos_y + 0.37}] [expr {-$gate_pad}] [expr {$nmos_y + 0.
 pin VDD  metal2 1 -5.9 0.6 5.9 6.45
 pin DET  metal1 2 -6.9 [expr {$nmos_y + 0.37}] -6.5 5.435
 pin GATE metal2 3 -5.6 -4.4 5.6 -0.6
-box values [expr {$ring_x - 0.115}]um [expr {$nmos_y - 0.115}]um [expr {$ring_x + 0.115}]um [expr {$nmos_y + 0.115}]um
-label VSS c metal1
-port make 4
+ring_pin VSS 4 $ring_x $nmos_y
 
 finish gintrig_driver
 
@@ -135,10 +122,7 @@ finish gintrig_driver
 
 set keeper_length 15
 
-load gintrig_keeper -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-    [list w 0.42 l $keeper_length nf 1 viagr 100]]
+generate gintrig_keeper nfet_01v8 [list w 0.42 l $keeper_length nf 1 viagr 100]
 
 set drain_x [expr {-$keeper_length / 2.0 - 0.145}]
 set source_x [expr {-$drain_x}]
@@ -148,9 +132,7 @@ rect metal1 $source_x -0.115 $ring_x 0.115
 
 pin VDD  metal1 1 [expr {-$gate_pad}] 0.37 $gate_pad 0.6
 pin GATE metal1 2 [expr {$drain_x - 0.115}] -0.21 [expr {$drain_x + 0.115}] 0.21
-box values [expr {$ring_x - 0.115}]um -0.115um [expr {$ring_x + 0.115}]um 0.115um
-label VSS c metal1
-port make 3
+ring_pin VSS 3 $ring_x 0
 
 finish gintrig_keeper
 

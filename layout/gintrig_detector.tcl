@@ -34,10 +34,7 @@ set edge_y    [expr {$body_end + 2.99}]
 # The generator always draws at the origin, so the unit is a subcell. Its
 # bottom-plate contact strip (via3 and metal4) lies along its +x side.
 
-load gintrig_detector_mim -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    [list w $cap_size l $cap_size]]
+generate gintrig_detector_mim cap_mim_m3_1 [list w $cap_size l $cap_size]
 save gintrig_detector_mim
 
 # ----------------------------------------------------------------------------
@@ -45,10 +42,8 @@ save gintrig_detector_mim
 # ----------------------------------------------------------------------------
 # Eight segments in one p+ ring, with metal1 over every side of the ring.
 
-load gintrig_detector -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
-    [list l $segment_length nx $segments viagb 90 viagt 90 viagl 90 viagr 90]]
+generate gintrig_detector res_high_po_1p41 \
+    [list l $segment_length nx $segments viagb 90 viagt 90 viagl 90 viagr 90]
 
 proc segment_x {k} {
     global segments segment_pitch

@@ -38,26 +38,10 @@ place gintrig_detector 90v $detector_x $detector_y
 # along the half that it covers.
 
 set plate_x   43.6
-set plate_gap 0.6
 set plate_top 13.8
+set top_gap   1.4
 
-rect metal4 -$plate_x $plate_gap $plate_x $plate_top
-rect metal4 -$plate_x -$plate_top $plate_x -$plate_gap
-
-for {set strap 0} {$strap < 29} {incr strap} {
-    set x [expr {-42.0 + 3.0 * $strap}]
-    if {$strap % 2} {
-        rect via3 [expr {$x - 1.0}] 0.8 [expr {$x + 1.0}] 10.6
-    } else {
-        rect via3 [expr {$x - 1.0}] -10.6 [expr {$x + 1.0}] -0.8
-    }
-}
-
-set top_gap 1.4
-rect metal5 -$plate_x $top_gap $plate_x $plate_top
-rect metal5 -$plate_x -$plate_top $plate_x -$top_gap
-rect via4 [expr {-$plate_x + 0.4}] [expr {$top_gap + 0.4}] [expr {$plate_x - 0.4}] [expr {$plate_top - 0.4}]
-rect via4 [expr {-$plate_x + 0.4}] [expr {-$plate_top + 0.4}] [expr {$plate_x - 0.4}] [expr {-$top_gap - 0.4}]
+supply_plates $plate_x $plate_top -$plate_top $top_gap 29 3.0 10.6 -10.6
 
 # ----------------------------------------------------------------------------
 # GATE

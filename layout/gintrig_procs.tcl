@@ -19,6 +19,14 @@ proc finish {cell} {
     gds write $cell.gds
 }
 
+# Load a cell and draw one device of the kit's generator into it, at the
+# origin, with params over the device's defaults.
+proc generate {cell device params} {
+    load $cell -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${device}_draw [dict merge [sky130::sky130_fd_pr__${device}_defaults] $params]
+}
+
 # Place a saved cell with its origin at (x, y) um.
 proc place {cell orientation x y} {
     box values 0 0 0 0
@@ -44,6 +52,22 @@ proc driver_strips {pitch fingers low length} {
         rect metal1 [expr {$x - 0.13}] [expr {$y0 - 0.05}] [expr {$x + 0.13}] [expr {$y0 + $length + 0.05}]
         rect via1   [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$y0 + $length}]
     }
+}
+
+# Metal1, via1 and metal2 on an NMOS drain contact at (x, y), the metal2
+# rising to top.
+proc drain_to_metal2 {x y top} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.18}] [expr {$x + 0.15}] $top
+}
+
+# A port on the metal1 of a device's guard ring, labelled in a 0.23 um
+# square centred at (x, y).
+proc ring_pin {name index x y} {
+    box values [expr {$x - 0.115}]um [expr {$y - 0.115}]um [expr {$x + 0.115}]um [expr {$y + 0.115}]um
+    label $name c metal1
+    port make $index
 }
 
 # Ends of a res_high_po segment of length l, in um from its centre. The
@@ -91,6 +115,34 @@ proc strap_to_bands {x net bands} {
         if {$band_net ne $net} continue
         rect via2 [expr {$x - 1.0}] [expr {$y0 + 0.15}] [expr {$x + 1.0}] [expr {$y1 - 0.15}]
     }
+}
+
+# The supply plates over a BFET array: VDD from 0.6 um up to top and VSS
+# from bottom up to -0.6 um, each a metal4 plate plate_x um each side with
+# metal5 above it from top_gap and via4 between. Each plate takes every
+# metal3 strap of its own net through via3 along the half that it covers:
+# the straps lie at strap_pitch about the centre, VSS first, and the via3
+# runs from 0.8 um up to via_top (VDD) and from via_bottom up to -0.8 um
+# (VSS).
+proc supply_plates {plate_x top bottom top_gap straps strap_pitch via_top via_bottom} {
+    set plate_gap 0.6
+    rect metal4 -$plate_x $plate_gap $plate_x $top
+    rect metal4 -$plate_x $bottom $plate_x -$plate_gap
+
+    set strap_last [expr {$strap_pitch * ($straps - 1) / 2.0}]
+    for {set strap 0} {$strap < $straps} {incr strap} {
+        set x [expr {-$strap_last + $strap_pitch * $strap}]
+        if {$strap % 2} {
+            rect via3 [expr {$x - 1.0}] 0.8 [expr {$x + 1.0}] $via_top
+        } else {
+            rect via3 [expr {$x - 1.0}] $via_bottom [expr {$x + 1.0}] -0.8
+        }
+    }
+
+    rect metal5 -$plate_x $top_gap $plate_x $top
+    rect metal5 -$plate_x $bottom $plate_x -$top_gap
+    rect via4 [expr {-$plate_x + 0.4}] [expr {$top_gap + 0.4}] [expr {$plate_x - 0.4}] [expr {$top - 0.4}]
+    rect via4 [expr {-$plate_x + 0.4}] [expr {$bottom + 0.4}] [expr {$plate_x - 0.4}] [expr {-$top_gap - 0.4}]
 }
 
 # The macro's pins: the VDD plate from top_gap up to top and the VSS plate
