@@ -3,7 +3,8 @@
 # ============================================================================
 
 CELLS    := gintrig_detector gintrig_driver gintrig_keeper gintrig_bfet \
-            gintrig5v_detector gintrig5v_driver gintrig5v_keeper gintrig5v_bfet
+            gintrig5v_detector gintrig5v_driver gintrig5v_keeper gintrig5v_bfet \
+            gintrig_pad
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUT_CELLS := gintrig_driver gintrig_keeper gintrig_bfet gintrig_detector gintrig
 LAYOUT_SCRIPTS := layout/gintrig_core.tcl layout/gintrig_detector.tcl layout/gintrig_macro.tcl
@@ -11,12 +12,15 @@ LAYOUTS  := $(LAYOUT_CELLS:%=build/layout/%.mag)
 CORE5V   := build/layout5v/gintrig5v_bfet.mag build/layout5v/gintrig5v_driver.mag build/layout5v/gintrig5v_keeper.mag
 DET5V    := build/layout5v/gintrig5v_detector.mag
 MACRO5V  := build/layout5v/gintrig5v.mag
+PAD      := build/layout_pad/gintrig_pad.mag
+PAD_EXTRACTED := build/layout_pad/gintrig_pad_extracted.spice
 CONFIG   := signoff/gintrig.toml
 CONFIG5V := signoff/gintrig5v.toml
 CROSSINGS := crossings/gintrig_crossings.toml
 BENCHES  := stress_1a stress_2a ramp_fast ramp_slow step standby
 CROSSING_CORNERS := ss_cold_high ff_cold_low ff_hot_low ss_hot_high
-CROSSING_BENCHES := $(BENCHES) block_detector block_macro powered negative_1a hbm_2kv
+CROSSING_BENCHES := $(BENCHES) block_detector block_macro powered negative_1a hbm_2kv \
+                    pad_ps_1a pad_ns_1a pad_pd_1a pad_nd_1a
 XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SHELL    := /bin/bash
@@ -34,9 +38,10 @@ STRESS_PLOTS := doc/stress_1a_tt.png doc/stress_1a_ss_hot.png doc/stress_1a_ss_c
 MODE_PLOTS   := doc/powered_ss_cold.png doc/hbm_2kv_ss_cold.png doc/vftlp_1a_ss_cold.png
 PLOTS5V      := doc/gintrig5v_stress_1a_ss_hot.png doc/ramp5v_release.png doc/gintrig5v_hbm_tail.png
 
-.PHONY: all venv netlists layout layout5v layout-png tools signoff-tool stress signoff signoff5v crossings test plots cputime clean \
+.PHONY: all venv netlists layout layout5v layout-pad pad-extraction layout-png tools signoff-tool stress signoff signoff5v crossings test plots cputime clean \
         model-params map map-check hold ramp-firing ramp-plots model-plots datasheet-plots \
-        risetime risetime-model tlp powered-study driver-window bfet-width detector-window crossings5v
+        risetime risetime-model tlp powered-study driver-window bfet-width detector-window crossings5v \
+        pad-sizing
 
 all: netlists
 
@@ -69,7 +74,7 @@ $(VENV)/installed:
 
 # xschem exits 10 on an unconnected pin, which stops make. It also needs a
 # $HOME/.xschem folder, or some runs end with no netlist.
-netlists: $(NETLISTS) layout layout5v
+netlists: $(NETLISTS) layout layout5v layout-pad pad-extraction
 
 build/xschem/%.spice: cells/%.sch cells/%.sym | tools
 	@mkdir -p build/xschem "$(HOME)/.xschem"
@@ -118,9 +123,26 @@ $(DET5V) &: layout/gintrig5v_detector.tcl layout/gintrig_procs.tcl | tools
 $(MACRO5V) &: layout/gintrig5v_macro.tcl layout/gintrig5v_sizes.tcl layout/gintrig_procs.tcl $(CORE5V) $(DET5V) | tools
 	$(call magic_script,build/layout5v,layout/gintrig5v_macro.tcl,$(MACRO5V))
 
-layout-png: venv layout layout5v
+# The pad cell is drawn in a folder of its own by one script, which writes
+# both diode subcells, the top cell and its LEF.
+layout-pad: $(PAD)
+
+$(PAD) build/layout_pad/gintrig_pad.lef &: layout/gintrig_pad.tcl layout/gintrig_pad_sizes.tcl layout/gintrig_procs.tcl | tools
+	$(call magic_script,build/layout_pad,layout/gintrig_pad.tcl,$(PAD))
+
+# The benches simulate Magic's extraction of the cell with rs_int=0 on each
+# diode, as the schematic has it, because the kit's picoohm default stops a
+# stress transient.
+pad-extraction: $(PAD_EXTRACTED)
+
+$(PAD_EXTRACTED): $(PAD) build/xschem/gintrig_pad.spice tools/pad_extraction.py layout/gintrig_pad_extraction.toml | signoff-tool
+	signoff extract layout/gintrig_pad_extraction.toml gintrig_pad
+	$(PYTHON) tools/pad_extraction.py --out $@
+
+layout-png: venv layout layout5v layout-pad
 	$(PYTHON) tools/plot_layout.py --out doc/gintrig_macro.png
 	$(PYTHON) tools/plot_layout.py --cell gintrig5v --layout build/layout5v --out doc/gintrig5v_macro.png
+	$(PYTHON) tools/plot_layout.py --cell gintrig_pad --layout build/layout_pad --out doc/gintrig_pad.png --width 1000
 
 # ----------------------------------------------------------------------------
 # Simulation and sign-off
@@ -136,7 +158,7 @@ signoff5v: netlists signoff-tool
 	signoff run $(CONFIG5V)
 
 # The r_array tests read the drawn macros, so they are drawn first.
-test: venv layout layout5v
+test: venv layout layout5v layout-pad
 	$(PYTHON) -m pytest -q tests
 
 # Crossings run outside CI: the extracted macro by default, the schematic with
@@ -150,7 +172,8 @@ crossings: netlists signoff-tool
 
 # The 5 V crossings run every bench but the model on the extracted macro, the
 # schematic with VIEW=schematic, each run alone in a folder of its own.
-CROSSING_BENCHES5V := $(BENCHES) powered negative_1a hbm_2kv hbm_4kv block_detector
+CROSSING_BENCHES5V := $(BENCHES) powered negative_1a hbm_2kv hbm_4kv block_detector \
+                      pad_ps_1a pad_ns_1a pad_pd_1a pad_nd_1a
 
 crossings5v: netlists signoff-tool
 	@mkdir -p build/crossings5v
@@ -211,6 +234,11 @@ doc/ramp5v_release.png: driver-window
 # the 2 kV tail at ss_cold with the first-cut and the drawn driver NMOS
 doc/gintrig5v_hbm_tail.png: driver-window
 	$(PYTHON) tools/plot_hbm_tail.py --out $@
+
+# Stripe width and area of the pad diodes against pad_pd_1a, pad_ns_1a and
+# the pad capacitance, in the sign-off's own decks
+pad-sizing: netlists signoff-tool
+	$(PYTHON) tools/pad_sizing.py
 
 risetime: netlists signoff-tool
 	$(PYTHON) tools/risetime_table.py

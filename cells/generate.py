@@ -19,6 +19,7 @@ SYMBOLS = {
     "gintrig5v_bfet":     ("5 V BFET array symbol", [("VDD", "inout"), ("GATE", "in"), ("VSS", "inout")]),
     "gintrig":            ("Gintrig macro symbol", [("VDD", "inout"), ("VSS", "inout")]),
     "gintrig5v":          ("Gintrig5v macro symbol", [("VDD", "inout"), ("VSS", "inout")]),
+    "gintrig_pad":        ("dual-diode pad cell symbol", [("PAD", "inout"), ("VDD", "inout"), ("VSS", "inout")]),
 }
 
 MACROS = ("gintrig", "gintrig5v")

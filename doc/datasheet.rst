@@ -2305,7 +2305,164 @@ reads it 0.96 to 2.83 % high. The planted detector fault puts the model's
 clamp node past its 10.5 V tables, and the bench then gives 10.966 to
 10.970 V as a lower bound on the peak.
 
-15 Limitations
+15 Pad cell
+-----------
+
+gintrig_pad is the dual-diode cell that every signal pad of either domain
+takes, so that a stress on a signal pin reaches the clamp of its domain. A
+diode_pd2nw_05v5 (p+ in n-well) leads from PAD to VDD and a
+diode_pw2nd_05v5 (n+ in p-well) from VSS to PAD, each as stripes in its own
+guard ring. Both diodes are rated 5.5 V reverse, so one cell serves both
+domains. The cell is drawn (section 15.3), and every figure of this section
+comes from its extraction, with rs_int=0 on every diode, and from the
+extracted macro of the domain.
+
+::
+
+          VDD
+           |
+      pd2nw_05v5   28 stripes of 0.45 x 40 um, r_diode 0.52 ohm
+           |
+  PAD -----+
+           |
+      pw2nd_05v5   34 stripes of 0.45 x 40 um, r_diode 0.94 ohm
+           |
+          VSS
+
+The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Connection
+   * - PAD
+     - inout
+     - the signal pad, anode of the upper diode and cathode of the lower
+   * - VDD
+     - inout
+     - the domain's VDD bus, the upper diode's n-well
+   * - VSS
+     - inout
+     - the domain's VSS bus, the lower diode's p-well and both guard rings
+
+15.1 Rows
+~~~~~~~~~
+
+The four pin combinations of the joint HBM standard are each a bench at
+1 A, 100 ns through 50 ohm with a 10 ns rise, on an unpowered chip. The
+open-circuit level is 50 ohm times the current plus the row's limit. The
+domain's extracted macro stands at the VDD pad behind the 0.3 ohm rail and
+r_array, and each diode's r_diode is a resistor in series with its supply
+pin. The figures below were printed by ``signoff sim`` of each bench at the
+four corners of signoff/gintrig.toml and signoff/gintrig5v.toml (extracted
+pad cell and macro).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit, 1.8 V / 5 V)
+     - Domain
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - pad_ps_1a, PAD positive against VSS (4.5 / 9.0 V)
+     - 1.8 V
+     - 3.511
+     - 3.657
+     - 3.412
+     - 3.348
+   * - pad_ps_1a
+     - 5 V
+     - 4.998
+     - 5.040
+     - 5.205
+     - 5.023
+   * - pad_nd_1a, PAD negative against VDD (4.5 / 9.0 V)
+     - 1.8 V
+     - 3.559
+     - 3.633
+     - 3.530
+     - 3.466
+   * - pad_nd_1a
+     - 5 V
+     - 5.052
+     - 5.023
+     - 5.327
+     - 5.144
+   * - pad_ns_1a, PAD negative against VSS (2.0 V)
+     - both
+     - 1.839
+     - 1.898
+     - 1.696
+     - 1.696
+   * - pad_pd_1a, PAD positive against VDD (2.0 V)
+     - both
+     - 1.792
+     - 1.924
+     - 1.577
+     - 1.577
+
+pad_ns_1a and pad_pd_1a read the same in both domains, because their
+current reaches neither clamp. The largest gate-oxide voltage of the clamp
+is the keeper's, at most 1.90 V (1.8 V, ss_cold) and 3.36 V (5 V, ss_hot)
+in pad_ps_1a and pad_nd_1a. At the four crossings every pad figure met its
+row (design note 54).
+
+pad_leakage holds PAD at VSS and at VDD with VDD at the top of the supply,
+ff, 125 C, and reads 0.110 uA in both domains against 1 uA. pad_capacitance
+holds PAD at half the supply at tt and reads 2.341 pF at 0.9 V (1.8 V) and
+2.098 pF at 2.5 V (5 V) at 10 MHz, against 1.0 pF. Of the 2.341 pF the
+junctions take 1.133 pF (the same bench on the schematic) and the wiring the
+rest. The row is not met and stands in signoff/pending (section 15.2).
+
+At 1 A the upper diode drops 1.28 V (hot) to 1.62 V (ss_cold) from PAD to
+the VDD pin and the lower one 1.70 to 1.90 V from the VSS pin to PAD,
+r_diode included (pad_pd_1a less its 0.3 V of rail, and pad_ns_1a).
+
+15.2 Sizing and r_diode
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's diode models carry no series resistance, so r_diode is computed
+from the drawn cell by tools/r_diode.py: the well across each stripe's gap
+to its taps and under the stripe, the contacts, and the li, metal and vias
+up to the pins, with the kit's typical sheet and contact resistances. It is
+0.512 ohm for the upper diode and 0.934 ohm for the lower, and the benches
+carry 0.52 and 0.94 ohm (design note 50). The p-well's 4,400 ohm/sq across
+the 0.34 um gap that the kit's generator draws sets the lower diode.
+
+A sweep of stripe width and area, in the sign-off's own decks, sized both
+diodes before drawing (``make pad-sizing``, design note 49). Narrow stripes
+take the least capacitance for a given row figure in both diodes. The least
+stripes that meet pad_pd_1a and pad_ns_1a at ss_cold, 22 upper and 31
+lower of 0.45 x 40 um, take 0.976 pF of junction with no wiring and no
+margin, so pad_capacitance is out of reach once the cell is drawn. Three
+recorded attempts on the metal reached 1.925 pF at best, with both diode
+rows lost in that one (design note 53). The cell is drawn at 28 and 34
+stripes, which leave 0.076 and 0.102 V of margin on pad_pd_1a and
+pad_ns_1a at ss_cold.
+
+15.3 Layout
+~~~~~~~~~~~
+
+layout/gintrig_pad.tcl draws the cell from the kit's diode generators, each
+diode in a subcell of its own, with the stripe sizes in
+layout/gintrig_pad_sizes.tcl. The cell is 3,558.7 um2 (``signoff run
+signoff/gintrig_pad.toml``, SIGNOFF PASS), with no DRC error in the kit's
+KLayout deck or Magic's full rules and an LVS match. Its own row,
+pad_cell_leakage, reads 0.110 uA at most over the 1.8 V corners. The pins
+PAD, VDD and VSS are metal5 plates, PAD over the upper half and VDD and VSS
+over the lower halves of their diodes, which a pad ring reaches. Metal2
+bands cross the stripes, 1.2 um metal3 straps join the bands, and a metal4
+strip over each strap carries it to its own plate. The LEF abstract is
+written by Magic, and cells/gintrig_pad.v is the Verilog black box.
+
+.. image:: gintrig_pad.png
+   :width: 100%
+
+16 Limitations
 --------------
 
 ngspice models channel conduction only, with no snapback or second
@@ -2347,10 +2504,18 @@ compare them with.
 Gintrig5v's powered stress puts up to 7.60 V across the keeper's 5 V gate
 oxide for the length of the flat top, and the 4 kV HBM peak up to 5.79 V at
 ss_hot, above the oxide's 5.5 V operating rating, and no row limits either.
-Its fast-edge modes were not run. The pad diodes of either domain are not
-built yet.
+Its fast-edge modes were not run.
 
-Every row of the specification is met. No row is out of reach. The rows of
+The pad cell's capacitance, 2.341 pF at tt in the 1.8 V domain and
+2.098 pF in the 5 V domain, misses its 1.0 pF row, which the sizing sweep
+and three recorded attempts show out of reach with the diode rows met
+(section 15.2). ngspice 45 puts a step in the sidewall charge of the
+lower diode at 0.1 V forward, which can stall a transient that turns it
+off, so pad_ns_1a ends at 115 ns and pad_nd_1a runs with Gear integration
+(design note 52).
+
+Every row of the specification is met. No row of the specification is out
+of reach; pad_capacitance, a row of the project's own, is. The rows of
 the project's own that gate (powered_release, powered_start, negative_1a,
 hbm_2kv and the model's agreement and step-halving rows) are met at every
 corner. Every row of Gintrig5v, its four stretch rows included, is met at

@@ -1864,3 +1864,644 @@ flat top at ff_hot_low and ss_hot_high (3.73 and 3.68 V at its lowest),
 while the clamp still conducts (it lets go at 249 and 262 ns), as at ff_hot
 (3.57 V for 41 ns) and ss_hot (3.88 V for 31 ns) in the sign-off. No 5 V row limits it. The
 schematic's crossings of note 39 were run with the first-cut driver.
+
+49 Pad diode sizing sweep
+-------------------------
+
+Both pad diodes were sized before drawing in one sweep of stripe width and
+area (``make pad-sizing``, tools/pad_sizing.py), in the sign-off's own decks:
+signoff composes pad_pd_1a and pad_ns_1a at ss_cold and pad_capacitance at
+tt, with the extracted 1.8 V macro behind the rail, and each variant
+replaces the pad cell and r_diode. Each diode is swept alone in the cell,
+40 um stripes at 0.45, 0.6 and 0.8 um, one instance a stripe as Magic
+extracts them, and r_diode is planned from the sizes by the equations of
+note 50 with 0.06 ohm for the metal. The upper diode is judged on
+pad_pd_1a and the lower on pad_ns_1a (2.0 V each), and each row of the table
+gives that diode's share of pad_capacitance from its perimeter and area.
+The 1.8 V domain is the worst for the capacitance, because its PAD sits at
+0.9 V against 2.5 V at 5 V, and the two diode rows read the same in both
+domains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode
+     - w (um)
+     - Stripes
+     - Area (um2)
+     - Perimeter (um)
+     - r_diode (ohm)
+     - Row figure, ss_cold (V)
+     - Share, tt (pF)
+     - Row
+   * - upper
+     - 0.45
+     - 14
+     - 252
+     - 1133
+     - 0.879
+     - 2.294
+     - 0.227
+     - missed
+   * - upper
+     - 0.45
+     - 17
+     - 306
+     - 1375
+     - 0.735
+     - 2.149
+     - 0.276
+     - missed
+   * - upper
+     - 0.45
+     - 19
+     - 342
+     - 1537
+     - 0.665
+     - 2.077
+     - 0.308
+     - missed
+   * - upper
+     - 0.45
+     - 22
+     - 396
+     - 1780
+     - 0.583
+     - 1.992
+     - 0.357
+     - met
+   * - upper
+     - 0.45
+     - 25
+     - 450
+     - 2023
+     - 0.520
+     - 1.927
+     - 0.406
+     - met
+   * - upper
+     - 0.45
+     - 28
+     - 504
+     - 2265
+     - 0.471
+     - 1.876
+     - 0.454
+     - met
+   * - upper
+     - 0.45
+     - 33
+     - 594
+     - 2670
+     - 0.409
+     - 1.810
+     - 0.536
+     - met
+   * - upper
+     - 0.45
+     - 44
+     - 792
+     - 3560
+     - 0.322
+     - 1.716
+     - 0.714
+     - met
+   * - upper
+     - 0.6
+     - 10
+     - 240
+     - 812
+     - 1.238
+     - 2.648
+     - 0.196
+     - missed
+   * - upper
+     - 0.6
+     - 12
+     - 288
+     - 974
+     - 1.044
+     - 2.456
+     - 0.235
+     - missed
+   * - upper
+     - 0.6
+     - 15
+     - 360
+     - 1218
+     - 0.848
+     - 2.261
+     - 0.293
+     - missed
+   * - upper
+     - 0.6
+     - 17
+     - 408
+     - 1380
+     - 0.756
+     - 2.168
+     - 0.332
+     - missed
+   * - upper
+     - 0.6
+     - 19
+     - 456
+     - 1543
+     - 0.683
+     - 2.093
+     - 0.371
+     - missed
+   * - upper
+     - 0.6
+     - 21
+     - 504
+     - 1705
+     - 0.624
+     - 2.033
+     - 0.411
+     - missed
+   * - upper
+     - 0.6
+     - 25
+     - 600
+     - 2030
+     - 0.534
+     - 1.940
+     - 0.489
+     - met
+   * - upper
+     - 0.6
+     - 33
+     - 792
+     - 2680
+     - 0.420
+     - 1.819
+     - 0.645
+     - met
+   * - upper
+     - 0.8
+     - 8
+     - 256
+     - 653
+     - 1.257
+     - 2.669
+     - 0.192
+     - missed
+   * - upper
+     - 0.8
+     - 9
+     - 288
+     - 734
+     - 1.125
+     - 2.540
+     - 0.216
+     - missed
+   * - upper
+     - 0.8
+     - 11
+     - 352
+     - 898
+     - 0.934
+     - 2.350
+     - 0.264
+     - missed
+   * - upper
+     - 0.8
+     - 12
+     - 384
+     - 979
+     - 0.862
+     - 2.278
+     - 0.288
+     - missed
+   * - upper
+     - 0.8
+     - 14
+     - 448
+     - 1142
+     - 0.748
+     - 2.163
+     - 0.336
+     - missed
+   * - upper
+     - 0.8
+     - 16
+     - 512
+     - 1306
+     - 0.663
+     - 2.076
+     - 0.384
+     - missed
+   * - upper
+     - 0.8
+     - 19
+     - 608
+     - 1550
+     - 0.568
+     - 1.979
+     - 0.456
+     - met
+   * - upper
+     - 0.8
+     - 25
+     - 800
+     - 2040
+     - 0.447
+     - 1.852
+     - 0.599
+     - met
+   * - lower
+     - 0.45
+     - 22
+     - 396
+     - 1780
+     - 1.381
+     - 2.339
+     - 0.439
+     - missed
+   * - lower
+     - 0.45
+     - 25
+     - 450
+     - 2023
+     - 1.224
+     - 2.183
+     - 0.499
+     - missed
+   * - lower
+     - 0.45
+     - 28
+     - 504
+     - 2265
+     - 1.100
+     - 2.059
+     - 0.559
+     - missed
+   * - lower
+     - 0.45
+     - 31
+     - 558
+     - 2508
+     - 1.000
+     - 1.959
+     - 0.619
+     - met
+   * - lower
+     - 0.45
+     - 33
+     - 594
+     - 2670
+     - 0.943
+     - 1.901
+     - 0.659
+     - met
+   * - lower
+     - 0.45
+     - 39
+     - 702
+     - 3155
+     - 0.808
+     - failed
+     - failed
+     - failed
+   * - lower
+     - 0.45
+     - 44
+     - 792
+     - 3560
+     - 0.723
+     - 1.677
+     - 0.879
+     - met
+   * - lower
+     - 0.45
+     - 56
+     - 1008
+     - 4530
+     - 0.581
+     - 1.530
+     - 1.118
+     - met
+   * - lower
+     - 0.6
+     - 17
+     - 408
+     - 1380
+     - 1.850
+     - 2.787
+     - 0.436
+     - missed
+   * - lower
+     - 0.6
+     - 19
+     - 456
+     - 1543
+     - 1.663
+     - 2.606
+     - 0.488
+     - missed
+   * - lower
+     - 0.6
+     - 21
+     - 504
+     - 1705
+     - 1.511
+     - 2.458
+     - 0.539
+     - missed
+   * - lower
+     - 0.6
+     - 23
+     - 552
+     - 1868
+     - 1.386
+     - 2.335
+     - 0.590
+     - missed
+   * - lower
+     - 0.6
+     - 25
+     - 600
+     - 2030
+     - 1.280
+     - 2.231
+     - 0.642
+     - missed
+   * - lower
+     - 0.6
+     - 29
+     - 696
+     - 2355
+     - 1.113
+     - 2.064
+     - 0.744
+     - missed
+   * - lower
+     - 0.6
+     - 33
+     - 792
+     - 2680
+     - 0.986
+     - failed
+     - failed
+     - failed
+   * - lower
+     - 0.6
+     - 42
+     - 1008
+     - 3410
+     - 0.788
+     - 1.735
+     - 1.078
+     - met
+   * - lower
+     - 0.8
+     - 12
+     - 384
+     - 979
+     - 2.666
+     - 3.551
+     - 0.399
+     - missed
+   * - lower
+     - 0.8
+     - 14
+     - 448
+     - 1142
+     - 2.297
+     - 3.205
+     - 0.466
+     - missed
+   * - lower
+     - 0.8
+     - 16
+     - 512
+     - 1306
+     - 2.019
+     - 2.942
+     - 0.532
+     - missed
+   * - lower
+     - 0.8
+     - 17
+     - 544
+     - 1387
+     - 1.905
+     - 2.832
+     - 0.565
+     - missed
+   * - lower
+     - 0.8
+     - 19
+     - 608
+     - 1550
+     - 1.712
+     - 2.646
+     - 0.632
+     - missed
+   * - lower
+     - 0.8
+     - 22
+     - 704
+     - 1795
+     - 1.488
+     - 2.428
+     - 0.732
+     - missed
+   * - lower
+     - 0.8
+     - 25
+     - 800
+     - 2040
+     - 1.318
+     - 2.260
+     - 0.832
+     - missed
+   * - lower
+     - 0.8
+     - 31
+     - 992
+     - 2530
+     - 1.075
+     - 2.019
+     - 1.031
+     - missed
+
+Two lower-diode runs stopped with "timestep too small" 55 ps into the
+rise, at the sidewall step of note 52, and are shown as failed. For a given
+row figure the narrowest stripe takes the least capacitance in both diodes,
+because the well term and the contacts grow with the stripe count while the
+junction grows with the area. The least stripes that meet the rows, 22 upper
+and 31 lower of 0.45 x 40 um, take 0.357 and 0.619 pF, together 0.976 pF of
+junction before any wiring, with 8 and 41 mV of margin. pad_capacitance is
+therefore out of reach once the wiring is drawn (note 53). The cell is drawn
+at 28 upper and 34 lower stripes of 0.45 x 40 um, so that both rows keep
+about 0.1 V of margin on the drawn r_diode, and the budgets of r_diode,
+0.52 and 0.94 ohm, are taken from that drawing.
+
+50 r_diode of the drawn pad cell
+--------------------------------
+
+The kit's diode models carry no series resistance, so tools/r_diode.py
+computes each pad diode's from the drawn cell (build/layout_pad/gintrig_pad.gds),
+and the pad benches carry it as an explicit resistor in series with that
+diode's supply pin. Each stripe of width w and length L, with its taps at
+gap g on both sides, gives
+
+   R = rho_well / L * (w / 12 + g / 2) + rho_diff * (w - c) / (12 L)
+
+with all stripes in parallel. The g / 2 term is the well between the
+stripe's edges and both taps, the w / 12 term the spreading under the
+stripe with the junction current collected at both edges, and the last
+term the stripe's own diffusion beside its contact column of width c. The
+sheets are the kit's typical values from the extract section of its Magic
+technology file: n-well 950 and p-well 4400 ohm/sq, p+ 197 and n+ 120
+ohm/sq. The contacts add 585 ohm per licon on p+ and 185 ohm on n+, divided
+by the count on each side, and the li, metal and vias up to the metal5 pins
+are solved as r_array's are (note 26). The drawn cell, 28 upper and 34 lower
+stripes of 0.45 x 40 um with a 0.34 um gap, gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (ohm)
+     - Upper, pd2nw_05v5
+     - Lower, pw2nd_05v5
+   * - well, spreading and diffusion
+     - 0.180
+     - 0.673
+   * - stripe licon
+     - 0.179
+     - 0.047
+   * - tap licon
+     - 0.052
+     - 0.137
+   * - li, metal and vias, both sides
+     - 0.100
+     - 0.077
+   * - r_diode
+     - 0.512
+     - 0.934
+
+The benches carry 0.52 and 0.94 ohm (benches/common/pad.inc), and a test
+fails when either is below the drawn figure. The p-well's sheet resistance
+across the 0.34 um gap that the kit's generator draws dominates the lower
+diode, which is why it needs the wider area of the two.
+
+51 Extracted pad diodes without rs_int
+--------------------------------------
+
+Once the pad benches took the drawn cell, pad_pd_1a at ss_cold ran for
+minutes with no end. Magic's netlist gives each diode its area and
+perimeter but no rs_int, so the kit's picoohm default returned, the hazard
+of review finding R29 that the schematic had avoided with rs_int=0. The
+cell is now signed off on its own extraction: make pad-extraction runs
+``signoff extract`` on layout/gintrig_pad_extraction.toml, a configuration
+that CI does not run because one that names the edited netlist can't
+extract it, and tools/pad_extraction.py adds rs_int=0 to every kit diode
+line. The three configurations that simulate the cell name that netlist as
+its extraction, and signoff holds it to the schematic. pad_pd_1a then ran
+in 31 s.
+
+52 Sidewall charge step of the lower pad diode
+----------------------------------------------
+
+With rs_int=0 in place, pad_nd_1a still stalled just after the pulse at
+ss_cold (1.8 V) and ff_hot (5 V), and so did pad_ns_1a for some sizes of
+the sizing sweep (note 49) and for the drawn cell at ss_cold (5 V). The
+step control took minutes for 0.1 ns. A deck with one pw2nd_05v5 behind
+50 ohm and 1.38 ohm reproduced it: 396 um2 with 1780 um of perimeter
+stalled at the end of the pulse, 396 um2 with no perimeter ran, and a
+perimeter alone stopped with "timestep too small" 21 ps into the rise with
+the diode at exactly 0.1 V forward. That is fcs times php of the sidewall
+(0.5 x 0.2 V). Above that point ngspice 45 writes the sidewall depletion
+charge with the bottom junction's F1 term, so the charge jumps there by
+about 0.32 V times the sidewall's zero-bias capacitance, about 32 fC for
+the drawn lower diode, and no step can cross it while the current that
+must supply it is small. The area and perimeter are the extraction's and
+the model is the kit's, so neither was changed. The benches avoid the
+crossing where they can. pad_ns_1a, whose current reaches neither the
+clamp nor the rail, ends at 115 ns, halfway down the pulse's fall.
+pad_nd_1a must run on until the clamp has let go, so it uses Gear
+integration with trtol=20, under which it completed at every corner and
+crossing of both domains; its depth moved by under 0.1 mV against the
+trapezoidal rule where both ran. pad_ps_1a and pad_pd_1a turn the upper
+diode off, which has no such step, and keep the default. Whether a run
+crosses the step depends on its step sequence, so a change of cell, deck
+or corner can meet it again; the sizing sweep stops a run after 240 s and
+prints it as a time-out.
+
+53 Pad capacitance out of reach
+-------------------------------
+
+pad_capacitance reads 2.341 pF on the drawn cell at tt in the 1.8 V
+domain, PAD at 0.9 V, and 2.098 pF in the 5 V domain, PAD at 2.5 V
+(``signoff sim signoff/gintrig.toml pad_capacitance --corner tt`` and the
+same on signoff/gintrig5v.toml), against 1.0 pF. The junctions alone take
+1.133 pF of it (the same bench with ``--schematic``) and the wiring the
+rest. The sizing sweep (note 49) shows why the row can't be met: the least
+stripes that meet pad_pd_1a and pad_ns_1a at ss_cold, 22 upper and 31
+lower of 0.45 um, already take 0.976 pF of junction, with no margin on
+either row, because the lower diode needs about 1,200 um of stripe to
+bring the p-well under 1 ohm. Narrow stripes are the best case in both
+diodes, since the wiring and the well terms grow with the stripe count and
+not with its width. Three attempts were recorded, one file each in
+doc/attempts: the first drawing (2.364 pF), thinner metal3 straps with
+metal4 only over each strap (2.191 pF), and tap metal1 cut to stubs under
+the bands (1.925 pF, with both rows lost to the tap li's resistance). The
+cell is drawn with the metal of the second attempt and 28 upper and 34
+lower stripes, which keep 0.076 and 0.102 V of margin on pad_pd_1a and
+pad_ns_1a at ss_cold. The row stays in signoff/pending with 1.925 pF as the
+best figure of the attempts.
+
+54 Pad cell at the crossings
+----------------------------
+
+The four pin-combination benches were run once on the extracted macro of
+each domain with the drawn pad cell at the four crossings
+(``signoff sim crossings/gintrig_crossings.toml BENCH --corner
+ss_cold_high,ff_cold_low,ff_hot_low,ss_hot_high`` and the same on
+crossings/gintrig5v_crossings.toml). Every figure met its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss_cold_high
+     - ff_cold_low
+     - ff_hot_low
+     - ss_hot_high
+   * - pad_ps_1a, 1.8 V (4.5 V)
+     - 3.618
+     - 3.584
+     - 3.349
+     - 3.411
+   * - pad_nd_1a, 1.8 V (4.5 V)
+     - 3.594
+     - 3.560
+     - 3.467
+     - 3.529
+   * - pad_ps_1a, 5 V (9.0 V)
+     - 5.039
+     - 4.862
+     - 5.023
+     - 5.205
+   * - pad_nd_1a, 5 V (9.0 V)
+     - 5.022
+     - 4.845
+     - 5.145
+     - 5.326
+   * - pad_ns_1a, both (2.0 V)
+     - 1.898
+     - 1.898
+     - 1.696
+     - 1.696
+   * - pad_pd_1a, both (2.0 V)
+     - 1.924
+     - 1.924
+     - 1.577
+     - 1.577
+
+The diode rows do not depend on the supply, and pad_ns_1a and pad_pd_1a
+read the same in both domains, because their current reaches neither
+clamp.

@@ -455,8 +455,9 @@ waveforms. One finding needed a repair.
 One reviewer read the plan for the 5 V variant and the pad diodes before any
 of it was built, and checked it with single ngspice runs on a stand-in 5 V
 clamp and on single kit diodes. Gintrig5v is now drawn and signed off from
-its extraction, and R30 to R32 are closed there. The pad diodes are not
-built yet, so R28 and R29 stay open and are listed in signoff/pending.
+its extraction, and R30 to R32 are closed there. The pad diodes are drawn
+as the pad cell gintrig_pad, and R28 and R29 are closed on its extraction
+in both domains.
 
 .. list-table::
    :header-rows: 1
@@ -478,8 +479,13 @@ built yet, so R28 and R29 stay open and are listed in signoff/pending.
        for the lower one (about 300 um2), as placeholders and budgets.
      - pad_pd_1a, pad_ns_1a and pad_ps_1a at every corner, with r_diode from
        the drawn cell.
-     - Not built yet. The pad diodes do not exist yet, and the item
-       gintrig_pad in signoff/pending holds them.
+     - Run and met. The sizing sweep (design note 49) replaced the
+       placeholders: r_diode is computed from the drawn cell at 0.512 and
+       0.934 ohm (tools/r_diode.py, note 50) and the benches carry 0.52 and
+       0.94 ohm. pad_pd_1a reads 1.577 to 1.924 V and pad_ns_1a 1.696 to
+       1.898 V (ss_cold) in both domains, pad_ps_1a 3.348 to 3.657 V
+       (1.8 V) and 4.998 to 5.205 V (5 V), all on the extracted cell and
+       macros (``signoff sim`` of each bench at the four corners).
    * - R29
      - The kit's diode models put a series resistance of picoohms on an
        internal node, which stopped pad transients with "timestep too small"
@@ -488,8 +494,13 @@ built yet, so R28 and R29 stay open and are listed in signoff/pending.
      - Every pad diode instance sets rs_int=0, and all the resistance is
        carried in r_diode.
      - Every pad bench at every corner completes.
-     - Not built yet. The pad diodes do not exist yet, and the item
-       gintrig_pad in signoff/pending holds them.
+     - Run and met. The schematic sets rs_int=0 on every stripe, and the
+       cell is signed off on Magic's extraction with rs_int=0 added to each
+       diode (tools/pad_extraction.py, design note 51), because Magic's
+       netlist brought the default back. Every pad bench completes at every
+       corner and crossing of both domains; pad_ns_1a ends at 115 ns and
+       pad_nd_1a runs with Gear integration, to avoid a sidewall charge
+       step of ngspice 45 in the lower diode (note 52).
    * - R30
      - While the 5 V clamp regulates after a 5.5 V ramp, the rail sits only
        Vx above DET, so the release takes 7 to 10 RC. A 350 um driver PMOS
@@ -606,8 +617,12 @@ extracted macro unless another run is named.
        attempts.
      - The sizing sweep in the design notes, and pad_ns_1a, pad_pd_1a and
        pad_capacitance on the drawn cell.
-     - Not built yet. The pad cell does not exist yet, and the item
-       gintrig_pad in signoff/pending holds it.
+     - Run. Confirmed: the sweep (``make pad-sizing``, design note 49)
+       finds 0.976 pF of junction at the least stripes that meet pad_pd_1a
+       and pad_ns_1a, and the drawn cell reads 2.341 pF (1.8 V) and
+       2.098 pF (5 V) at tt with its wiring. After three recorded attempts
+       (note 53, best 1.925 pF) pad_capacitance stays unmet in
+       signoff/pending, and the two diode rows are met.
    * - R37
      - The detector window (110 to 300 ns) was set with the fast-releasing
        1 / 0.5 um NMOS. With an NMOS that holds the 4 kV tail a resistor
@@ -674,3 +689,91 @@ signoff/pending holds them.
        chosen capacitor. The row is tightened, not eased.
      - detector_time_constant on the drawn detector.
      - Not built yet. The capacitor does not exist yet.
+
+10 Review of Gintrig5v drawn, and of the plan for fast edges
+------------------------------------------------------------
+
+The drawn 5 V macro was run beside the kit's own 5 V clamp on the
+sign-off's extraction, and a second reading checked the plan for faster
+gates in both domains with what-ifs on both extracted macros. Gintrig5v
+leads the kit's clamp on every bench but the 200 ps VF-TLP edge. None of
+these findings is built yet; they belong to the driver window of both
+domains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 18 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R41
+     - On a 1 A VF-TLP edge Gintrig5v reads 5.13 to 6.36 V where the kit's
+       5 V clamp reads 4.52 to 5.84 V, and no 5 V row applies that edge. The
+       200 um driver PMOS lifts the 4,000 um BFET's gate too slowly.
+     - serious
+     - VF-TLP rows for the 5 V clamp, and the driver resized in a window of
+       PMOS width and NMOS size with the VF-TLP peak as a bound.
+     - The rows at every corner on the extraction, and the window study.
+     - Not built yet.
+   * - R42
+     - The 1.8 V HBM decks stop at 2 us and no 1.8 V row reads the pad after
+       the tail, while a stronger driver NMOS is what left the 5 V rail high
+       after 4 kV.
+     - moderate
+     - The 1.8 V HBM decks run for 4 us, with hbm_residual and
+       hbm_4kv_residual (pad at 3.9 us) at most 1.98 V.
+     - The two rows at every corner.
+     - Not built yet.
+   * - R43
+     - A 1.8 V driver scaled three times reads 2.86 to 3.11 V on the 1 A
+       VF-TLP and releases better than a VDD-to-GATE capacitor, which the
+       plan had as the only lever at 1.8 V.
+     - moderate
+     - The driver is the lever in both domains, and the capacitor is swept
+       in the same study at 1.8 V.
+     - The window study.
+     - Not built yet.
+   * - R44
+     - The 5 V what-ifs ran in another form (55 V, 0.3 ohm, 5 ps) than the
+       sign-off (58 V, 0.5 ohm, 1 ps) and read 0.2 to 0.3 V low.
+     - serious
+     - Every 5 V VF-TLP figure and the kit's are given in the sign-off's
+       form, with vftlp5v_1a_stretch at 5.8 V and vftlp5v_2a at 7.5 V.
+     - The 5 V VF-TLP rows, and the window study in the sign-off's form.
+     - Not built yet.
+   * - R45
+     - At 5 V and PMOS x3 the NMOS window is about W/L 0.57 to 0.69, with a
+       cliff on each side (release at 0.56, 4 kV tail at 0.70).
+     - serious
+     - Fine NMOS steps at each PMOS width, and the most robust point drawn.
+     - The window study.
+     - Not built yet.
+   * - R46
+     - The 5 V tail was held at the four corners only, and the chosen NMOS
+       will sit within 10 to 20 % of the tail's cliff at ss_cold.
+     - serious
+     - The tail rows at every corner and crossing, and hbm5v_4kv_residual
+       in ten ss_cold mismatch samples.
+     - The crossings run and the mismatch row.
+     - Not built yet.
+   * - R47
+     - A wider PMOS ties DET more closely to the rail and raises the
+       powered peak (1.8 V x3: 4.31 against 4.17 V; 5 V x3: 8.05 against
+       7.93 V) and the keeper's oxide voltage.
+     - serious
+     - The powered peak, at most 0.15 V above today's, and the keeper's
+       oxide in the powered stress are bounds of the study.
+     - powered_peak, powered5v_peak and the printed oxide voltages.
+     - Not built yet.
+   * - R48
+     - The 5 V model has never run a fast edge, and at x3 its DET jumps
+       1.1 V in the first nanosecond across the MOS capacitor's threshold.
+     - serious
+     - model5v_agreement_vftlp (10 %) and model5v_step_halving_vftlp (1 %)
+       at every corner.
+     - The two rows.
+     - Not built yet.

@@ -86,12 +86,13 @@ proc resistor_ends {segment_length} {
 # Metal2 bands across a BFET array, VSS and VDD in turn from the bottom, 2 um
 # high at a 2.5 um pitch from y = -9.75 um, with metal1 and via1 from each
 # source and drain strip to every band of its own net (sources, VSS, on even
-# strips). Returns the bands as {y0 y1 net}.
-proc bfet_bands {x_first pitch fingers band_end} {
-    set nets {VSS VDD}
+# strips). Returns the bands as {y0 y1 net}. Other strip arrays, such as a
+# diode's taps and stripes, give their own two nets (the first on even
+# strips), band count and lowest band.
+proc bfet_bands {x_first pitch fingers band_end {nets {VSS VDD}} {count 8} {y_first -9.75}} {
     set bands {}
-    for {set j 0} {$j < 8} {incr j} {
-        set y0 [expr {-9.75 + 2.5 * $j}]
+    for {set j 0} {$j < $count} {incr j} {
+        set y0 [expr {$y_first + 2.5 * $j}]
         lappend bands [list $y0 [expr {$y0 + 2.0}] [lindex $nets [expr {$j % 2}]]]
         rect metal2 -$band_end $y0 $band_end [expr {$y0 + 2.0}]
     }
@@ -108,12 +109,13 @@ proc bfet_bands {x_first pitch fingers band_end} {
     return $bands
 }
 
-# via2 from a 2.4 um metal3 strap at x to every band of its net
-proc strap_to_bands {x net bands} {
+# via2 from a metal3 strap at x to every band of its net, half um each side
+# of the strap's centre (1 um on the 2.4 um straps of the BFET arrays)
+proc strap_to_bands {x net bands {half 1.0}} {
     foreach band $bands {
         lassign $band y0 y1 band_net
         if {$band_net ne $net} continue
-        rect via2 [expr {$x - 1.0}] [expr {$y0 + 0.15}] [expr {$x + 1.0}] [expr {$y1 - 0.15}]
+        rect via2 [expr {$x - $half}] [expr {$y0 + 0.15}] [expr {$x + $half}] [expr {$y1 - 0.15}]
     }
 }
 

@@ -489,8 +489,17 @@ Not a sign-off. Schematic of gintrig5v_detector; runs in build/bfet_width/compos
 """
 
 
+# the same on the configured netlists, where the row line names no view
+MISSED_EXTRACTED = """pad_capacitance tt: c_pad_pf=2.2815
+row pad_capacitance, missed: 2.281458 pF (at most 1) at tt
+Not a sign-off. Configured netlists; runs in build/pad_sizing/compose/pad_capacitance/spec
+"""
+
+
 def test_missed_row_alone_leaves_the_decks():
     assert signoff_deck.only_missed_rows(MISSED_ONLY)
+    assert signoff_deck.only_missed_rows(MISSED_EXTRACTED)
+    assert not signoff_deck.only_missed_rows(MISSED_EXTRACTED.replace("missed:", "met:"))
 
 
 def test_failed_run_is_no_missed_row():

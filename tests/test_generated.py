@@ -12,7 +12,8 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 FILES = ["gintrig_detector.sym", "gintrig_driver.sym", "gintrig_keeper.sym",
          "gintrig_bfet.sym", "gintrig_bfet.sch",
          "gintrig5v_detector.sym", "gintrig5v_driver.sym", "gintrig5v_keeper.sym",
-         "gintrig5v_bfet.sym", "gintrig5v_bfet.sch", "gintrig.sym", "gintrig5v.sym"]
+         "gintrig5v_bfet.sym", "gintrig5v_bfet.sch", "gintrig.sym", "gintrig5v.sym",
+         "gintrig_pad.sym"]
 
 
 @pytest.fixture(scope="module")

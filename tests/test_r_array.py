@@ -15,9 +15,10 @@ CASES   = Path(__file__).resolve().parent / "cases"
 MACRO   = ROOT / "build" / "layout" / "gintrig.gds"
 BFET    = ROOT / "build" / "layout" / "gintrig_bfet.gds"
 BENCHES = ["stress_1a", "stress_2a", "powered", "negative_1a", "hbm_2kv", "hbm_4kv",
-           "vftlp_1a", "vftlp_2a"]
+           "vftlp_1a", "vftlp_2a", "pad_ps_1a", "pad_ns_1a", "pad_pd_1a", "pad_nd_1a"]
 MACRO5V   = ROOT / "build" / "layout5v" / "gintrig5v.gds"
-BENCHES5V = ["stress_1a", "stress_2a", "powered", "negative_1a", "hbm_2kv", "hbm_4kv"]
+BENCHES5V = ["stress_1a", "stress_2a", "powered", "negative_1a", "hbm_2kv", "hbm_4kv",
+             "pad_ps_1a", "pad_ns_1a", "pad_pd_1a", "pad_nd_1a"]
 BUDGET  = 0.2
 TIMEOUT = 120
 

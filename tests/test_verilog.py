@@ -1,5 +1,5 @@
 # ============================================================================
-# test_verilog.py   Verilog black box of the Gintrig macro
+# test_verilog.py   Verilog black boxes of the macro and pad cell
 # ============================================================================
 
 from dataclasses import dataclass
@@ -13,11 +13,18 @@ try:
 except ImportError as error:
     PYSLANG_ERROR = str(error)
 
-ROOT  = Path(__file__).resolve().parent.parent
-MACRO = ROOT / "cells" / "gintrig.v"
+ROOT = Path(__file__).resolve().parent.parent
 
-# same order as the SPICE subcircuit
-PORTS = [("VDD", "inout"), ("VSS", "inout")]
+# ports in the order of each SPICE subcircuit
+BLACK_BOXES = {
+    "gintrig":     [("VDD", "inout"), ("VSS", "inout")],
+    "gintrig_pad": [("PAD", "inout"), ("VDD", "inout"), ("VSS", "inout")],
+}
+CELLS = list(BLACK_BOXES)
+
+
+def source(cell):
+    return ROOT / "cells" / f"{cell}.v"
 
 # ----------------------------------------------------------------------------
 # Reading a Verilog file
@@ -75,22 +82,24 @@ def interface(path, name="gintrig"):
     return Interface(modules, ports, contents)
 
 
-def problems(path):
-    found = interface(path)
+def problems(path, cell):
+    found = interface(path, cell)
+    expected = BLACK_BOXES[cell]
     issues = []
-    if found.modules != ["gintrig"]:
-        issues.append(f"modules {found.modules}, expected gintrig alone")
-    if found.ports != PORTS:
-        issues.append(f"ports {found.ports}, expected {PORTS}")
+    if found.modules != [cell]:
+        issues.append(f"modules {found.modules}, expected {cell} alone")
+    if found.ports != expected:
+        issues.append(f"ports {found.ports}, expected {expected}")
     if found.contents:
         issues.append(f"contents {found.contents}, expected none in a black box")
     return issues
 
 
-def variant(tmp_path, old, new):
-    text = MACRO.read_text()
-    assert text.count(old) == 1, f"{MACRO} must hold {old!r} exactly once"
-    path = tmp_path / "gintrig.v"
+def variant(tmp_path, cell, old, new):
+    original = source(cell)
+    text = original.read_text()
+    assert text.count(old) == 1, f"{original} must hold {old!r} exactly once"
+    path = tmp_path / original.name
     path.write_text(text.replace(old, new))
     return path
 
@@ -99,35 +108,40 @@ def variant(tmp_path, old, new):
 # ----------------------------------------------------------------------------
 
 
-def test_black_box():
-    assert problems(MACRO) == []
+@pytest.mark.parametrize("cell", CELLS)
+def test_black_box(cell):
+    assert problems(source(cell), cell) == []
 
 # ----------------------------------------------------------------------------
 # Copies that the check must reject
 # ----------------------------------------------------------------------------
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("old, new", [
     ("inout VSS", "inout VSS,\n    input EN"),
     ("inout VSS", "output VSS"),
     ("inout VDD,\n", ""),
+    ("inout VDD,\n    inout VSS", "inout VSS,\n    inout VDD"),
     ("module gintrig", "module gintrig_core"),
     ("endmodule", "assign VSS = VDD;\nendmodule"),
     ("endmodule", "endmodule\n\nmodule gintrig_spare;\nendmodule"),
-], ids=["extra-port", "output", "missing-port", "renamed", "logic", "second-module"])
-def test_wrong_interface(tmp_path, old, new):
-    assert problems(variant(tmp_path, old, new)) != []
+], ids=["extra-port", "output", "missing-port", "swapped", "renamed", "logic", "second-module"])
+def test_wrong_interface(tmp_path, cell, old, new):
+    assert problems(variant(tmp_path, cell, old, new), cell) != []
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("old, new", [
     (");", ""),
     ("endmodule", ""),
 ], ids=["port-list-open", "no-endmodule"])
-def test_garbled_copy(tmp_path, old, new):
+def test_garbled_copy(tmp_path, cell, old, new):
     with pytest.raises(ParseError):
-        interface(variant(tmp_path, old, new))
+        interface(variant(tmp_path, cell, old, new), cell)
 
 
-def test_missing_file(tmp_path):
+@pytest.mark.parametrize("cell", CELLS)
+def test_missing_file(tmp_path, cell):
     with pytest.raises(ParseError):
-        interface(tmp_path / "gintrig.v")
+        interface(tmp_path / f"{cell}.v", cell)

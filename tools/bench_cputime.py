@@ -26,6 +26,7 @@ def main():
     parser = argparse.ArgumentParser(description="CPU time of each bench at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--config", default=CONFIG, help=f"signoff configuration, default {CONFIG}")
+    parser.add_argument("--bench", action="append", help="time only this bench (repeatable)")
     args = parser.parse_args()
 
     print(f"| Bench | CPU time at {args.corner} (s) |")
@@ -33,6 +34,11 @@ def main():
     benches = tomllib.loads((ROOT / args.config).read_text()).get("bench", [])
     if not benches:
         fail(f"{args.config} names no bench")
+    if args.bench:
+        unknown = sorted(set(args.bench) - {bench["name"] for bench in benches})
+        if unknown:
+            fail(f"{args.config} has no bench {', '.join(unknown)}")
+        benches = [bench for bench in benches if bench["name"] in args.bench]
     for bench in benches:
         name = bench["name"]
         if "command" in bench:
@@ -40,7 +46,9 @@ def main():
             continue
         if "deck" not in bench:
             fail(f"bench {name} in {args.config} has neither a deck nor a command")
-        folder = composed_deck(name, args.corner, config=args.config)
+        # a row bound to another corner, or one out of reach, may miss
+        # here; the deck is timed all the same
+        folder = composed_deck(name, args.corner, config=args.config, missed_rows_ok=True)
         print(f"| {name} | {cpu_seconds(folder):.2f} |")
     return 0
 

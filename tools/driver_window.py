@@ -23,15 +23,16 @@ FINGER  = 20
 STOPPED = "time-out:"
 
 
-def row_limit(name, bound):
-    """The min or max of a row of the 5 V configuration, so that a study judges as the sign-off does."""
-    path = ROOT / CONFIG
+def row_limit(name, bound, config=CONFIG):
+    """The min or max of a row of a configuration (the 5 V one by default), so that a study judges as
+    the sign-off does."""
+    path = ROOT / config
     try:
         rows = {row["name"]: row for row in tomllib.loads(path.read_text()).get("spec", [])}
     except (OSError, tomllib.TOMLDecodeError) as error:
-        fail(f"{CONFIG} can't be read: {error}")
+        fail(f"{config} can't be read: {error}")
     if bound not in rows.get(name, {}):
-        fail(f"{CONFIG} has no {bound} on a row {name}")
+        fail(f"{config} has no {bound} on a row {name}")
     return rows[name][bound]
 
 

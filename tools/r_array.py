@@ -112,7 +112,7 @@ def where(point, dbu):
 # Reading the layout
 # ----------------------------------------------------------------------------
 
-def load_regions(gds, cell_name, device=DEVICE):
+def open_layout(gds, cell_name, target="layout"):
     try:
         import klayout.db as db
     except ImportError as error:
@@ -122,7 +122,7 @@ def load_regions(gds, cell_name, device=DEVICE):
 
     path = Path(gds)
     if not path.is_file():
-        raise LayoutError(f"no layout at {path}; run make layout")
+        raise LayoutError(f"no layout at {path}; run make {target}")
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -131,27 +131,27 @@ def load_regions(gds, cell_name, device=DEVICE):
     cell = layout.cell(cell_name)
     if cell is None:
         raise LayoutError(f"{path} holds no cell {cell_name}")
+    return db, layout, cell, path
 
-    # The driver and keeper also sit on VDD and VSS in the macro, so only
-    # the diffusion of the BFET cell counts when the layout holds that cell.
-    device_cell = layout.cell(device)
-    regions = {}
-    for name, (layer, datatype) in LAYERS.items():
-        index = layout.find_layer(layer, datatype)
-        if index is None:
-            region = db.Region()
-        else:
-            iterator = cell.begin_shapes_rec(index)
-            if name == "diff" and device_cell is not None and device_cell.cell_index() != cell.cell_index():
-                iterator.unselect_all_cells()
-                iterator.select_cells([device_cell.cell_index()] + list(device_cell.called_cells()))
-            region = db.Region(iterator)
-        region.merged_semantics = name not in R_CUT
-        regions[name] = region
 
-    # net name -> top metal and label points, metal5 first
+def cell_shapes(db, layout, cell, layer, only=None):
+    """Shapes of one GDS layer under cell, in its coordinates. With only
+    given, just the shapes of that subcell and the cells it calls."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    iterator = cell.begin_shapes_rec(index)
+    if only is not None and only.cell_index() != cell.cell_index():
+        iterator.unselect_all_cells()
+        iterator.select_cells([only.cell_index()] + list(only.called_cells()))
+    return db.Region(iterator)
+
+
+def find_labels(db, layout, cell, nets, path, tops=LABELS):
+    """net name -> top conductor and label points, the first of tops that
+    carries a label of the net winning"""
     labels = {}
-    for top, purposes in LABELS.items():
+    for top, purposes in tops.items():
         for layer, datatype in purposes:
             index = layout.find_layer(layer, datatype)
             if index is None:
@@ -159,16 +159,33 @@ def load_regions(gds, cell_name, device=DEVICE):
             iterator = cell.begin_shapes_rec(index)
             while not iterator.at_end():
                 shape = iterator.shape()
-                if shape.is_text() and shape.text.string in NETS:
+                if shape.is_text() and shape.text.string in nets:
                     point = iterator.trans() * db.Point(shape.text.x, shape.text.y)
                     found = labels.setdefault(shape.text.string, (top, []))
                     if found[0] == top and point not in found[1]:
                         found[1].append(point)
                 iterator.next()
 
-    missing = [name for name in NETS if name not in labels]
+    missing = [name for name in nets if name not in labels]
     if missing:
-        raise LayoutError(f"{path} has no metal5 or metal4 label for {', '.join(missing)} in {cell_name}")
+        layers = " or ".join(TITLES[top] for top in tops)
+        raise LayoutError(f"{path} has no {layers} label for {', '.join(missing)} in {cell.name}")
+    return labels
+
+
+def load_regions(gds, cell_name, device=DEVICE):
+    db, layout, cell, path = open_layout(gds, cell_name)
+
+    # The driver and keeper also sit on VDD and VSS in the macro, so only
+    # the diffusion of the BFET cell counts when the layout holds that cell.
+    device_cell = layout.cell(device)
+    regions = {}
+    for name, layer in LAYERS.items():
+        region = cell_shapes(db, layout, cell, layer, device_cell if name == "diff" else None)
+        region.merged_semantics = name not in R_CUT
+        regions[name] = region
+
+    labels = find_labels(db, layout, cell, NETS, path)
     if regions["diff"].is_empty():
         owner = device if device_cell is not None else cell_name
         raise LayoutError(f"{path} has no diffusion (65/20) shapes in {owner}")
@@ -179,9 +196,9 @@ def load_regions(gds, cell_name, device=DEVICE):
 # Current path of one net
 # ----------------------------------------------------------------------------
 
-def current_path(db, regions, net, top, points, dbu):
-    """Cuts and conductors that carry the net's current between the device
-    diffusion and its labelled top metal."""
+def current_path(db, regions, net, top, points, dbu, bottom="diff", bottom_title="the device diffusion"):
+    """Cuts and conductors that carry the net's current between the region
+    named bottom and its labelled top metal."""
     levels = STACK[:[conductor for _, conductor in STACK].index(top) + 1]
 
     # label to top metal
@@ -203,7 +220,7 @@ def current_path(db, regions, net, top, points, dbu):
     joined = {top: conductor}
     for position in reversed(range(len(levels))):
         cut, above = levels[position]
-        below = levels[position - 1][1] if position else "diff"
+        below = levels[position - 1][1] if position else None
         if cut == "licon":
             cuts = regions[cut].interacting(conductor)
         else:
@@ -214,24 +231,25 @@ def current_path(db, regions, net, top, points, dbu):
                 layer, datatype = LAYERS[cut]
                 raise LayoutError(f"the layout has no {cut} ({layer}/{datatype}) shapes, "
                                   f"so {net} ends at {TITLES[above]}")
-            raise LayoutError(f"no {cut} joins the {net} {TITLES[above]} to {TITLES[below]}")
+            title = TITLES[below] if below else TITLES["diff"]
+            raise LayoutError(f"no {cut} joins the {net} {TITLES[above]} to {title}")
         joined[cut] = cuts
-        if below == "diff":
+        if below is None:
             break
         conductor = regions[below].merged().interacting(cuts)
         joined[below] = conductor
 
-    # bottom-up: only what leads down to the device diffusion
+    # bottom-up: only what leads down to the bottom region
     path = {}
     previous = None
     for cut, conductor_name in levels:
         if cut == "licon":
-            cuts = joined[cut].inside(regions["diff"])
+            cuts = joined[cut].inside(regions[bottom])
         else:
             cuts = joined[cut].inside(path[previous])
         cuts.merged_semantics = False
         if cuts.is_empty():
-            raise LayoutError(f"no {cut} of {net} leads down to the device diffusion")
+            raise LayoutError(f"no {cut} of {net} leads down to {bottom_title}")
         path[cut] = cuts
         path[conductor_name] = joined[conductor_name].interacting(cuts)
         previous = conductor_name
@@ -477,17 +495,19 @@ def plate_solution(db, polygon, loads, feeds, load_current, sheet, feed_resistan
 # Stages of one net
 # ----------------------------------------------------------------------------
 
-def net_stages(db, path, top, dbu):
+def net_stages(db, path, top, dbu, licon=R_CUT["licon"]):
     """Resistance of each stage of one net for 1 A, with its worst currents.
     A cut stage takes its cuts as sharing the current evenly, while the
-    worst current per cut comes from the solution of the conductor below."""
+    worst current per cut comes from the solution of the conductor below.
+    licon is the resistance of one licon cut, which depends on the implant
+    under it."""
     levels = STACK[:[conductor for _, conductor in STACK].index(top) + 1]
     stages = []
     sheet_current = {}
     cut_current = {}
     for position, (cut, conductor) in enumerate(levels):
         count = path[cut].count()
-        stages.append((cut, count, R_CUT[cut] / count))
+        stages.append((cut, count, (licon if cut == "licon" else R_CUT[cut]) / count))
         if cut == "licon":
             cut_current[cut] = 1.0 / count
 

@@ -16,7 +16,7 @@ BUILD  = ROOT / "build"
 
 # lines of a signoff sim that ran every deck, whatever its rows made of it
 FIGURES_LINE = re.compile(r"^\S+ \S+: \w+=\S+(?:, \w+=\S+)*$")
-ROW_LINE     = re.compile(r"^row \S+, (?:met|missed) ")
+ROW_LINE     = re.compile(r"^row \S+, (?:met|missed)[ :]")
 CLOSING_LINE = re.compile(r"^Not a sign-off\. ")
 
 
@@ -24,9 +24,10 @@ def fail(message):
     sys.exit(f"error: {message}")
 
 
-def composed_deck(bench, corner, out=None, config=CONFIG, schematic=False):
+def composed_deck(bench, corner, out=None, config=CONFIG, schematic=False, missed_rows_ok=False):
     """Run one bench at one corner through signoff and return its run folder."""
-    return composed_decks(bench, [corner], out, config=config, schematic=schematic)[corner]
+    return composed_decks(bench, [corner], out, config=config, schematic=schematic,
+                          missed_rows_ok=missed_rows_ok)[corner]
 
 
 def config_name(config):
@@ -41,7 +42,7 @@ def config_name(config):
 def only_missed_rows(output):
     """True when signoff ran every deck and its non-zero exit comes from missed rows alone."""
     lines = [line for line in output.splitlines() if line.strip()]
-    if not any(ROW_LINE.match(line) and ", missed " in line for line in lines):
+    if not any(ROW_LINE.match(line) and re.search(r", missed[ :]", line) for line in lines):
         return False
     return all(FIGURES_LINE.match(line) or ROW_LINE.match(line) or CLOSING_LINE.match(line)
                for line in lines)

@@ -1,0 +1,20 @@
+pad_pd_1a: 1 A, 100 ns, PAD positive against VDD, pad cell before Gintrig
+* ============================================================================
+* pad_pd_1a.sp   Gintrig, pad cell, 1 A PAD positive against VDD
+* ============================================================================
+
+.include "$ROOT/cells/gintrig.spice"
+
+* stress source (50 ohm x 1 A + 2.0 V), rail and array metal
+.param v_open  = 52.0
+.param r_rail  = 0.3
+.param r_array = 0.2
+
+xdut clamp 0 gintrig
+
+.include "$ROOT/benches/common/pad.inc"
+.include "$ROOT/benches/common/pad_run.inc"
+.include "$ROOT/benches/common/pad_pd.inc"
+.include "$ROOT/benches/common/oxide.inc"
+
+.end

@@ -16,7 +16,7 @@ Gintrig is a transistor-level power-rail ESD clamp for the 1.8 V core domain of 
   VSS ──┴──────────────┴──────────┴──────────┴─────────────┘
 ```
 
-Gintrig5v is the same single-inverter clamp for the 5 V domain of the chip (4.5 to 5.5 V, such as a converter's input), built on the kit's g5v0d10v5 devices, whose gate oxide takes 5.5 V and whose drain is rated to 10.5 V. Its detector keeps the 100 kohm res_high_po chain and replaces the MIM, which the kit rates for 5.0 V only, with an nfet_g5v0d10v5 used as a capacitor. Gintrig5v is drawn as one macro, gintrig5v, of 7,359 um2, and every row of its configuration is signed off at every corner from the macro's own extraction (section 2).
+Gintrig5v is the same single-inverter clamp for the 5 V domain of the chip (4.5 to 5.5 V, such as a converter's input), built on the kit's g5v0d10v5 devices, whose gate oxide takes 5.5 V and whose drain is rated to 10.5 V. Its detector keeps the 100 kohm res_high_po chain and replaces the MIM, which the kit rates for 5.0 V only, with an nfet_g5v0d10v5 used as a capacitor. Gintrig5v is drawn as one macro, gintrig5v, of 7,359 um2, and every row of its configuration is signed off at every corner from the macro's own extraction (section 2). Every signal pad of either domain takes gintrig_pad, a drawn dual-diode cell that leads a stress on the pin to the clamp of its domain (section 3).
 
 ```
   VDD ──┬──────────────┬────────────────────────────────┬────────┐
@@ -152,7 +152,46 @@ The drawn macro above (`make layout-png`) has the BFET array of 200 fingers of 2
 
 The same behavioural model, with no new equations, is fitted to the drawn 5 V blocks by the model bench (`python3 model/model_bench.py --domain gintrig5v`) through the sign-off's extracted netlists. Its tables reach the 10.5 V drain rating and its detector capacitance is a curve of DET. At 1 A the peak falls at the end of the rise, where the BFET's own curve sets it, so the model agrees within 0.015 %. The powered stress exercises the detector and driver tables as well and agrees within 2.83 %.
 
-## 3 Blocks
+## 3 Pad cell
+
+gintrig_pad (PAD, VDD, VSS) is the dual-diode cell that every signal pad of either domain takes, so that a stress on a signal pin reaches the clamp of its domain. A p+ in n-well diode (diode_pd2nw_05v5) leads from PAD to VDD and an n+ in p-well diode (diode_pw2nd_05v5) from VSS to PAD, each as stripes in its own guard ring. Both are rated 5.5 V reverse, so one cell serves both domains. A positive stress on PAD against VSS reaches the clamp through the upper diode and the rail, and a negative one against VDD through the clamp and the lower diode.
+
+```
+          VDD
+           │
+      ┌────┴────┐   pd2nw_05v5, 28 stripes of 0.45 x 40 um
+      │    ▲    │   r_diode 0.52 ohm
+      └────┬────┘
+  PAD ─────┤
+      ┌────┴────┐   pw2nd_05v5, 34 stripes of 0.45 x 40 um
+      │    ▲    │   r_diode 0.94 ohm
+      └────┬────┘
+           │
+          VSS
+```
+
+The kit's diode models carry no series resistance, so each diode's resistance, r_diode, is computed from the drawn cell by tools/r_diode.py (the well across the stripe-to-tap gap and under each stripe, the contacts, and the metal up to the pins) and carried in the benches as a resistor in series with that diode's supply pin. The drawn cell gives 0.512 and 0.934 ohm, the benches carry 0.52 and 0.94 ohm (benches/common/pad.inc), and a test fails when they carry less. Every diode instance sets rs_int=0, in the schematic and in the extraction that the benches simulate (tools/pad_extraction.py), because the kit's picoohm default stops a stress transient. The stripe width and the stripe counts come from a sweep run before drawing (`make pad-sizing`, design notes).
+
+The rows are the project's own and sit in both domains' configurations. Each pin combination of the joint HBM standard is a bench at 1 A, 100 ns through 50 ohm with a 10 ns rise, on an unpowered chip, with the domain's extracted macro behind the 0.3 ohm rail and r_array; the VDD pad and the clamp lie at the far end of the rail. Every figure below was printed by `signoff sim` of its bench at the four corners of each configuration, on the extracted pad cell and the extracted macro.
+
+| Row | Stress | Limit, 1.8 V | Figure, 1.8 V | Limit, 5 V | Figure, 5 V | Status |
+|---|---|---|---|---|---|---|
+| pad_ps_1a | PAD positive, VSS grounded, VDD floating | 4.5 V | 3.657 V (ss_cold) | 9.0 V | 5.205 V (ss_hot) | met |
+| pad_ns_1a | PAD negative, VSS grounded, VDD floating | 2.0 V | 1.898 V (ss_cold) | 2.0 V | 1.898 V (ss_cold) | met |
+| pad_pd_1a | PAD positive, VDD grounded, VSS floating | 2.0 V | 1.924 V (ss_cold) | 2.0 V | 1.924 V (ss_cold) | met |
+| pad_nd_1a | PAD negative, VDD grounded, VSS floating | 4.5 V | 3.633 V (ss_cold) | 9.0 V | 5.327 V (ss_hot) | met |
+| pad_leakage | PAD at VSS and at the top of the supply, ff, 125 C | 1 uA | 0.110 uA (ff_hot) | 1 uA | 0.110 uA (ff_hot) | met |
+| pad_capacitance | PAD at half the supply, tt, 10 MHz | 1.0 pF | 2.341 pF (tt) | 1.0 pF | 2.098 pF (tt) | not met, in signoff/pending |
+
+pad_capacitance is out of reach with the two diode rows met. The least stripes that meet pad_pd_1a and pad_ns_1a already take 0.976 pF of junction before any wiring, because the lower diode needs about 1,200 um of stripe to bring the p-well under 1 ohm, and the drawn cell's junctions take 1.133 pF and its wiring about 1.2 pF more. Three recorded attempts on the metal (doc/attempts, design notes) reached 1.925 pF at best, and that one lost both diode rows. The row stays in signoff/pending with those figures, and its configurations end SIGNOFF OPEN.
+
+At 1 A the upper diode drops 1.28 to 1.62 V from PAD to the VDD pin and the lower one 1.70 to 1.90 V from the VSS pin to PAD, r_diode included (pad_pd_1a less its 0.3 V of rail, and pad_ns_1a), ss_cold the highest. The cell is 3,558.7 um2 (`signoff run signoff/gintrig_pad.toml`), and its pins PAD, VDD and VSS are metal5 plates that a pad ring reaches. Its own configuration, signoff/gintrig_pad.toml, holds the cell's DRC, LVS, LEF and Verilog view and one row on the cell alone, pad_cell_leakage, 0.110 uA at most at every corner of the 1.8 V domain (SIGNOFF PASS). cells/gintrig_pad.sym and cells/gintrig_pad.v are its symbol and black box.
+
+![drawn pad cell](doc/gintrig_pad.png)
+
+The upper diode stands on the left in its n-well with the outer p+ guard ring, and the lower one on the right. Metal2 bands cross the stripes, metal3 straps join the bands, and metal4 over each strap carries it to its own metal5 pin: PAD over the upper half, VDD and VSS over the lower halves.
+
+## 4 Blocks
 
 Every leaf is an xschem schematic under cells/, and the assembly cells/gintrig.spice is a hand-written SPICE subcircuit, which is also the schematic that the macro's LVS matches. The leaf sizes are listed below.
 
@@ -192,7 +231,7 @@ Gintrig5v's pins are of the same kind, from build/layout5v/gintrig5v.lef.
 
 build/layout5v/gintrig5v.lef is its LEF abstract and cells/gintrig5v.v its Verilog black box.
 
-## 4 Layout
+## 5 Layout
 
 The driver, keeper and BFET are drawn by layout/gintrig_core.tcl and the detector by layout/gintrig_detector.tcl, each from the kit's device generators and in its own guard ring. layout/gintrig_macro.tcl draws the macro, gintrig, and writes its LEF. The BFET array fills the upper part of the macro. Below it, from the left, lie the keeper, the driver turned through 180 degrees so that its PMOS n-well is farthest from the array, and the detector, whose resistor is folded into eight segments with the two MIMs over it. The driver's n-well lies 11.2 um from the BFET's diffusion and 5.6 um from the keeper's, with both guard rings between them. The kit's checked latch-up rules are LU.2 and LU.3 of Magic's full rules (every diffusion within 15 um of a tap), which the rings meet, and its rule deck has no n-well to n-diffusion spacing for latch-up, so those distances are the design's own choice. GATE runs on a metal2 trunk left of the array, the array's first VDD strap is carried down on metal3 to the keeper's gate and the driver, and the rings of the keeper, the driver NMOS and the detector are joined to the array's ring strap on metal1 and metal2. The VDD and VSS plates take every metal3 strap of their own net through via3. The picture below is made by `make layout-png` (tools/plot_layout.py).
 
@@ -221,7 +260,7 @@ Each drawn cell is checked in a configuration of kind analog in signoff/, with z
 
 The metal, via and contact resistance from the macro's pins to the BFET's diffusion, r_array, is computed from the drawn layout by tools/r_array.py, because the extraction is capacitance only. It is 0.0489 ohm on VDD and 0.0480 ohm on VSS, 0.097 ohm in all (calculation in the design notes). The script also prints the worst current density in each layer at 2 A. The worst metal is metal1 at 3.9e6 A/cm2, 8 times under the 3.2e7 A/cm2 at which a 100 ns pulse heats an oxide-covered aluminium line by 300 C ("Short-Time Failure of Metal Interconnect Caused by Current Pulses", IEEE Electron Device Letters, 1993, abstract), and the worst via cut carries 7.6 mA (via4). No published study of via failure under short pulses was read here, so no level is given for the vias. Both stress benches carry the larger of the computed r_array and the 0.2 ohm budget, and a test fails when either carries less.
 
-Gintrig5v is drawn the same way, in build/layout5v, with the drawing procedures that the 1.8 V scripts share (layout/gintrig_procs.tcl): layout/gintrig5v_core.tcl draws the BFET (one generator call of 200 fingers of 20 um at L = 0.5 um in one guard ring), the driver and the keeper, layout/gintrig5v_detector.tcl the detector with its eight res_high_po segments and its MOS capacitor, and layout/gintrig5v_macro.tcl the macro, gintrig5v, with its LEF; the driver NMOS's size, which the core and macro scripts both need, is set once in layout/gintrig5v_sizes.tcl. The g5v0d10v5 devices carry the kit's high-voltage layers. The driver stands left of the array with its PMOS level with it, and its NMOS's p+ ring keeps 0.6 um from the PMOS's n-well, which gives the 0.76 um that Magic's full rules ask from a diffusion in a 5 V well to a p-tap, with the NMOS's n-diffusion a further 1.1 um inside that ring. Magic's full rules and the kit's KLayout deck, which hold the kit's 5 V well spacings, give no error on the macro, and a planted slip that narrows the 0.6 um to 0.1 um fails them (section 6). The keeper and the detector share the row under the array. The picture at section 2 is made by `make layout-png`. The areas were printed by `signoff run` on the leaf configurations and on signoff/gintrig5v_macro.toml; the macro's budget is 8,000 um2.
+Gintrig5v is drawn the same way, in build/layout5v, with the drawing procedures that the 1.8 V scripts share (layout/gintrig_procs.tcl): layout/gintrig5v_core.tcl draws the BFET (one generator call of 200 fingers of 20 um at L = 0.5 um in one guard ring), the driver and the keeper, layout/gintrig5v_detector.tcl the detector with its eight res_high_po segments and its MOS capacitor, and layout/gintrig5v_macro.tcl the macro, gintrig5v, with its LEF; the driver NMOS's size, which the core and macro scripts both need, is set once in layout/gintrig5v_sizes.tcl. The g5v0d10v5 devices carry the kit's high-voltage layers. The driver stands left of the array with its PMOS level with it, and its NMOS's p+ ring keeps 0.6 um from the PMOS's n-well, which gives the 0.76 um that Magic's full rules ask from a diffusion in a 5 V well to a p-tap, with the NMOS's n-diffusion a further 1.1 um inside that ring. Magic's full rules and the kit's KLayout deck, which hold the kit's 5 V well spacings, give no error on the macro, and a planted slip that narrows the 0.6 um to 0.1 um fails them (section 7). The keeper and the detector share the row under the array. The picture at section 2 is made by `make layout-png`. The areas were printed by `signoff run` on the leaf configurations and on signoff/gintrig5v_macro.toml; the macro's budget is 8,000 um2.
 
 | Cell | Area (um2) |
 |---|---|
@@ -244,7 +283,7 @@ Each drawn 5 V leaf and the macro has its own configuration of kind analog, with
 
 r_array of the 5 V macro, computed by tools/r_array.py from the drawn layout, is 0.0416 ohm on VDD and 0.0409 ohm on VSS, 0.0825 ohm in all. At 2 A the worst metal is metal1 at 3.5e6 A/cm2, 9.1 times under 3.2e7 A/cm2, and the worst via cut carries 5.2 mA (via4). The benches carry the 0.2 ohm budget.
 
-## 5 Commands
+## 6 Commands
 
 The kit must be under PDK_ROOT (sky130A), and xschem, magic, netgen, klayout, ngspice, python3 (with its venv module) and signoff must be on PATH. On a fresh machine the main job, the 1 A stress at the typical corner with its figures, is run by
 
@@ -254,14 +293,16 @@ and the tests, which are what `.ci/run` runs after the sign-off, are run by
 
     make test
 
-The Python packages that the project imports (pytest, NumPy, klayout, pyslang and matplotlib) are installed by `make venv` into a virtual environment, build/venv, because a system Python marked as externally managed refuses pip. Every target that needs them makes it first, and the Makefile puts its bin folder first on PATH, so the model benches that signoff starts as python3 find them too. `make test` draws both macros first because the r_array tests read them. The other targets are listed below. Those marked outside CI write their results under build/ and are recorded in the datasheet.
+The Python packages that the project imports (pytest, NumPy, klayout, pyslang and matplotlib) are installed by `make venv` into a virtual environment, build/venv, because a system Python marked as externally managed refuses pip. Every target that needs them makes it first, and the Makefile puts its bin folder first on PATH, so the model benches that signoff starts as python3 find them too. `make test` draws both macros and the pad cell first, because the r_array and r_diode tests read them. The other targets are listed below. Those marked outside CI write their results under build/ and are recorded in the datasheet.
 
 | Target | What it does |
 |---|---|
 | `make venv` | the virtual environment build/venv with the packages that the project imports |
 | `make layout` | draws the leaves, the macro and its LEF into build/layout |
 | `make layout5v` | draws Gintrig5v's leaves, its macro and its LEF into build/layout5v |
-| `make layout-png` | the layout pictures doc/gintrig_macro.png and doc/gintrig5v_macro.png |
+| `make layout-pad` | draws the pad cell and its LEF into build/layout_pad |
+| `make pad-extraction` | the pad cell's extraction with rs_int=0 on every diode, which the benches simulate |
+| `make layout-png` | the layout pictures doc/gintrig_macro.png, doc/gintrig5v_macro.png and doc/gintrig_pad.png |
 | `make signoff` | the whole sign-off of signoff/gintrig.toml |
 | `make signoff5v` | the whole sign-off of signoff/gintrig5v.toml |
 | `make model-params` | the model bench at every corner, into build/model/run |
@@ -280,15 +321,16 @@ The Python packages that the project imports (pytest, NumPy, klayout, pyslang an
 | `make bfet-width` | Gintrig5v BFET widths against the clamp-node budget and the stretch rows, build/bfet_width/table.md (outside CI) |
 | `make detector-window` | Gintrig5v detector resistor lengths against the hold and the release, build/detector_window/table.md (outside CI) |
 | `make crossings5v` | every Gintrig5v bench but the model at the four crossings of the 5 V domain, on the extracted macro, `VIEW=schematic` for the schematic (outside CI) |
+| `make pad-sizing` | stripe width and area of both pad diodes against pad_pd_1a, pad_ns_1a and the pad capacitance, build/pad_sizing/table.md (outside CI) |
 | `make doc/gintrig5v_hbm_tail.png` | the 2 kV HBM tail of Gintrig5v at ss_cold with the first-cut and the drawn driver NMOS, after `make driver-window` (outside CI) |
 
-`bash .ci/run` is the CI script: it installs Debian's python3-venv when Python has no venv module, makes build/venv, netlists the leaves, draws both macros, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
+`bash .ci/run` is the CI script: it installs Debian's python3-venv when Python has no venv module, makes build/venv, netlists the leaves, draws both macros and the pad cell, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
-## 6 Sign-off
+## 7 Sign-off
 
-The project needs the `signoff` command, which judges the benches against the specification's rows at every corner and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Every configuration in signoff/ gives SIGNOFF PASS. signoff/pending lists no row of a configuration. Stretch rows gate nothing, and four of them are printed as not met: powered_peak, hbm_4kv, vftlp_1a and vftlp_2a. signoff/pending lists these four with their worst figures, the published failure level of vias, which was not read, and the fast-edge capacitor of architecture section 14 and the pad diodes, which are not built yet. Every Gintrig5v row, its four stretch rows included, is met at every corner on the extracted macro.
+The project needs the `signoff` command, which judges the benches against the specification's rows at every corner and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. signoff/gintrig.toml and signoff/gintrig5v.toml end SIGNOFF OPEN, because their pad_capacitance rows are out of reach and stand in signoff/pending with their figures (section 3); every other configuration in signoff/ gives SIGNOFF PASS. Stretch rows gate nothing, and four of them are printed as not met: powered_peak, hbm_4kv, vftlp_1a and vftlp_2a. signoff/pending lists these four with their worst figures, the two pad_capacitance rows, the published failure level of vias, which was not read, and the fast-edge capacitor of architecture section 14, which is not built yet. Every other Gintrig5v row, its four stretch rows included, and every other pad row is met at every corner on the extracted cells.
 
-Eleven faults are planted, each a slip in a layout script, because the layout is where every simulated netlist comes from. Each patch's first lines say that it is a deliberate test bug. The figures below were printed by the sign-off runs of the configuration named.
+Twelve faults are planted, each a slip in a layout script, because the layout is where every simulated netlist comes from. Each patch's first lines say that it is a deliberate test bug. The figures below were printed by the sign-off runs of the configuration named.
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
@@ -303,10 +345,11 @@ Eleven faults are planted, each a slip in a layout script, because the layout is
 | mos_cap_gate_on_vdd_layout_model | gintrig5v | the same slip | model5v_vdd_peak, 10.966 to 10.970 V over the corners, a lower bound where the model's clamp node leaves its 10.5 V tables (model) |
 | mos_cap_gate_on_vdd_layout | gintrig5v_detector | the same slip | detector5v_time_constant, 0.067 ns (extracted) |
 | driver_well_space | gintrig5v_macro | the driver NMOS's p+ ring drawn 0.1 um from the PMOS's 5 V n-well in place of 0.6 um | DRC of the macro (diff/tap.20 with .17 and .19, 32 errors) |
+| pad_tap_mcon | gintrig_pad | the mcon along every tap column of both diodes left out | LVS of the pad cell (the upper diode's n-well off VDD) |
 
-## 7 Bench CPU time
+## 8 Bench CPU time
 
-Each bench was run once at tt by `make cputime` on this machine, with the model loading included, on the extracted macro. The budget is 30 s a bench and 60 s for ramp_slow. The model bench prints its own CPU time, its ngspice runs included, which was 32.8 to 36.2 s at each corner.
+Each bench was run once at tt by `make cputime` on this machine, with the model loading included, on the extracted macro; the pad benches were timed the same way by `python3 tools/bench_cputime.py --corner tt` with their names given, on the extracted macro and pad cell. The pad stresses that reach the clamp run for 1 us, until it has let go. The budget is 30 s a bench and 60 s for ramp_slow. The model bench prints its own CPU time, its ngspice runs included, which was 32.8 to 36.2 s at each corner.
 
 | Bench | CPU time at tt (s) |
 |---|---|
@@ -322,6 +365,12 @@ Each bench was run once at tt by `make cputime` on this machine, with the model 
 | hbm_4kv | 4.22 |
 | vftlp_1a | 10.26 |
 | vftlp_2a | 9.24 |
+| pad_ps_1a | 17.30 |
+| pad_ns_1a | 2.36 |
+| pad_pd_1a | 16.51 |
+| pad_nd_1a | 16.13 |
+| pad_leakage | 0.19 |
+| pad_capacitance | 0.17 |
 
 Gintrig5v's benches run on its extracted macro too (`make cputime`, the second table). Its model bench printed 56.4 to 58.5 s of CPU time at each corner in `signoff run signoff/gintrig5v.toml`, its runs through the drawn leaves included.
 
@@ -338,9 +387,15 @@ Gintrig5v's benches run on its extracted macro too (`make cputime`, the second t
 | hbm_2kv | 6.65 |
 | hbm_4kv | 5.70 |
 | block_detector | 0.32 |
+| pad_ps_1a | 17.09 |
+| pad_ns_1a | 2.25 |
+| pad_pd_1a | 15.65 |
+| pad_nd_1a | 16.67 |
+| pad_leakage | 0.20 |
+| pad_capacitance | 0.19 |
 
 The whole of `.ci/run` on a clean clone with an empty HOME, the twelve sign-off configurations with their eleven faults and the 559 tests included, took 488 s of wall time on 8 cores in one run, against the 30 minutes that CI aims at.
 
-## 8 Documents
+## 9 Documents
 
-doc/datasheet.rst is the datasheet. doc/design_review.rst holds the review table of the plan, and doc/design_notes.rst the design failures met so far with their causes and fixes, the crossings tables and the r_array calculation.
+doc/datasheet.rst is the datasheet. doc/design_review.rst holds the review table of the plan, and doc/design_notes.rst the design failures met so far with their causes and fixes, the crossings tables, the r_array and r_diode calculations and the pad sizing sweep. doc/attempts holds the three recorded attempts at the pad capacitance row.
