@@ -2452,7 +2452,8 @@ the bands (1.925 pF, with both rows lost to the tap li's resistance). The
 cell is drawn with the metal of the second attempt and 28 upper and 34
 lower stripes, which keep 0.076 and 0.102 V of margin on pad_pd_1a and
 pad_ns_1a at ss_cold. The row stays in signoff/pending with 1.925 pF as the
-best figure of the attempts.
+best figure of the attempts, and its entry in both configurations names the
+three records as out_of_reach.
 
 54 Pad cell at the crossings
 ----------------------------

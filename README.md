@@ -172,7 +172,7 @@ gintrig_pad (PAD, VDD, VSS) is the dual-diode cell that every signal pad of eith
 
 The kit's diode models carry no series resistance, so each diode's resistance, r_diode, is computed from the drawn cell by tools/r_diode.py (the well across the stripe-to-tap gap and under each stripe, the contacts, and the metal up to the pins) and carried in the benches as a resistor in series with that diode's supply pin. The drawn cell gives 0.512 and 0.934 ohm, the benches carry 0.52 and 0.94 ohm (benches/common/pad.inc), and a test fails when they carry less. Every diode instance sets rs_int=0, in the schematic and in the extraction that the benches simulate (tools/pad_extraction.py), because the kit's picoohm default stops a stress transient. The stripe width and the stripe counts come from a sweep run before drawing (`make pad-sizing`, design notes).
 
-The rows are the project's own and sit in both domains' configurations. Each pin combination of the joint HBM standard is a bench at 1 A, 100 ns through 50 ohm with a 10 ns rise, on an unpowered chip, with the domain's extracted macro behind the 0.3 ohm rail and r_array; the VDD pad and the clamp lie at the far end of the rail. Every figure below was printed by `signoff sim` of its bench at the four corners of each configuration, on the extracted pad cell and the extracted macro.
+The rows are the project's own and sit in both domains' configurations. Each pin combination of the joint HBM standard is a bench at 1 A, 100 ns through 50 ohm with a 10 ns rise, on an unpowered chip, with the domain's extracted macro behind the 0.3 ohm rail and r_array; the VDD pad and the clamp lie at the far end of the rail. Every figure below was printed by `signoff sim` of its bench at the four corners of each configuration, on the extracted pad cell and the extracted macro, and again by `signoff run signoff/gintrig.toml` and `signoff run signoff/gintrig5v.toml` in the clean-clone run of `.ci/run` (section 8).
 
 | Row | Stress | Limit, 1.8 V | Figure, 1.8 V | Limit, 5 V | Figure, 5 V | Status |
 |---|---|---|---|---|---|---|
@@ -394,7 +394,7 @@ Gintrig5v's benches run on its extracted macro too (`make cputime`, the second t
 | pad_leakage | 0.20 |
 | pad_capacitance | 0.19 |
 
-The whole of `.ci/run` on a clean clone with an empty HOME, the twelve sign-off configurations with their eleven faults and the 559 tests included, took 488 s of wall time on 8 cores in one run, against the 30 minutes that CI aims at.
+The whole of `.ci/run` on a clean clone with an empty HOME, the thirteen sign-off configurations with their twelve faults and the 623 tests included, took 673 s of wall time on 8 cores in one run, against the 30 minutes that CI aims at.
 
 ## 9 Documents
 
