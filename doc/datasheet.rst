@@ -2512,7 +2512,9 @@ and three recorded attempts show out of reach with the diode rows met
 (section 15.2). ngspice 45 puts a step in the sidewall charge of the
 lower diode at 0.1 V forward, which can stall a transient that turns it
 off, so pad_ns_1a ends at 115 ns and pad_nd_1a runs with Gear integration
-(design note 52).
+(design note 52). pad_ns_1a therefore ends before the floating rail, pulled
+below VSS through the pad's capacitance, has settled: it is still at up to
+-0.30 V at 115 ns, with the clamp off throughout.
 
 Every row of the specification is met. No row of the specification is out
 of reach; pad_capacitance, a row of the project's own, is. The rows of

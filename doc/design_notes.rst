@@ -2420,8 +2420,17 @@ about 0.32 V times the sidewall's zero-bias capacitance, about 32 fC for
 the drawn lower diode, and no step can cross it while the current that
 must supply it is small. The area and perimeter are the extraction's and
 the model is the kit's, so neither was changed. The benches avoid the
-crossing where they can. pad_ns_1a, whose current reaches neither the
-clamp nor the rail, ends at 115 ns, halfway down the pulse's fall.
+crossing where they can. pad_ns_1a ends at 115 ns, halfway down the
+pulse's fall. Its current does not pass the clamp, and GATE stays at 0 V,
+but the floating VDD rail is pulled below VSS through the pad's capacitance,
+to -0.34 to -0.47 V, and at 114.9 ns it still sits at -0.02 to -0.30 V
+(5 V ss_cold the lowest; one-off runs of the sign-off's decks at the four
+corners of both domains with these measures added, not kept). The bench
+therefore ends before the rail has settled, and signoff/pending lists that.
+Run to 1 us, it stalled somewhere in every form tried on the 16 decks of
+both domains' corners and crossings: the trapezoidal rule at trtol 7 and 20
+at 5 V ss_cold and ss_cold_high, and Gear with trtol=20 at ss_cold and
+ss_cold_high in both domains.
 pad_nd_1a must run on until the clamp has let go, so it uses Gear
 integration with trtol=20, under which it completed at every corner and
 crossing of both domains; its depth moved by under 0.1 mV against the

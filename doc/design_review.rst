@@ -500,7 +500,9 @@ in both domains.
        netlist brought the default back. Every pad bench completes at every
        corner and crossing of both domains; pad_ns_1a ends at 115 ns and
        pad_nd_1a runs with Gear integration, to avoid a sidewall charge
-       step of ngspice 45 in the lower diode (note 52).
+       step of ngspice 45 in the lower diode (note 52). pad_ns_1a thus
+       ends before its floating rail has settled, which signoff/pending
+       lists.
    * - R30
      - While the 5 V clamp regulates after a 5.5 V ramp, the rail sits only
        Vx above DET, so the release takes 7 to 10 RC. A 350 um driver PMOS

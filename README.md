@@ -328,7 +328,7 @@ The Python packages that the project imports (pytest, NumPy, klayout, pyslang an
 
 ## 7 Sign-off
 
-The project needs the `signoff` command, which judges the benches against the specification's rows at every corner and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. signoff/gintrig.toml and signoff/gintrig5v.toml end SIGNOFF OPEN, because their pad_capacitance rows are out of reach and stand in signoff/pending with their figures (section 3); every other configuration in signoff/ gives SIGNOFF PASS. Stretch rows gate nothing, and four of them are printed as not met: powered_peak, hbm_4kv, vftlp_1a and vftlp_2a. signoff/pending lists these four with their worst figures, the two pad_capacitance rows, the published failure level of vias, which was not read, and the fast-edge capacitor of architecture section 14, which is not built yet. Every other Gintrig5v row, its four stretch rows included, and every other pad row is met at every corner on the extracted cells.
+The project needs the `signoff` command, which judges the benches against the specification's rows at every corner and plants the faults of tests/faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. signoff/gintrig.toml and signoff/gintrig5v.toml end SIGNOFF OPEN, because their pad_capacitance rows are out of reach and stand in signoff/pending with their figures (section 3); every other configuration in signoff/ gives SIGNOFF PASS. Stretch rows gate nothing, and four of them are printed as not met: powered_peak, hbm_4kv, vftlp_1a and vftlp_2a. signoff/pending lists these four with their worst figures, the two pad_capacitance rows, pad_ns_1a, whose run ends at 115 ns before the floating rail has settled because a sidewall charge step of ngspice 45 stalls it there (design note 52), the published failure level of vias, which was not read, and the fast-edge capacitor of architecture section 14, which is not built yet. Every other Gintrig5v row, its four stretch rows included, and every other pad row is met at every corner on the extracted cells.
 
 Twelve faults are planted, each a slip in a layout script, because the layout is where every simulated netlist comes from. Each patch's first lines say that it is a deliberate test bug. The figures below were printed by the sign-off runs of the configuration named.
 
