@@ -2337,7 +2337,13 @@ junction before any wiring, with 8 and 41 mV of margin. pad_capacitance is
 therefore out of reach once the wiring is drawn (note 53). The cell is drawn
 at 28 upper and 34 lower stripes of 0.45 x 40 um, so that both rows keep
 about 0.1 V of margin on the drawn r_diode, and the budgets of r_diode,
-0.52 and 0.94 ohm, are taken from that drawing.
+0.52 and 0.94 ohm, are taken from that drawing. The sweep's 0.06 ohm of
+metal is what the first drawing gave; the drawn cell's thinner metal3 straps
+(note 53) came to 0.100 and 0.077 ohm. With that metal 22 upper stripes
+would read about 2.03 V, so about 24 would be the least, 0.03 pF more,
+which only moves the capacitance further from its row. The drawn counts
+were checked on the extraction (pad_pd_1a 1.924 V and pad_ns_1a 1.898 V at
+ss_cold).
 
 50 r_diode of the drawn pad cell
 --------------------------------

@@ -31,7 +31,9 @@ CAP_LIMIT = row_limit("pad_capacitance", "max", CONFIG)
 # ----------------------------------------------------------------------------
 # Stripes of one length at three widths, each diode swept alone. The metal
 # from the contacts to the pins is an allowance until the cell is drawn, a
-# little over what the first drawing gave (0.055 and 0.038 ohm).
+# little over what the first drawing gave (0.055 and 0.038 ohm). The drawn
+# cell's thinner straps came to 0.100 and 0.077 ohm (design note 50), so
+# its counts are confirmed on the extraction, not here.
 
 LENGTH = 40
 WIDTHS = [0.45, 0.6, 0.8]
