@@ -779,3 +779,28 @@ domains.
        at every corner.
      - The two rows.
      - Not built yet.
+
+11 Review of the macro symbols
+------------------------------
+
+A chip schematic placing each macro symbol was netlisted with xschem 3.4.7
+and run once in ngspice 45, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 18 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R49
+     - A chip netlist from either macro symbol leaves the four leaves
+       undefined (ngspice: "unknown subckt").
+     - moderate
+     - README section 4 calls for the leaves netlisted with top_is_subckt
+       set.
+     - A one-off ngspice .op of each chip netlist.
+     - Mended; both ran.

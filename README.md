@@ -213,7 +213,7 @@ Gintrig5v's leaves and its assembly, cells/gintrig5v.spice, follow the same patt
 | gintrig5v_bfet | VDD GATE VSS | 200 x nfet_g5v0d10v5 20 / 0.5 um, one instance a finger, 4000 um in all |
 | gintrig5v | VDD VSS | the four leaves |
 
-The symbols and the BFET schematics are written by cells/generate.py, and a test compares them with the committed files. Each macro also has an xschem symbol of its top cell, cells/gintrig.sym and cells/gintrig5v.sym, which includes the macro's SPICE subcircuit, so that a chip schematic can place either one between its rails. The 1.8 V macro's pins are given below. DET and GATE are labelled in the top cell for the benches' probes and are not pins.
+The symbols and the BFET schematics are written by cells/generate.py, and a test compares them with the committed files. Each macro also has an xschem symbol of its top cell, cells/gintrig.sym and cells/gintrig5v.sym. Each includes the macro's SPICE assembly (cells/gintrig.spice or cells/gintrig5v.spice), which instantiates the four leaves, so a chip netlist made from either symbol must also include the four leaves as subcircuits, which xschem writes from their schematics in cells/ with `--tcl 'set top_is_subckt 1'`; the netlists that `make netlists` writes to build/xschem/ leave the .subckt line commented out and define none. The 1.8 V macro's pins are given below. DET and GATE are labelled in the top cell for the benches' probes and are not pins.
 
 | Pin | Layer | Description |
 |---|---|---|
