@@ -784,7 +784,7 @@ domains.
 ------------------------------
 
 A chip schematic placing each macro symbol was netlisted with xschem 3.4.7
-and run once in ngspice 45, outside CI.
+and run in ngspice 45 with the sign-off's start-up file, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -802,5 +802,5 @@ and run once in ngspice 45, outside CI.
      - moderate
      - README section 4 calls for the leaves netlisted with top_is_subckt
        set.
-     - A one-off ngspice .op of each chip netlist.
-     - Mended; both ran.
+     - One ngspice .op of each chip netlist.
+     - Mended; with those leaves both ran.
